@@ -1,0 +1,34 @@
+# gaibias
+
+SIGNOFF ?= signoff
+CONFIG = signoff/gaibias.toml
+
+.PHONY: all op netlist test benches-test signoff clean
+
+all: op
+
+op: netlist
+	$(SIGNOFF) sim $(CONFIG) op --corner typical
+	@grep -h '^iout_ua' build/signoff/gaibias.sim.op/spec/op/typical/run.log
+
+netlist:
+	python3 scripts/trim_netlist.py
+	git diff --quiet netlist/gaibias_trim.spice && echo "netlist unchanged"
+
+# every part runs, so that one failure hides no other
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory netlist || status=1; \
+	$(MAKE) --no-print-directory benches-test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+benches-test:
+	mkdir -p build
+	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

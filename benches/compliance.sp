@@ -1,0 +1,77 @@
+* gaibias output compliance
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+
+vsupply vdd 0 {vdd}
+btemp ntemp 0 v=temper
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vdrive drive 0 1.0
+vs0 drive out0 0
+vs1 drive out1 0
+vs2 drive out2 0
+vs3 drive out3 0
+vs4 drive out4 0
+vs5 drive out5 0
+vs6 drive out6 0
+vs7 drive out7 0
+
+.control
+set num_threads=1
+op
+let run_temp = v(ntemp)
+set run_temp_text = "$&run_temp"
+
+* search the code at 27 C and 1.8 V
+set best_code = -1
+set best_error = 1e9
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$code
+  reset
+  option temp=27
+  alter vsupply dc=1.8
+  op
+  let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) * 1e6 / 8
+  let error = abs(mean - 10)
+  if error lt $best_error
+    set best_error = "$&error"
+    set best_code = $code
+  end
+end
+set trimmed = $best_code
+echo "trim_code = $trimmed"
+
+* return to the run's own temperature and supply
+alterparam code=$trimmed
+reset
+option temp=$run_temp_text
+alter vdrive dc=1.0
+op
+
+* prove the working state
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+
+* sweep every output from 0.4 to 1.5 V against its 1.0 V value
+dc vdrive 0.4 1.5 0.01
+let reference_index = 60
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k)
+  let reference = current[reference_index]
+  let deviation = vecmax(abs(current - reference)) / reference * 100
+  echo "dev_pct = $&deviation"
+end
+.endc
+.end

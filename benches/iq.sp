@@ -1,0 +1,58 @@
+* gaibias quiescent supply current
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=15
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vload vload 0 1.8
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+.control
+set num_threads=1
+
+* Use gear integration, because the trapezoidal rule rings on the output
+* currents for hundreds of microseconds after a fast edge.
+option method=gear
+save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+tran 20n 60u
+
+* prove the working state at the end of the run
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let last = length(injector) - 1
+let working = abs(injector[last]) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k)
+  let current_ua = current[last] * 1e6
+  if current_ua lt 5 or current_ua gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+
+* supply current averaged after start-up
+meas tran supply_current avg i(vsupply) from=40u to=60u
+let idd = -supply_current * 1e6
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,51 @@
+* gaibias output matching
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+
+vsupply vdd 0 {vdd}
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vload vload 0 1.8
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+.control
+set num_threads=1
+op
+
+* prove the working state
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+
+* deviation of out0 from the mean of the eight
+let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
+let deviation = (i(vs0) - mean) / mean * 100
+echo "dev_pct = $&deviation"
+.endc
+.end

@@ -1,0 +1,113 @@
+* gaibias operating point at the nominal code
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+
+vsupply vdd 0 {vdd}
+vload vload 0 1.8
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+.control
+set num_threads=1
+op
+
+* prove the working state
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+
+* output currents and voltages
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  let voltage = v(out$k)
+  echo "iout_ua = $&current"
+  echo "vout_v = $&voltage"
+end
+let injector_na = injector * 1e9
+echo "injector_na = $&injector_na"
+
+* the sense copy carries m1's current in saturation, the pull-up far less
+let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
+let sense_ratio = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] / pullup
+echo "sense_ratio = $&sense_ratio"
+
+* drain voltage beyond saturation, in mV
+let margin = (abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_replica_bottom_mv = $&margin"
+let margin = (abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_replica_cascode_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_m2_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2c.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_m2_cascode_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1c.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "margin_m1_cascode_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_m3_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_m4_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_m3_cascode_mv = $&margin"
+let margin = (abs(@m.xdut.xreference.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_m4_cascode_mv = $&margin"
+let margin = (abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_trim_unit_mv = $&margin"
+let margin = (abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "margin_trim_cascode_mv = $&margin"
+foreach k 0 1 2 3 4 5 6 7
+  let margin = (@m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_bottom_mv = $&margin"
+end
+
+* bottom and replica margins at both ends of the trim range
+foreach code 0 15
+  alterparam code=$code
+  reset
+  op
+  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let working = abs(injector) lt 1e-7
+  foreach k 0 1 2 3 4 5 6 7
+    if i(vs$k) lt 2.5e-6
+      let working = 0
+    end
+  end
+  if working eq 0
+    echo "working state not reached at code $code: no figures"
+    quit 1
+  end
+  let margin = (@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_replica_bottom_code{$code}_mv = $&margin"
+  foreach k 0 1 2 3 4 5 6 7
+    let margin = (@m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+    echo "margin_bottom_code{$code}_mv = $&margin"
+  end
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+"""Run one bench deck on a stand-in top, the way a sign-off run assembles it."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eE]+)\s*$")
+
+
+def simulate(bench, stand_in, params=None, vdd=1.8, temp=27):
+    """Return the exit code and the figures that the bench printed."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    top = "$ROOT/netlist/gaibias.spice"
+    if top not in deck:
+        raise ValueError(f"{bench} does not include the top netlist")
+    deck = deck.replace(top, str(ROOT / "tests" / "cases" / stand_in)).replace("$ROOT", str(ROOT))
+    title, body = deck.split("\n", 1)
+    overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    body = body.replace("\n.end\n", "\n" + overrides + ".end\n")
+    header = f"{title}\n.lib {LIBRARY} tt\n.temp {temp}\n.param vdd={vdd}\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "run.sp"
+        path.write_text(header + body)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    output = result.stdout + result.stderr
+    code = result.returncode
+    if any(line.lstrip().startswith("Error") for line in output.splitlines()):
+        code = code or 1
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return code, figures

@@ -1,0 +1,30 @@
+* known-answer stand-in for the gaibias top
+
+.param known_base=10u known_gain=1 known_supply_slope=0 known_ramp=0 known_idle=50u known_injector=0
+.param known_r0=1e30 known_r1=1e30 known_r2=1e30 known_r3=1e30 known_r4=1e30 known_r5=1e30 known_r6=1e30 known_r7=1e30
+.param known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_extra0=0 known_dead0=0 known_stuck=0
+
+* injector, off unless known_injector is set
+.subckt known_startup vdd vss
+binjector gate vss v={known_injector} * v(vdd)
+xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* each output sinks a trimmed base current plus a known voltage term
+.subckt gaibias vdd vss trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+xstartup vdd vss known_startup
+rvbn vbn vss 100k
+rvbp vbp vdd 100k
+bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(trim2) > v(vdd) / 2) + 8 * (v(trim3) > v(vdd) / 2)
+bramp ramp vss v=(1 - {known_ramp} + {known_ramp} * min(v(vdd), 1.8) / 1.8) * (1 - {known_stuck} * (time > 1n))
+bscale scale vss v={known_base * known_gain} * (24 + v(code)) / 32 * (1 + {known_supply_slope} * (v(vdd) - 1.8)) * v(ramp)
+bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
+bo1 out1 vss i=v(scale) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
+bo2 out2 vss i=v(scale) + (v(out2) - 1) / {known_r2}
+bo3 out3 vss i=v(scale) + (v(out3) - 1) / {known_r3}
+bo4 out4 vss i=v(scale) + (v(out4) - 1) / {known_r4}
+bo5 out5 vss i=v(scale) + (v(out5) - 1) / {known_r5}
+bo6 out6 vss i=v(scale) + (v(out6) - 1) / {known_r6}
+bo7 out7 vss i=v(scale) + (v(out7) - 1) / {known_r7}
+bidle vdd vss i={known_idle} * v(vdd) / 1.8
+.ends

@@ -1,0 +1,86 @@
+"""Known-answer tests of the bench measurements, on a stand-in top."""
+
+import pytest
+
+from benchsim import simulate
+
+STAND_IN = "known_outputs.spice"
+
+
+def test_rout_reads_each_output_slope():
+    resistances = {f"known_r{k}": f"{20 + 10 * k}e6" for k in range(8)}
+    code, figures = simulate("rout", STAND_IN, resistances)
+    assert code == 0
+    assert figures["rout_mohm"] == pytest.approx([20 + 10 * k for k in range(8)], rel=1e-3)
+
+
+def test_rout_fails_on_a_flat_output():
+    code, _ = simulate("rout", STAND_IN, {"known_r0": "20e6"})
+    assert code != 0
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    ("known_low0", "known_high1", [0.24, 0.15]),
+    ("known_low1", "known_high0", [0.15, 0.24]),
+])
+def test_compliance_takes_the_worse_end(low, high, expected):
+    code, figures = simulate("compliance", STAND_IN, {low: "40n", high: "30n"}, vdd=1.62, temp=-40)
+    assert code == 0
+    assert figures["dev_pct"][:2] == pytest.approx(expected, rel=1e-3)
+    assert figures["dev_pct"][2:] == pytest.approx([0.0] * 6, abs=1e-6)
+
+
+def test_supply_change_over_the_range():
+    code, figures = simulate("supply", STAND_IN, {"known_supply_slope": "0.02"})
+    assert code == 0
+    assert figures["change_pct"] == pytest.approx([0.72] * 8, rel=1e-3)
+
+
+def test_match_sign_and_size():
+    for extra, expected in (("0.4u", 100 * 0.35 / 10.05), ("-0.4u", -100 * 0.35 / 9.95)):
+        code, figures = simulate("match", STAND_IN, {"known_extra0": extra})
+        assert code == 0
+        assert figures["dev_pct"] == pytest.approx([expected], rel=1e-3)
+
+
+def test_steps_follow_binary_weights():
+    code, figures = simulate("steps", STAND_IN)
+    assert code == 0
+    assert figures["step_pct"] == pytest.approx([100 / (24 + code) for code in range(15)], rel=1e-3)
+    assert figures["low_ratio"] == pytest.approx([0.75], rel=1e-4)
+    assert figures["high_ratio"] == pytest.approx([39 / 32], rel=1e-4)
+
+
+@pytest.mark.parametrize("gain, trimmed", [(0.85, 14), (1.2, 3)])
+def test_trim_search_picks_the_nearest_code(gain, trimmed):
+    code, figures = simulate("trim", STAND_IN, {"known_gain": gain})
+    assert code == 0
+    assert figures["trim_code"] == [trimmed]
+    assert figures["iout_ua"] == pytest.approx([10 * gain * (24 + trimmed) / 32] * 8, rel=1e-4)
+
+
+def test_quiescent_current_from_the_supply():
+    code, figures = simulate("iq", STAND_IN, {"code": 15})
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
+
+
+def test_startup_time_from_the_ramp_start():
+    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1})
+    assert code == 0
+    assert figures["t90_us"] == pytest.approx([9.0] * 16, rel=2e-3)
+
+
+def test_startup_that_never_arrives_reports_the_run_length():
+    code, figures = simulate("startup", STAND_IN, {"known_stuck": 1})
+    assert code == 0
+    assert figures["t90_us"] == [60.0] * 16
+    assert "overshoot_pct" not in figures
+
+
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+def test_no_figures_outside_the_working_state(fault):
+    for bench in ("op", "match", "supply"):
+        code, figures = simulate(bench, STAND_IN, {fault: 1})
+        assert code != 0
+        assert not figures.get("iout_ua") and not figures.get("dev_pct") and not figures.get("change_pct")

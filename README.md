@@ -1,0 +1,77 @@
+# gaibias
+
+gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive.
+
+```
+ vdd ─┬──────────────┬──────────────────────────────┐
+      │  start-up    │  reference (K = 4)           │
+      │  senses M1's ├─ vbn                         │
+      │  current,    ├─ vbp, vbpc ──► trim mirror ◄─┤ trim0..trim3
+      │  pulls vbp   │               │ irep   │ igate
+      └──────────────┘               ▼        ▼
+                          wide-swing cascode generator
+                          replica bottom + cascode, gate device on a triode copy
+                                     │ vbias  │ vcas
+                                     ▼        ▼
+                          output array, 8 x (bottom + cascode) ──► out0..out7
+ vss ───────────────────────────────────────────────────────────
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25 on the schematic netlists of `netlist/` (no block is drawn yet). Limits are the specification's.
+
+| row | limit | result | where |
+|---|---|---|---|
+| output current at code 8, typical | 9.5 to 10.5 uA | 9.997 uA | typical |
+| output current at code 8, every corner | 5 to 20 uA | 6.92 to 17.68 uA | slow_cold, fast_hot |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.918 to 10.007 uA (codes 14, 8 and 1) | fast_hot process at 1.62 V |
+| compliance error, 0.4 to 1.5 V | 1% | 0.046% | slow_cold |
+| output resistance at 0.6 V | above 20 MOhm | 72.9 MOhm worst | fast_hot |
+| output mismatch sigma, 40 seeds | 1.5% | 0.47% at code 0, 0.41% at code 15 | typical |
+| supply change, 1.62 to 1.98 V | 2% | 0.72% worst | fast_hot |
+| start-up, 10 us ramp | 20 us | 10.16 us worst (held case), 8.41 us from a plain ramp | slow_cold |
+| quiescent current, code 15 | 60 uA | 35.2 uA | typical |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.16% | all process corners |
+| model agreement | 3% | not built | |
+
+The project's own trim rows hold the code direction, the binary weights and the reach of the trim range: code 0 gives 0.750 and code 15 gives 1.218 of the code 8 current at every process corner.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and NMOS bodies |
+| trim0 to trim3 | input, static CMOS level | binary trim code, active high, trim3 the most significant bit, code 8 nominal |
+| out0 to out7 | analog output | 10 uA sink each after trim at 27 C |
+
+The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
+
+## Using the project
+
+On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | simulates the operating point at the typical corner and prints the eight output currents |
+| `make test` | regenerates the trim netlist and checks it is unchanged, runs the known-answer tests of the bench measurements, then runs `signoff run signoff/gaibias.toml` |
+
+`.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
+
+The check's logic, Liberty and timing items do not apply. gaibias has no synthesised logic, and its four trim inverters are transistors inside the trim mirror. The configuration is of kind `models`, and its `[[spec]]` rows judge the transistors.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
+| `scripts/trim_netlist.py` | types out `netlist/gaibias_trim.spice`, whose 78 unit cells repeat |
+| `benches/` | one ngspice deck for each row, and the shared standard load and trim drive |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | known-answer tests of the bench measurements, their stand-in top in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table and the design notes |
+
+## Open items
+
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the drawn and extracted core, the datasheet, the runs at the crossings outside CI, and the planted faults of the model and the layout.
