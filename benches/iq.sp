@@ -50,7 +50,7 @@ if working eq 0
   quit 1
 end
 
-* supply current averaged after start-up
+* average the supply current after start-up
 meas tran supply_current avg i(vsupply) from=40u to=60u
 let idd = -supply_current * 1e6
 echo "idd_ua = $&idd"

@@ -43,7 +43,7 @@ if working eq 0
   quit 1
 end
 
-* deviation of out0 from the mean of the eight
+* compare out0 with the mean of the eight
 let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
 let deviation = (i(vs0) - mean) / mean * 100
 echo "dev_pct = $&deviation"

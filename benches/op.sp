@@ -43,7 +43,7 @@ if working eq 0
   quit 1
 end
 
-* output currents and voltages
+* print output currents and voltages
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
   let voltage = v(out$k)
@@ -53,12 +53,12 @@ end
 let injector_na = injector * 1e9
 echo "injector_na = $&injector_na"
 
-* the sense copy carries m1's current in saturation, the pull-up far less
+* compare the sense current with the pull-up current
 let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
 let sense_ratio = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] / pullup
 echo "sense_ratio = $&sense_ratio"
 
-* drain voltage beyond saturation, in mV
+* print drain voltages beyond saturation, in mV
 let margin = (abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "margin_replica_bottom_mv = $&margin"
 let margin = (abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
@@ -86,7 +86,7 @@ foreach k 0 1 2 3 4 5 6 7
   echo "margin_bottom_mv = $&margin"
 end
 
-* bottom and replica margins at both ends of the trim range
+* repeat the bottom margins at both ends of the trim range
 foreach code 0 15
   alterparam code=$code
   reset

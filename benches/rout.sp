@@ -64,7 +64,7 @@ if working eq 0
   quit 1
 end
 
-* slope over 0.59 to 0.61 V
+* take the slope over 0.59 to 0.61 V
 dc vdrive 0.59 0.61 0.02
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)

@@ -26,7 +26,7 @@ xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
 
-* zero-current hold on vbn and vbp until the ramp ends, vbpc left free
+* hold vbn and vbp at zero current until the ramp ends, vbpc left free
 vholdn holdn 0 pwl(0 {1.8 * hold} 10u {1.8 * hold} 10.001u 0)
 vholdp holdp 0 pwl(0 {1.98 * (1 - hold)} 10u {1.98 * (1 - hold)} 10.001u 1.98)
 rholdn holdn gn 1k
@@ -37,7 +37,7 @@ xclampp xdut.vbp gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2
 .control
 set num_threads=1
 
-* operating-point currents at the run's own supply, the reference for t90
+* take the operating-point currents, the reference for t90
 op
 let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
 let working = abs(injector) lt 1e-7
@@ -83,7 +83,7 @@ foreach case 0 1
     end
   end
 
-  * time to 90% of the operating-point current, overshoot and settling
+  * measure t90, overshoot and settling
   if working eq 1
     foreach slot 1 2 3 4 5 6 7 8
       let output = $slot - 1
@@ -91,16 +91,13 @@ foreach case 0 1
       let final = $finals[$slot]
       let threshold = 0.9 * final
       let current = i(vs$k)
-      if vecmax(current) lt threshold
+      * An output with no rising crossing also reports the run's length.
+      if vecmax(current) lt threshold or current[0] ge threshold
         echo "t90_us = 60"
       else
-        if current[0] ge threshold
-          echo "t90_us = 0"
-        else
-          meas tran t90_case{$case}_out$k when i(vs$k)=threshold rise=1
-          let t90 = t90_case{$case}_out$k * 1e6
-          echo "t90_us = $&t90"
-        end
+        meas tran t90_case{$case}_out$k when i(vs$k)=threshold rise=1
+        let t90 = t90_case{$case}_out$k * 1e6
+        echo "t90_us = $&t90"
       end
       let overshoot = (vecmax(current) / final - 1) * 100
       echo "overshoot_pct = $&overshoot"

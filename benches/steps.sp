@@ -28,7 +28,7 @@ xl7 load7 vload standard_load
 .control
 set num_threads=1
 
-* mean output current at every code
+* step the code and take the mean output current
 set previous = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$code
@@ -55,7 +55,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set previous = "$&mean"
 end
 
-* reach of the two end codes against the nominal code
+* compare the end codes with the nominal code
 let low = $mean_0 / $mean_8
 let high = $mean_15 / $mean_8
 echo "low_ratio = $&low"

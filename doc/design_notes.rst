@@ -16,7 +16,7 @@ Start-up pull-up
    A 0.42 um by 20 um pull-up has an invalid output-conductance parameter in the ss model. With its gate on vss a 16 um pull-up still drew 1 uA at slow_cold and 1.98 V, more than a fifth of the sense current. Its gate now sits on vbn, so it is strong in the zero-current state and nearly off in the working state (37 nA at typical).
 
 Start-up overshoot
-   A 1 um by 1 um injector pulled vbp so hard that every output reached 4.8 times its final current during the ramp. The injector is now 0.5 um by 4 um. The outputs overshoot by 3 to 5% on a plain ramp and start within 10.2 us.
+   A 1 um by 1 um injector pulled vbp so hard that every output reached 4.8 times its final current during the ramp. The injector is now 0.5 um by 4 um. The outputs overshoot by 2 to 7% on a plain ramp, and every case starts within 10.2 us.
 
 Triode copy saturated
    The half-width gate units carry 0.59 of the replica current instead of 0.5 (narrow-width effect), which saturated a 13 um copy and lifted vcas by 0.2 V. The copy is 24 um wide, so it stays in triode at code 15.
