@@ -81,10 +81,8 @@ foreach case 0 1
     foreach k 0 1 2 3 4 5 6 7
       echo "t90_us = 60"
     end
-  end
-
-  * measure t90, overshoot and settling
-  if working eq 1
+  else
+    * measure t90, overshoot and settling
     foreach slot 1 2 3 4 5 6 7 8
       let output = $slot - 1
       set k = "$&output"
