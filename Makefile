@@ -12,8 +12,8 @@ op: netlist
 	@grep -h '^iout_ua' build/signoff/gaibias.sim.op/spec/op/typical/run.log
 
 netlist:
-	python3 scripts/trim_netlist.py
-	git diff --quiet netlist/gaibias_trim.spice && echo "netlist unchanged"
+	python3 scripts/mirror_netlists.py
+	git diff --quiet netlist/gaibias_reference.spice netlist/gaibias_trim.spice && echo "netlists unchanged"
 
 # every part runs, so that one failure hides no other
 test:

@@ -55,39 +55,14 @@ echo "injector_na = $&injector_na"
 
 * compare the sense current with the pull-up current
 let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
-let sense_ratio = @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id] / pullup
+let sense_ratio = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] / 4 / pullup
 echo "sense_ratio = $&sense_ratio"
 
-* print drain voltages beyond saturation, in mV
-let margin = (abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_replica_bottom_mv = $&margin"
-let margin = (abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcascode.xrc.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_replica_cascode_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_m2_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2c.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_m2_cascode_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1c.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-echo "margin_m1_cascode_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_m3_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_m4_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_m3_cascode_mv = $&margin"
-let margin = (abs(@m.xdut.xreference.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_m4_cascode_mv = $&margin"
-let margin = (abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_trim_unit_mv = $&margin"
-let margin = (abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-echo "margin_trim_cascode_mv = $&margin"
-foreach k 0 1 2 3 4 5 6 7
-  let margin = (@m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  echo "margin_bottom_mv = $&margin"
-end
-
-* repeat the bottom margins at both ends of the trim range
-foreach code 0 15
+* print drain voltages beyond saturation, in mV, for the reference, its
+* cascode bias and the trim mirror at the nominal code and at both ends.
+* The core's devices are drawn, so their margins come from the margins
+* bench on the schematic.
+foreach code 8 0 15
   alterparam code=$code
   reset
   op
@@ -102,11 +77,57 @@ foreach code 0 15
     echo "working state not reached at code $code: no figures"
     quit 1
   end
-  let margin = (@m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcascode.xrb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  echo "margin_replica_bottom_code{$code}_mv = $&margin"
-  foreach k 0 1 2 3 4 5 6 7
-    let margin = (@m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutputs.xb{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-    echo "margin_bottom_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m1_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m2_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m1_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m2_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m3_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m4_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m3_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m4_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_bias_source_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_bias_nmos_copy_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_fixed_unit_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_fixed_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_gate_unit_code{$code}_mv = $&margin"
+  if $code eq 15
+    let margin = (abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_gate_unit_code{$code}_mv = $&margin"
   end
 end
 .endc

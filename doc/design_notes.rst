@@ -10,7 +10,7 @@ False operating point of the gate device
    A 0.42 um wide gate device fed from an ideal current source settled at 1.5 kV in the ss, -40 C model. The minimum width sits on a model bin edge. The gate device is 0.7 um wide and 1.2 um long, inside one bin.
 
 Model bins of pfet_01v8_lvt
-   The lvt model picks its bin by total width, so a trim group of four units (6 um) and one of eight (12 um) fell in different bins and their thresholds differed by 100 mV. One bin (6 um by 1 um with four fingers) has a negative mobility and stops the simulation. Every unit of the reference mirror and the trim mirror is now its own instance of one size (2.4 um by 1.8 um), and M1 and M2 are built from one 4 um by 3 um unit. The trim netlist is typed out by ``scripts/trim_netlist.py`` for that reason.
+   The lvt model picks its bin by total width, so a trim group of four units (6 um) and one of eight (12 um) fell in different bins and their thresholds differed by 100 mV. One bin (6 um by 1 um with four fingers) has a negative mobility and stops the simulation. Every unit of the reference mirror and the trim mirror is now its own instance of one size, and M1 and M2 are built from one nmos unit. ``scripts/mirror_netlists.py`` types out the reference and trim netlists for that reason.
 
 Start-up pull-up
    A 0.42 um by 20 um pull-up has an invalid output-conductance parameter in the ss model. With its gate on vss a 16 um pull-up still drew 1 uA at slow_cold and 1.98 V, more than a fifth of the sense current. Its gate now sits on vbn, so it is strong in the zero-current state and nearly off in the working state (37 nA at typical).
@@ -27,8 +27,17 @@ Leakage of the trim switches
 Supply change of the cascode-bias branches
    The cascode-bias branches are fed by uncascoded lvt sources on vbp, whose current changes by 8% from 1.62 to 1.98 V. That moved vbnc and vbpc by 13 mV and changed the M3 to M4 ratio, so the current moved by 1.9% at slow_cold. A longer source (6 um) starved the nmos cascode bias and put M2 in triode. The fix is a low-voltage cascode on M1 and on M4, so that M1 and M2, and M3, M4 and the trim units, each share one drain voltage and a shift of vbnc or vbpc cancels in the ratio. The change is now 0.3 to 0.7%.
 
-M4 cascode at fast_hot (open)
-   The low-voltage cascode of M4 needs the mirror's source-gate voltage to exceed the mirror's drain voltage by one saturation voltage. At fast_hot the lvt threshold falls to 0.14 V and the mirror runs at 0.29 V, so the M4 cascode and the M1 cascode work in triode there. The reference still works and its supply change at fast_hot is 0.7%. A vbpc generator whose margin tracks the saturation voltage (a diode and a resistor carrying a reference copy) would restore it.
+Mismatch of the reference mirror
+   The first mirror and trim units were 2.4 um by 1.8 um pfet_01v8_lvt in moderate inversion, about 7% current mismatch a unit, and the beta multiplier doubles the M3 to M4 ratio error. Thirty fixed seeds at typical gave an untrimmed sigma of 4.2% at code 8; at ss with the resistor high, 3 of 30 trimmed samples stayed below 9.5 uA, and 5 of 30 samples had a step above 5%. The unit is now 1.2 um by 12 um (gm/I near 5.5 /V, about 1.6% a unit), M3 and M4 are 32 units each at 0.31 uA a unit, M1 is four 6 um by 6 um nmos units (inversion coefficient near 3, so the process spread stays inside the trim range) and M2 is sixteen. ``signoff sim signoff/gaibias.toml op --corner typical --samples 30`` now gives an untrimmed sigma of 1.17% at code 8 (9.656 to 10.232 uA, all eight outputs of 30 samples). ``signoff sim signoff/gaibias.toml steps trim --samples 40`` gives a worst step of 4.32% over 40 samples at typical and trimmed currents of 9.82 to 10.24 uA at slow_cold (codes 13 to 15) and 9.74 to 10.28 uA at fast_hot (codes 1 and 2), at 27 C and 1.8 V. The project rows trim_step_mismatch and trimmed_mismatch keep these cases in CI.
+
+Drain switches of the trim mirror
+   A pfet_01v8 switch in series with each switched group's drain needs about 1.3 V of gate drive. At code 15 the switched cascodes kept 14 mV of Vds - Vdsat at slow_cold and -143 mV at ff, 125 C and 1.62 V. The switches now act on the unit gates: a transmission gate of lvt devices passes vbp to a group's gates when its bit is high, and a pull-up holds them at vdd when it is low. The drains stay on vbias through their cascodes, so a unit and its cascode see the same voltages whatever the code. The op bench prints one switched unit and cascode per group at code 15 (83 and 679 mV at typical).
+
+Reference cascodes at fast_hot
+   The low-voltage cascodes of M4 and M1 took their bias from diodes fed by uncascoded lvt sources. At fast_hot the lvt threshold falls to 0.14 V and the mirror runs at 0.29 V, so the M4 and M1 cascodes worked in triode (-343 and -100 mV). Each cascode bias is now a diode at its cascodes' current density over a res_high_po resistor, fed from eight mirror units. The resistor drop goes as I R, which tracks the overdrive of every device that this constant-gm loop biases, so the margin above Vdsat follows the saturation voltage from slow_cold to fast_hot. The op bench prints every reference cascode's margin at codes 0, 8 and 15 (at typical, M1 cascode 370 mV, M4 cascode 354 mV, M3 83 mV, M4 79 mV).
+
+Start-up with the larger mirror
+   The 32-unit mirror puts tens of picofarads on vbp, and the start-up sense device, sized against the first M1, no longer matched M1's new unit. The sense device is now a quarter of one M1 unit in width at the same length (1.5 um by 6 um), so it carries a fixed fraction of M1's current at every corner; the op bench prints that current over the pull-up's (12.3 at typical). ``signoff sim signoff/gaibias.toml startup`` at the three corners gives a worst t90 of 10.66 us at slow_cold. In the same run the output current overshoots its final value by up to 172% at slow_cold, while the larger vbp node recharges after the injector releases; no row bounds the overshoot, and the datasheet is to state it.
 
 Benches
 -------

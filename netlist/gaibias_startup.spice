@@ -1,8 +1,8 @@
 * gaibias start-up
 
 .subckt gaibias_startup vdd vss vbn vbp
-* one m1 unit, same length, senses the reference current
-xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of one m1 unit, same length, senses the reference current
+xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * pull-up weakens as vbn rises, so the working state sets it near off
 xpull sense vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * injector leaks under 1 nA at fast_hot when off

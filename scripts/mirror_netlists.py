@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Type out the reference and trim-mirror netlists, whose unit cells repeat."""
+
+import pathlib
+
+NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist"
+
+LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+RES = "sky130_fd_pr__res_high_po"
+
+FIXED_UNITS = 24
+BITS = 4
+MIRROR_UNITS = FIXED_UNITS + 8
+BIAS_UNITS = 8
+
+
+def junctions(width):
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
+def device(model, width, length):
+    return f"{model} w={width:g} l={length:g} nf=1 {junctions(width)}"
+
+
+UNIT = device(LVT, 1.2, 12)
+UNIT_CASCODE = device(LVT, 3.6, 1.2)
+GATE_UNIT = device(LVT, 0.6, 12)
+NMOS_UNIT = device(NFET, 6, 6)
+NMOS_CASCODE = device(NFET, 4, 1.2)
+
+
+def reference():
+    lines = ["* gaibias beta-multiplier reference",
+             "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
+             "",
+             ".subckt gaibias_reference vdd vss vbn vbp vbpc",
+             "",
+             "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
+             "* 144 um2 against threshold mismatch"]
+    lines += [f"xm1_{i} n1 vbn vss vss {NMOS_UNIT}" for i in range(4)]
+    lines += ["", "* m2, sixteen units, K = 4"]
+    lines += [f"xm2_{i} n2 vbn nr vss {NMOS_UNIT}" for i in range(16)]
+    lines += ["",
+              "* sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8",
+              f"xr nr vss vss {RES} w=2.85 l=59.6",
+              "",
+              "* m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode"]
+    lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
+    lines += [f"xm2c_{i} vbp vbnc n2 vss {NMOS_CASCODE}" for i in range(4)]
+    lines += ["",
+              "* pmos mirror, one trim unit per 0.31 uA, long for a low gm/I against",
+              "* the lvt device's threshold mismatch"]
+    lines += [f"xm3_{i} n3_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
+    lines += [f"xm4_{i} n4_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
+    lines += ["",
+              "* low-voltage cascodes, one per unit as in the trim mirror"]
+    lines += [f"xm3c_{i} vbn vbpc n3_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
+    lines += [f"xm4c_{i} vbp vbpc n4_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
+    lines += ["",
+              "* cascode bias current, eight units from vbp",
+              "* Each cascode bias is a diode at its cascodes' density over a resistor.",
+              "* The resistor drop goes as I R, which tracks the overdrive of every",
+              "* device biased by this constant-gm loop, so the margin above Vdsat holds",
+              "* from slow_cold to fast_hot."]
+    lines += [f"xmbp_{i} vbnc vbp vdd vdd {UNIT}" for i in range(BIAS_UNITS)]
+    lines += ["",
+              "* nmos cascode bias, m1 drain at about 0.22 V at typical",
+              f"xmbn1 vbnc vbnc sbn1 vss {NMOS_CASCODE}",
+              f"xrbn1 sbn1 vss vss {RES} w=0.69 l=180",
+              "",
+              "* copy of the nmos bias current for the pmos bias",
+              f"xmbn2 vbpc vbnc sbn2 vss {NMOS_CASCODE}",
+              f"xrbn2 sbn2 vss vss {RES} w=0.69 l=180",
+              "",
+              "* pmos cascode bias, unit drains at about 0.33 V below vdd at typical"]
+    lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
+    lines += [f"xrbp vdd sbp vss {RES} w=0.69 l=330",
+              ".ends"]
+    return lines
+
+
+def trim():
+    lines = ["* gaibias trim mirror",
+             "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
+             "",
+             ".subckt gaibias_trim vdd vss vbp vbpc trim0 trim1 trim2 trim3 vbias vcas",
+             "",
+             "* Units are the reference mirror's unit, each its own instance, so that",
+             "* each draws its own mismatch. A switched group's gates go to vbp through",
+             "* a transmission gate when its bit is high and to vdd when it is low, and",
+             "* its drains stay on vbias, so no switch drop ever reaches a unit.",
+             "* Gate units have half the width and feed the cascode generator's gate",
+             "* device. They need no cascode, since vcas sets only the output cascodes.",
+             "",
+             "* bit inverters, active-high pins"]
+    for bit in range(BITS):
+        lines.append(f"xinvp{bit} trimb{bit} trim{bit} vdd vdd {device(PFET, 0.84, 0.15)}")
+        lines.append(f"xinvn{bit} trimb{bit} trim{bit} vss vss {device(NFET, 0.42, 0.15)}")
+    lines += ["",
+              "* fixed units, code 0 at 24 of 32"]
+    lines += group("n", FIXED_UNITS, "vbp")
+    for bit in range(BITS):
+        count = 2 ** bit
+        lines += ["",
+                  f"* trim{bit}, {count} unit{'s' if count > 1 else ''}",
+                  "* lvt pass devices keep the gate node on vbp at slow_cold, where vbp",
+                  "* sits near 0.7 V",
+                  f"xtn{bit} g{bit} trim{bit} vbp vss {device(NFET_LVT, 0.42, 0.5)}",
+                  f"xtp{bit} g{bit} trimb{bit} vbp vdd {device(LVT, 0.42, 0.5)}",
+                  f"xoff{bit} g{bit} trim{bit} vdd vdd {device(PFET, 0.42, 0.5)}"]
+        lines += group(str(bit), count, f"g{bit}")
+    lines.append(".ends")
+    return lines
+
+
+def group(name, count, gate):
+    lines = []
+    for index in range(count):
+        tag = f"{name}_{index}"
+        lines.append(f"xur{tag} ur{tag} {gate} vdd vdd {UNIT}")
+        lines.append(f"xcr{tag} vbias vbpc ur{tag} vdd {UNIT_CASCODE}")
+    lines += [f"xug{name}_{index} vcas {gate} vdd vdd {GATE_UNIT}" for index in range(count)]
+    return lines
+
+
+def main():
+    for name, lines in (("gaibias_reference.spice", reference()),
+                        ("gaibias_trim.spice", trim())):
+        target = NETLIST / name
+        target.write_text("\n".join(lines) + "\n")
+        print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

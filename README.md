@@ -66,7 +66,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | path | contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
-| `scripts/trim_netlist.py` | types out `netlist/gaibias_trim.spice`, whose 78 unit cells repeat |
+| `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
 | `benches/` | one ngspice deck for each row, and the shared standard load and trim drive |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements, their stand-in top in `tests/cases/`, and the planted faults in `tests/faults/` |
