@@ -8,6 +8,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eE]+)\s*$")
 
 
@@ -17,7 +18,7 @@ def simulate(bench, stand_in, params=None, vdd=1.8, temp=27):
     top = "$ROOT/netlist/gaibias.spice"
     if top not in deck:
         raise ValueError(f"{bench} does not include the top netlist")
-    deck = deck.replace(top, str(ROOT / "tests" / "cases" / stand_in)).replace("$ROOT", str(ROOT))
+    deck = deck.replace(top, str(CASES / stand_in)).replace("$ROOT", str(ROOT))
     title, body = deck.split("\n", 1)
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")

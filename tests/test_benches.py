@@ -1,8 +1,10 @@
 """Known-answer tests of the bench measurements, on a stand-in top."""
 
+import math
+
 import pytest
 
-from benchsim import simulate
+from benchsim import CASES, simulate
 
 STAND_IN = "known_outputs.spice"
 
@@ -84,3 +86,41 @@ def test_no_figures_outside_the_working_state(fault):
         code, figures = simulate(bench, STAND_IN, {fault: 1})
         assert code != 0
         assert not figures.get("iout_ua") and not figures.get("dev_pct") and not figures.get("change_pct")
+
+
+LOOPS = "known_loops.spice"
+
+
+def peak_db(quality):
+    """Peak of a second-order low-pass over its dc value."""
+    if quality <= 0.5 ** 0.5:
+        return 0.0
+    return 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+
+
+@pytest.mark.parametrize("q_vbias, q_vcas", [(2.0, 0.5), (0.5, 3.0)])
+def test_peaking_at_each_loop_node(q_vbias, q_vcas):
+    code, figures = simulate("stability", LOOPS, {"known_q_vbias": q_vbias, "known_q_vcas": q_vcas})
+    assert code == 0
+    assert figures["peaking_db"] == pytest.approx([peak_db(q_vbias), peak_db(q_vcas)], abs=0.01)
+
+
+@pytest.mark.parametrize("relative, expected", [(1.5, 0.6), (4.0, 0.8)])
+def test_reference_loop_gain_from_the_added_current(relative, expected):
+    code, figures = simulate("stability", LOOPS, {"known_r": relative})
+    assert code == 0
+    assert figures["loop_gain"] == pytest.approx([expected], rel=1e-3)
+
+
+def test_stability_fails_on_a_missing_node(tmp_path):
+    stand_in = (CASES / LOOPS).read_text().replace("xvcas vcas vss", "xvcas vcascode vss")
+    (tmp_path / LOOPS).write_text(stand_in)
+    code, figures = simulate("stability", tmp_path / LOOPS)
+    assert code != 0
+    assert "peaking_db" not in figures and "loop_gain" not in figures
+
+
+def test_stability_needs_the_working_state():
+    code, figures = simulate("stability", LOOPS, {"known_injector": 1})
+    assert code != 0
+    assert "peaking_db" not in figures and "loop_gain" not in figures

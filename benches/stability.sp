@@ -1,0 +1,143 @@
+* gaibias loop stability
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+
+vsupply vdd 0 {vdd}
+vload vload 0 1.8
+btemp ntemp 0 v=temper
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+* ac injection at the replica loop's nodes, dc addition into m1's branch
+iinjvbias 0 xdut.vbias dc 0 ac 0
+iinjvcas 0 xdut.vcas dc 0 ac 0
+iaddvbn 0 xdut.vbn dc 0
+
+.control
+set num_threads=1
+op
+let run_temp = v(ntemp)
+set run_temp_text = "$&run_temp"
+
+* search the code at 27 C and 1.8 V
+set best_code = -1
+set best_error = 1e9
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$code
+  reset
+  option temp=27
+  alter vsupply dc=1.8
+  op
+  let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) * 1e6 / 8
+  let error = abs(mean - 10)
+  if error lt $best_error
+    set best_error = "$&error"
+    set best_code = $code
+  end
+end
+set trimmed = $best_code
+echo "trim_code = $trimmed"
+
+* return to the run's own temperature and supply
+alterparam code=$trimmed
+reset
+option temp=$run_temp_text
+op
+
+* prove the working state
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+
+* read m1's current and the output current before any addition
+let base_mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
+set base_mean_text = "$&base_mean"
+let added = 0.01 * @m.xdut.xreference.xm1.msky130_fd_pr__nfet_01v8[id]
+set added_text = "$&added"
+
+* A net missing from the netlist would be made here by its injector alone and
+* would float, so each injected node must sit inside the supply.
+foreach node vbias vcas
+  let level = v(xdut.$node)
+  if level lt 0.1 or level gt v(vdd) - 0.1
+    echo "$node is not at a working level: no figures"
+    quit 1
+  end
+end
+
+* inject 1 A at each node in turn, so the node voltage reads as impedance
+set peakings = ( )
+set impedances = ( )
+foreach node vbias vcas
+  alter iinj$node acmag=1
+  ac dec 100 1k 1g
+  alter iinj$node acmag=0
+  let response = mag(v(xdut.$node))
+  let low = response[0]
+  if low lt 100 or low gt 100e6
+    echo "$node has no plausible impedance: no figures"
+    quit 1
+  end
+  let peaking = 20 * log10(vecmax(response) / low)
+  let impedance = low / 1000
+  set peakings = ( $peakings "$&peaking" )
+  set impedances = ( $impedances "$&impedance" )
+end
+
+* add 1% of m1's current into vbn and read the output current again
+alter iaddvbn dc=$added_text
+op
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state lost with the added current: no figures"
+  quit 1
+end
+let moved_mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
+let sensitivity = (moved_mean / $base_mean_text - 1) / 0.01
+let loop_gain = sensitivity / (1 + sensitivity)
+
+* print the figures
+foreach peaking $peakings
+  echo "peaking_db = $peaking"
+end
+foreach impedance $impedances
+  echo "impedance_kohm = $impedance"
+end
+echo "output_sensitivity = $&sensitivity"
+echo "loop_gain = $&loop_gain"
+.endc
+.end
