@@ -56,6 +56,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
 | `make test` | regenerates the trim netlist and checks it is unchanged, runs the known-answer tests of the bench measurements, then runs `signoff run signoff/gaibias.toml` |
+| `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, about 8 minutes on two cores), judges every figure against its row and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
@@ -67,10 +68,11 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 |---|---|
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/trim_netlist.py` | types out `netlist/gaibias_trim.spice`, whose 78 unit cells repeat |
-| `benches/` | one ngspice deck for each row, and the shared standard load and trim drive |
+| `scripts/crossings.py` | runs the benches at the crossings and tabulates their figures against the rows |
+| `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `tests/` | known-answer tests of the bench measurements, their stand-in top in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `tests/` | known-answer tests of the bench measurements and of the crossings script, their stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes and the generated crossings table |
 
 ## Open items
 
