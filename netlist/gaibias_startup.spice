@@ -5,6 +5,8 @@
 xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * pull-up weakens as vbn rises, so the working state sets it near off
 xpull sense vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* injector leaks under 1 nA at fast_hot when off
-xinj vbp sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* injector 16 um long: pulls vbp slowly enough that the 32-unit mirror's
+* charge follows and the sense releases it before the outputs overshoot;
+* leaks under 1 nA at fast_hot when off
+xinj vbp sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -8,10 +8,13 @@ binjector gate vss v={known_injector} * v(vdd)
 xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* m1 as a diode on a fixed 5 uA feed, so current added at vbn all flows in m1
+* m1 as four diode units on a fixed 5 uA feed, so current added at vbn all flows in m1
 .subckt known_reference vdd vss vbn share
 ifeed vdd vbn 5u
-xm1 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_0 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_1 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_2 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_3 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm1 m1source vss 0
 bshare share vss v=1 + {known_r} * (i(vm1) / 5u - 1)
 .ends
