@@ -2,8 +2,11 @@
 
 SIGNOFF ?= signoff
 CONFIG = signoff/gaibias.toml
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all op netlist test benches-test signoff clean
+.PHONY: all op netlist layout test benches-test signoff signoff-core clean
 
 all: op
 
@@ -15,11 +18,20 @@ netlist:
 	python3 scripts/trim_netlist.py
 	git diff --quiet netlist/gaibias_trim.spice && echo "netlist unchanged"
 
+# Magic exits 0 after a script error, so a missing GDS is the failure
+layout:
+	rm -f build/layout/gaibias_core.gds
+	$(MAGIC) scripts/core_layout.tcl </dev/null
+	test -f build/layout/gaibias_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py
+
 # every part runs, so that one failure hides no other
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory netlist || status=1; \
 	$(MAKE) --no-print-directory benches-test || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory signoff-core || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
@@ -29,6 +41,9 @@ benches-test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+signoff-core:
+	$(SIGNOFF) run signoff/gaibias_core.toml
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Run one bench deck on a stand-in top, the way a sign-off run assembles it."""
+"""Run one bench deck on a stand-in top or core, the way a sign-off run assembles it."""
 
 import os
 import pathlib
@@ -8,16 +8,17 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLISTS = ("$ROOT/netlist/gaibias.spice", "$ROOT/netlist/gaibias_core.spice")
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eE]+)\s*$")
 
 
 def simulate(bench, stand_in, params=None, vdd=1.8, temp=27):
     """Return the exit code and the figures that the bench printed."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    top = "$ROOT/netlist/gaibias.spice"
-    if top not in deck:
-        raise ValueError(f"{bench} does not include the top netlist")
-    deck = deck.replace(top, str(ROOT / "tests" / "cases" / stand_in)).replace("$ROOT", str(ROOT))
+    included = [netlist for netlist in NETLISTS if netlist in deck]
+    if len(included) != 1:
+        raise ValueError(f"{bench} does not include exactly one of {', '.join(NETLISTS)}")
+    deck = deck.replace(included[0], str(ROOT / "tests" / "cases" / stand_in)).replace("$ROOT", str(ROOT))
     title, body = deck.split("\n", 1)
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")

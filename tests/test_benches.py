@@ -84,3 +84,34 @@ def test_no_figures_outside_the_working_state(fault):
         code, figures = simulate(bench, STAND_IN, {fault: 1})
         assert code != 0
         assert not figures.get("iout_ua") and not figures.get("dev_pct") and not figures.get("change_pct")
+
+
+CORE_STAND_IN = "known_core.spice"
+# current into vbias: 10 uA plus what the 50 MOhm source resistance adds at 0.6 V
+IREP = (10e-6 + 1.8 / 50e6) / (1 + 60e3 / 50e6)
+
+
+def test_copy_error_reads_each_output_gain():
+    code, figures = simulate("core_copy", CORE_STAND_IN, {"known_copy0": "0.005", "known_copy1": "-0.003"})
+    assert code == 0
+    assert figures["irep_ua"] == pytest.approx([IREP * 1e6], rel=1e-4)
+    assert figures["copy_error_pct"] == pytest.approx([0.5, 0.3] + [0.0] * 6, abs=1e-4)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    ("known_low0", "known_high1", [0.6, 0.5]),
+    ("known_low1", "known_high0", [0.5, 0.6]),
+])
+def test_copy_error_takes_the_worse_end(low, high, expected):
+    code, figures = simulate("core_copy", CORE_STAND_IN, {low: "40n", high: "40n"})
+    assert code == 0
+    worst = [40e-9 * swing / IREP * 100 for swing in expected]
+    assert figures["copy_error_pct"][:2] == pytest.approx(worst, rel=1e-3)
+    assert figures["copy_error_pct"][2:] == pytest.approx([0.0] * 6, abs=1e-4)
+
+
+@pytest.mark.parametrize("params", [{"known_dead0": 1}, {"irep": 0}])
+def test_copy_error_needs_the_working_state(params):
+    code, figures = simulate("core_copy", CORE_STAND_IN, params)
+    assert code != 0
+    assert "copy_error_pct" not in figures

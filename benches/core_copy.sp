@@ -1,0 +1,67 @@
+* gaibias core copy error
+
+.include $ROOT/netlist/gaibias_core.spice
+
+* The gate branch of the trim mirror carries 0.575 to 0.606 of irep over the
+* three corners (0.594 at typical, code 8), so the bench feeds 0.59 of irep.
+.param irep=10u igate_ratio=0.59
+
+* Each trim output is a current source with a 50 MOhm output resistance to the
+* supply, read through a 0 V source at the core's pin.
+vsupply vdd 0 {vdd}
+irep_source vdd rep_node {irep}
+rrep_source vdd rep_node 50meg
+vrep rep_node vbias 0
+igate_source vdd gate_node {irep * igate_ratio}
+rgate_source vdd gate_node 50meg
+vgate gate_node vcas 0
+
+xdut 0 vbias vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
+
+* outputs driven together, each read through its own 0 V source
+vdrive drive 0 1.0
+vs0 drive out0 0
+vs1 drive out1 0
+vs2 drive out2 0
+vs3 drive out3 0
+vs4 drive out4 0
+vs5 drive out5 0
+vs6 drive out6 0
+vs7 drive out7 0
+
+.control
+set num_threads=1
+op
+
+* prove the working state at 1.0 V
+let working = 1
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+end
+if working eq 0
+  echo "working state not reached: no figures"
+  quit 1
+end
+let irep_ua = i(vrep) * 1e6
+let igate_ua = i(vgate) * 1e6
+echo "irep_ua = $&irep_ua"
+echo "igate_ua = $&igate_ua"
+
+* sweep the outputs from 0.4 to 1.5 V
+dc vdrive 0.4 1.5 0.01
+let points = length(v(drive))
+if points ne 111
+  echo "sweep incomplete ($&points points): no figures"
+  quit 1
+end
+
+* largest deviation of each output from the current that enters vbias
+foreach k 0 1 2 3 4 5 6 7
+  let error = vecmax(abs(i(vs$k) - i(vrep)) / i(vrep)) * 100
+  echo "copy_error_pct = $&error"
+end
+.endc
+.end

@@ -1,0 +1,326 @@
+# gaibias_core layout
+
+set root [pwd]
+set outdir [file join $root build layout]
+file mkdir $outdir
+cd $outdir
+
+# Rows from the bottom are the bottoms (row 1), the bottoms in mirrored order
+# (row 2) and the cascodes (row 3). Devices 0 to 7 are the outputs, 8 the replica.
+set gap 0.5
+set bottom_pitch 9.37
+set cascode_pitch 4.685
+set slot0 5.08
+set row1_y 0.0
+set row2_y 9.51
+set row3_y 19.52
+set left_edge -1.0
+set right_edge 104.36
+set bottom_edge -1.0
+set top_edge 27.88
+set track_pitch 0.8
+set nb_track0 9.9
+set out_track0 19.9
+
+# Round to the internal grid (5 nm)
+proc grid {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Place a via with the metal that its enclosure rules need
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Draw a vertical metal2 line between two heights
+proc vline {x y1 y2} {
+    set low [expr {min($y1, $y2) - 0.21}]
+    set high [expr {max($y1, $y2) + 0.21}]
+    rect m2 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
+}
+
+proc track {y x1 x2} {
+    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# Draw a substrate tie strip with metal1 on top
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect psc [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect psc [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+    }
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Draw one device from the kit's generator, lower left corner at (x, y)
+proc device {name x y w l nf} {
+    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p botc 0
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
+}
+
+# Find the x of contact column k, counted from the left
+proc column {x l k} {
+    return [expr {$x + 0.145 + $k * ($l + 0.29)}]
+}
+
+# Draw a one-finger dummy with every terminal on the tap strip below
+proc dummy {name x y w l tap_y} {
+    device $name $x $y $w $l 1
+    set width [expr {$l + 0.58}]
+    rect m1 [expr {$x + 0.03}] [expr {$y + $w - 0.1}] [expr {$x + $width - 0.03}] [expr {$y + $w + 0.52}]
+    foreach k {0 1} {
+        set cx [column $x $l $k]
+        rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$y + 0.2}]
+    }
+}
+
+cellname create gaibias_core
+load gaibias_core
+cellname delete "(UNNAMED)"
+snap internal
+
+# Draw the substrate ring and the tap strips under each row
+puts "drawing substrate ring"
+tap $left_edge $bottom_edge $right_edge [expr {$row1_y - 0.5}]
+tap $left_edge [expr {$top_edge - 0.5}] $right_edge $top_edge
+tap $left_edge $bottom_edge [expr {$left_edge + 0.5}] $top_edge
+tap [expr {$right_edge - 0.5}] $bottom_edge $right_edge $top_edge
+tap $left_edge [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
+tap $left_edge [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
+
+# List the devices along each row
+set row1_order {0 1 2 3 4 5 6 7 8}
+set row2_order {8 7 6 5 4 3 2 1 0}
+set row3_order {0 1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1 0}
+set names {0 1 2 3 4 5 6 7 r}
+
+# Place the nb tracks over row 2 (ncopy on top), outputs and vbias over row 3
+for {set d 0} {$d < 9} {incr d} {
+    set nb_track($d) [expr {$nb_track0 + $d * $track_pitch}]
+    set out_track($d) [expr {$out_track0 + $d * $track_pitch}]
+}
+set ncopy_track [expr {$nb_track0 + 9 * $track_pitch}]
+set vbias_track $out_track(8)
+set copy_x [expr {$slot0 + 9 * $bottom_pitch}]
+
+# Draw both bottom rows: dummies, bottoms, triode copy, gate straps
+foreach row {1 2} order [list $row1_order $row2_order] {
+    puts "drawing bottom row $row"
+    set y [set row${row}_y]
+    set tap_y [expr {$y - 0.9}]
+    dummy xdb${row}l 0.0 $y 7.5 4 $tap_y
+    dummy xdb${row}r [expr {$copy_x + 8.87 + $gap}] $y 7.5 4 $tap_y
+
+    foreach d $order k {0 1 2 3 4 5 6 7 8} {
+        set x [expr {$slot0 + $k * $bottom_pitch}]
+        set name [lindex $names $d]
+        device xb${name}_$row $x $y 7.5 4 2
+        foreach c {0 2} {
+            set cx [column $x 4 $c]
+            rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$y + 0.2}]
+        }
+        lappend drains($d) [list $row $x]
+    }
+
+    # Align the shorter copy to the row's gate strap
+    set copy_y [expr {$y + 1.5}]
+    device xcopy_$row $copy_x $copy_y 6 4 2
+    foreach c {0 2} {
+        set cx [column $copy_x 4 $c]
+        rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$copy_y + 0.2}]
+    }
+
+    # Draw the vbias gate strap
+    rect m1 [expr {$slot0 + 0.03}] [expr {$y + 7.79}] [expr {$copy_x + 8.84}] [expr {$y + 8.21}]
+}
+
+# Route each bottom drain to its nb track. Row 1 jogs onto its left finger
+# so that it passes row 2 beside row 2's own drain.
+puts "routing bottom drains"
+foreach d {0 1 2 3 4 5 6 7 8} {
+    foreach entry $drains($d) {
+        lassign $entry row x
+        set cx [column $x 4 1]
+        if {$row == 1} {
+            set vy [expr {$row1_y + 1.0}]
+            via1 $cx $vy
+            set jx [expr {$x + 1.0}]
+            rect m2 [expr {$jx - 0.18}] [expr {$vy - 0.18}] $cx [expr {$vy + 0.18}]
+            vline $jx $vy $nb_track($d)
+            via2 $jx $nb_track($d)
+            lappend nb_x($d) $jx
+        } else {
+            set vy [expr {$row2_y + 4.0}]
+            via1 $cx $vy
+            vline $cx $vy $nb_track($d)
+            via2 $cx $nb_track($d)
+            lappend nb_x($d) $cx
+        }
+    }
+}
+
+# Route the copy drains to the ncopy track
+foreach row {1 2} {
+    set cx [column $copy_x 4 1]
+    set y [expr {[set row${row}_y] + 1.5}]
+    if {$row == 1} {
+        set vy [expr {$y + 1.0}]
+        via1 $cx $vy
+        set jx [expr {$copy_x + 1.0}]
+        rect m2 [expr {$jx - 0.18}] [expr {$vy - 0.18}] $cx [expr {$vy + 0.18}]
+        vline $jx $vy $ncopy_track
+        via2 $jx $ncopy_track
+        lappend ncopy_x $jx
+    } else {
+        set vy [expr {$y + 3.0}]
+        via1 $cx $vy
+        vline $cx $vy $ncopy_track
+        via2 $cx $ncopy_track
+        lappend ncopy_x $cx
+    }
+}
+
+# Draw the cascode row: dummies, cascodes, gate device
+puts "drawing cascode row"
+set y $row3_y
+set tap_y [expr {$y - 1.4}]
+set first_cascode [expr {$slot0 + 0.46}]
+set cascode_gap [expr {$cascode_pitch - 3.27}]
+dummy xdc_l [expr {$first_cascode - $cascode_gap - 1.78}] $y 6.75 1.2 $tap_y
+set last_end [expr {$first_cascode + 17 * $cascode_pitch + 3.27}]
+set right_dummy [expr {$last_end + $cascode_gap}]
+dummy xdc_r $right_dummy $y 6.75 1.2 $tap_y
+
+foreach d $row3_order j {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
+    set x [expr {$first_cascode + $j * $cascode_pitch}]
+    set name [lindex $names $d]
+    set half [expr {$j < 9 ? "a" : "b"}]
+    device xc${name}_$half $x $y 6.75 1.2 2
+
+    # Join the outer columns (source) and drop to the nb track
+    set left [column $x 1.2 0]
+    set middle [column $x 1.2 1]
+    set right [column $x 1.2 2]
+    rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$left + 0.115}] [expr {$y + 0.2}]
+    rect m1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y + 0.2}]
+    rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y - 0.1}]
+    set sy [expr {$y - 0.25}]
+    via1 $middle $sy
+    vline $middle $sy $nb_track($d)
+    via2 $middle $nb_track($d)
+    lappend nb_x($d) $middle
+
+    # Take the middle column (drain) up to its output track or vbias
+    set dy [expr {$y + 1.0}]
+    via1 $middle $dy
+    vline $middle $dy $out_track($d)
+    via2 $middle $out_track($d)
+    lappend out_x($d) $middle
+}
+
+# Draw the vcas gate strap
+rect m1 [expr {$first_cascode + 0.03}] [expr {$y + 7.04}] [expr {$last_end - 0.03}] [expr {$y + 7.46}]
+
+# Draw the gate device beyond the right dummy, level with the row's top
+set gate_x [expr {$right_dummy + 1.78 + $gap}]
+set gate_y [expr {$y + 6.75 - 0.7}]
+device xgate $gate_x $gate_y 0.7 1.2 1
+set gate_left [column $gate_x 1.2 0]
+set gate_right [column $gate_x 1.2 1]
+rect m1 [expr {$gate_x + 1.3}] [expr {$gate_y + 0.6}] [expr {$gate_right + 0.115}] [expr {$gate_y + 1.21}]
+rect m1 [expr {$gate_x + 0.31}] [expr {$gate_y + 0.99}] [expr {$gate_x + 1.47}] [expr {$gate_y + 1.41}]
+set strap_y [expr {$y + 7.25}]
+set gate_via_x [expr {$gate_x + 0.89}]
+via1 $gate_via_x $strap_y
+set strap_via_x [expr {$last_end - 0.3}]
+via1 $strap_via_x $strap_y
+rect m2 [expr {$strap_via_x - 0.18}] [expr {$strap_y - 0.21}] $right_edge [expr {$strap_y + 0.21}]
+
+# Route the gate device's source to the ncopy track
+set gy [expr {$gate_y + 0.48}]
+via1 $gate_left $gy
+vline $gate_left $gy $ncopy_track
+via2 $gate_left $ncopy_track
+lappend ncopy_x $gate_left
+
+# Join vbias over the left dummies to both straps and the replica's track
+puts "routing vbias and the tracks"
+set vbias_x 2.18
+foreach row {1 2} {
+    set sy [expr {[set row${row}_y] + 8.0}]
+    set vx [expr {$slot0 + 0.4}]
+    via1 $vx $sy
+    rect m2 [expr {$vbias_x - 0.18}] [expr {$sy - 0.21}] $vx [expr {$sy + 0.21}]
+}
+vline $vbias_x [expr {$row1_y + 8.0}] $vbias_track
+via2 $vbias_x $vbias_track
+lappend out_x(8) $vbias_x
+
+# Draw every track between its end vias
+for {set d 0} {$d < 9} {incr d} {
+    set xs [lsort -real $nb_x($d)]
+    track $nb_track($d) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+set xs [lsort -real $ncopy_x]
+track $ncopy_track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+for {set d 0} {$d < 8} {incr d} {
+    set xs [lsort -real $out_x($d)]
+    track $out_track($d) [expr {[lindex $xs 0] - 0.2}] $right_edge
+}
+set xs [lsort -real $out_x(8)]
+track $vbias_track $left_edge [expr {[lindex $xs end] + 0.2}]
+
+# Label the ports on metal, in the schematic's order
+puts "labelling ports"
+pin vss m1 $left_edge $bottom_edge [expr {$left_edge + 0.5}] [expr {$row1_y - 0.5}] 1
+pin vbias m3 $left_edge [expr {$vbias_track - 0.2}] [expr {$left_edge + 0.4}] [expr {$vbias_track + 0.2}] 2
+pin vcas m2 [expr {$right_edge - 0.4}] [expr {$strap_y - 0.21}] $right_edge [expr {$strap_y + 0.21}] 3
+for {set d 0} {$d < 8} {incr d} {
+    pin out$d m3 [expr {$right_edge - 0.4}] [expr {$out_track($d) - 0.2}] $right_edge [expr {$out_track($d) + 0.2}] [expr {$d + 4}]
+}
+
+# Check and write the cell
+select top cell
+puts "cell size [magic::i2u [box width]] um x [magic::i2u [box height]] um"
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "magic drc errors: $errors"
+writeall force
+gds write gaibias_core.gds
+puts "wrote [file join $outdir gaibias_core.gds]"
+quit -noprompt

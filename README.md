@@ -55,7 +55,8 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | command | what it does |
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
-| `make test` | regenerates the trim netlist and checks it is unchanged, runs the known-answer tests of the bench measurements, then runs `signoff run signoff/gaibias.toml` |
+| `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
+| `make test` | regenerates the trim netlist and checks it is unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
@@ -67,11 +68,12 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 |---|---|
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/trim_netlist.py` | types out `netlist/gaibias_trim.spice`, whose 78 unit cells repeat |
+| `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
 | `benches/` | one ngspice deck for each row, and the shared standard load and trim drive |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements, their stand-in top in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the core layout |
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the drawn and extracted core, the datasheet, the runs at the crossings outside CI, and the planted faults of the model and the layout.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the extracted core in the rows of `signoff/gaibias.toml`, the datasheet, the runs at the crossings outside CI, and the planted fault of the model.
