@@ -13,7 +13,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUTPUT = "build/crossings.rst"
-WORKERS = 2
+WORKERS = 3
+JOBS = 2
 
 # benches and the blocks that each one exercises
 BENCHES = {
@@ -27,6 +28,9 @@ BENCHES = {
 
 # figures printed without a row
 NOTED = {"trim.trim_code": "trimmed code"}
+
+# families of figures printed without a row, reported by their least value
+LEAST = {"op": ("margin_", "least Vds - Vdsat of the reference, bias and trim devices, mV")}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
@@ -127,7 +131,7 @@ def simulate(config, name, bench, corner, keep):
     """Run one bench at one crossing and return its run logs by run folder."""
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
     shutil.rmtree(folder, ignore_errors=True)
-    command = ["signoff", "sim", config, bench, "--corner", corner]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", str(JOBS)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
     if "SIGNOFF ERROR" in result.stdout + result.stderr:
         print(f"  {bench}: signoff could not run it, see build/crossings/{corner}/{bench}/signoff.log", flush=True)
@@ -182,6 +186,8 @@ def write_table(path, config, corners, spec, results):
         body.append([row["name"], limit_text(row)] + cells)
     for figure, label in NOTED.items():
         body.append([label, "not a row"] + [results[corner].get(figure, "no figure") for corner in names])
+    for bench, (_, label) in LEAST.items():
+        body.append([label, "not a row"] + [results[corner].get("least:" + bench, "no figure") for corner in names])
     lines += grid(["row", "limit"] + names, body)
     lines += ["", "Misses", "------", ""]
     if misses:
@@ -261,6 +267,13 @@ def main():
                     values = sorted({value for _, figures, _ in parsed.values()
                                      for value in figures.get(figure.split(".")[1], [])})
                     results[name][figure] = ", ".join(f"{value:g}" for value in values) or "no figure"
+            if bench in LEAST:
+                prefix = LEAST[bench][0]
+                found = [(float(match.group(2)), match.group(1)) for text in logs.values()
+                         for match in map(FIGURE.match, text.splitlines())
+                         if match and match.group(1).startswith(prefix)]
+                results[name]["least:" + bench] = (f"{min(found)[0]:.4g} ({min(found)[1][len(prefix):]})"
+                                                   if found else "no figure")
             verdicts = [results[name][row["name"]] for row in rows]
             missed = sum(1 for met, _ in verdicts if not met)
             print(f"  {bench}: {len(logs)} runs, {len(rows) - missed} of {len(rows)} rows met", flush=True)

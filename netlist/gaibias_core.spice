@@ -1,10 +1,20 @@
-* gaibias output array
+* gaibias core
 
-.subckt gaibias_outputs vss vbias vcas out0 out1 out2 out3 out4 out5 out6 out7
-* Bottom devices are 30 um by 4 um, for an overdrive of 0.1 V at 10 uA and
-* 120 um2 of gate against mismatch. Cascodes are 27 um by 1.2 um, three times
-* the bottom's W/L, so their own saturation voltage stays near 70 mV.
-* Each device is its own instance so that each draws its own mismatch.
+.subckt gaibias_core vss vbias vcas out0 out1 out2 out3 out4 out5 out6 out7
+* Bottoms are 30 by 4 um in 4 fingers, for an overdrive of 0.1 V at 10 uA and
+* 120 um2 of gate against mismatch. Cascodes are 27 by 1.2 um in 4 fingers,
+* three times the bottom's W/L. Each device is its own instance so that each
+* draws its own mismatch.
+
+* replica bottom and cascode, the cascode's drain closes the vbias loop
+xrb nrb vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xrc vbias vcas nrb vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
+
+* gate device, 0.7 by 1.2 um, at about 20 times the cascode's current density
+xgate vcas vcas ncopy vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.2 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* triode copy of the bottom, 24 by 4 um, below its knee at code 15
+xcopy ncopy vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * output 0
 xb0 nb0 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16

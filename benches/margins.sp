@@ -1,0 +1,66 @@
+* gaibias margins of the core devices, schematic runs only
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+
+vsupply vdd 0 {vdd}
+vload vload 0 1.8
+xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+* The core is drawn and its extracted devices are renumbered, so no row
+* reads this bench. make margins runs it with --schematic at the three
+* corners and prints each core device's drain voltage beyond saturation, in
+* mV, at both ends and the middle of the trim range. The triode copy is
+* meant to sit below its knee and prints its Vds over Vdsat instead.
+.control
+set num_threads=1
+foreach code 8 0 15
+  alterparam code=$code
+  reset
+  op
+  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let working = abs(injector) lt 1e-7
+  foreach k 0 1 2 3 4 5 6 7
+    if i(vs$k) lt 2.5e-6
+      let working = 0
+    end
+  end
+  if working eq 0
+    echo "working state not reached at code $code: no figures"
+    quit 1
+  end
+  let margin = (@m.xdut.xcore.xrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xrb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_replica_bottom_code{$code}_mv = $&margin"
+  let margin = (@m.xdut.xcore.xrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xrc.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_replica_cascode_code{$code}_mv = $&margin"
+  let margin = (@m.xdut.xcore.xgate.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgate.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_gate_code{$code}_mv = $&margin"
+  let ratio = @m.xdut.xcore.xcopy.msky130_fd_pr__nfet_01v8[vds] / @m.xdut.xcore.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "copy_vds_over_vdsat_code{$code} = $&ratio"
+  foreach k 0 1 2 3 4 5 6 7
+    let margin = (@m.xdut.xcore.xb{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xb{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+    echo "margin_bottom{$k}_code{$code}_mv = $&margin"
+    let margin = (@m.xdut.xcore.xc{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xc{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+    echo "margin_cascode{$k}_code{$code}_mv = $&margin"
+  end
+end
+.endc
+.end

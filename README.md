@@ -55,7 +55,8 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | command | what it does |
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
-| `make test` | regenerates the trim netlist and checks it is unchanged, runs the known-answer tests of the bench measurements, then runs `signoff run signoff/gaibias.toml` |
+| `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
+| `make test` | regenerates the mirror netlists and checks they are unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
 | `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, about 8 minutes on two cores), judges every figure against its row and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
@@ -69,11 +70,12 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
 | `scripts/crossings.py` | runs the benches at the crossings and tabulates their figures against the rows |
+| `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
 | `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and of the crossings script, their stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the generated crossings table |
+| `doc/` | the design review table, the design notes, the core layout and the generated crossings table |
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the drawn and extracted core, the datasheet, the runs at the crossings outside CI, and the planted faults of the model and the layout.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the extracted core in the rows of `signoff/gaibias.toml`, the datasheet, the runs at the crossings outside CI, and the planted fault of the model.
