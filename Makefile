@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all op netlist layout test benches-test signoff signoff-core crossings clean
+.PHONY: all op netlist layout test benches-test signoff signoff-core crossings margins clean
 
 all: op
 
@@ -60,6 +60,12 @@ crossings:
 
 signoff-core:
 	$(SIGNOFF) run signoff/gaibias_core.toml
+
+# device margins of the drawn core, on its schematic, outside CI
+margins:
+	rm -rf build/signoff/gaibias.sim.margins
+	$(SIGNOFF) sim $(CONFIG) margins --schematic --samples 0
+	python3 scripts/margins.py
 
 clean:
 	rm -rf build
