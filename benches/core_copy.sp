@@ -2,9 +2,9 @@
 
 .include $ROOT/netlist/gaibias_core.spice
 
-* The gate branch of the trim mirror carries 0.575 to 0.606 of irep over the
-* three corners (0.594 at typical, code 8), so the bench feeds 0.59 of irep.
-.param irep=10u igate_ratio=0.59
+* The gate branch of the trim mirror carries 0.481 to 0.528 of irep over the
+* three corners (0.508 at typical, all codes), so the bench feeds 0.51 of irep.
+.param irep=10u igate_ratio=0.51
 
 * Each trim output is a current source with a 50 MOhm output resistance to the
 * supply, read through a 0 V source at the core's pin.

@@ -3,6 +3,7 @@
 .include $ROOT/netlist/gaibias.spice
 .include $ROOT/benches/fixture.spice
 .param code=8
+.param added=0
 
 vsupply vdd 0 {vdd}
 vload vload 0 1.8
@@ -29,7 +30,7 @@ xl7 load7 vload standard_load
 * ac injection at the replica loop's nodes, dc addition into m1's branch
 iinjvbias 0 xdut.vbias dc 0 ac 0
 iinjvcas 0 xdut.vcas dc 0 ac 0
-iaddvbn 0 xdut.vbn dc 0
+iaddvbn 0 xdut.vbn dc 0 pwl(0 0 5u 0 15u {added} 60u {added})
 
 .control
 set num_threads=1
@@ -112,14 +113,24 @@ foreach node vbias vcas
   set impedances = ( $impedances "$&impedance" )
 end
 
-* add 1% of m1's current into vbn and read the output current again
-alter iaddvbn dc=$added_text
-op
+* Add 1% of m1's current into vbn as a ramp in a transient run, so that the
+* circuit follows its working state. A fresh operating point with the added
+* current can land on a state that exists only because of it, with vbn held
+* up by the added current while the reference is off (seen at ff, 125 C,
+* 1.62 V).
+alterparam added=$added_text
+reset
+option temp=$run_temp_text
+option method=gear
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+tran 50n 60u
 let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let last = length(injector) - 1
+let working = abs(injector[last]) lt 1e-7
 foreach k 0 1 2 3 4 5 6 7
-  let current = i(vs$k) * 1e6
-  if current lt 5 or current gt 20
+  let current = i(vs$k)
+  let current_ua = current[last] * 1e6
+  if current_ua lt 5 or current_ua gt 20
     let working = 0
   end
 end
@@ -127,8 +138,16 @@ if working eq 0
   echo "working state lost with the added current: no figures"
   quit 1
 end
-let moved_mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-let sensitivity = (moved_mean / $base_mean_text - 1) / 0.01
+let total = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
+meas tran before find total at=4u
+meas tran late find total at=50u
+meas tran moved_mean find total at=60u
+* the added current must have settled, to 0.01% of the output, by 50 us
+if abs(moved_mean / late - 1) gt 1e-4
+  echo "output still moving at the end of the run: no figures"
+  quit 1
+end
+let sensitivity = (moved_mean / before - 1) / 0.01
 let loop_gain = sensitivity / (1 + sensitivity)
 
 * print the figures

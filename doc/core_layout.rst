@@ -39,7 +39,7 @@ out0 to out7  met3   right edge, one track each over the cascode row
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_core.toml``, on the extracted netlist with wiring capacitance (397 fF).
+The figures come from ``signoff run signoff/gaibias_core.toml`` of 2026-12-25, on the extracted netlist with wiring capacitance (397 fF). ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs; ``doc/margins.rst`` gives the core devices' margins on the schematic.
 
 ==========================================  ===========  ===========================================
 check                                       limit        result
@@ -47,12 +47,12 @@ check                                       limit        result
 size                                                     105.4 um by 28.9 um (3076 um2 with implants)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
 LVS against the schematic                   match        20 devices and 11 ports match
-copy error, 0.4 to 1.5 V, typical           1%           0.040%
-copy error, slow_cold                       1%           0.042%
-copy error, fast_hot                        1%           0.083%
+copy error, 0.4 to 1.5 V, typical           1%           0.047%
+copy error, slow_cold                       1%           0.049%
+copy error, fast_hot                        1%           0.052%
 ==========================================  ===========  ===========================================
 
-The copy error is the largest deviation of an output current from the current that enters vbias, with every output swept from 0.4 to 1.5 V. ``benches/core_copy.sp`` feeds 10 uA into vbias and 5.9 uA into vcas, the share of the trim mirror's gate branch, each from a current source with 50 MOhm to the supply. With 2.75 uA into vcas the error is still 0.12 to 0.21%.
+The copy error is the largest deviation of an output current from the current that enters vbias, with every output swept from 0.4 to 1.5 V. ``benches/core_copy.sp`` feeds 10 uA into vbias and 5.1 uA into vcas, the trim mirror's gate branch at typical (0.48 to 0.53 of irep over the three corners and codes 0, 8 and 15, read from the gate device's and the replica cascode's currents in schematic op runs of the whole circuit), each from a current source with 50 MOhm to the supply.
 
 Rebuilding
 ----------
