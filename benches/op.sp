@@ -53,9 +53,10 @@ end
 let injector_na = injector * 1e9
 echo "injector_na = $&injector_na"
 
-* compare the sense current with the pull-up current
+* compare the current of one m1 unit, which the sense device copies, with
+* the pull-up current
 let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
-let sense_ratio = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] / 4 / pullup
+let sense_ratio = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] / pullup
 echo "sense_ratio = $&sense_ratio"
 
 * print drain voltages beyond saturation, in mV, for the reference, its

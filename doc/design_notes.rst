@@ -37,7 +37,7 @@ Reference cascodes at fast_hot
    The low-voltage cascodes of M4 and M1 took their bias from diodes fed by uncascoded lvt sources. At fast_hot the lvt threshold falls to 0.14 V and the mirror runs at 0.29 V, so the M4 and M1 cascodes worked in triode (-343 and -100 mV). Each cascode bias is now a diode at its cascodes' current density over a res_high_po resistor, fed from eight mirror units. The resistor drop goes as I R, which tracks the overdrive of every device that this constant-gm loop biases, so the margin above Vdsat follows the saturation voltage from slow_cold to fast_hot. The op bench prints every reference cascode's margin at codes 0, 8 and 15 (at typical, M1 cascode 370 mV, M4 cascode 354 mV, M3 83 mV, M4 79 mV).
 
 Start-up with the larger mirror
-   The 32-unit mirror puts tens of picofarads on vbp, and the start-up sense device, sized against the first M1, no longer matched M1's new unit. The sense device is now a quarter of one M1 unit in width at the same length (1.5 um by 6 um), so it carries a fixed fraction of M1's current at every corner; the op bench prints that current over the pull-up's (12.3 at typical). With the 0.5 um by 4 um injector, ``signoff sim signoff/gaibias.toml startup`` at the three corners met startup_time (10.66 us worst, slow_cold), but the outputs overshot their final current by up to 112% at typical and 172% at slow_cold after release from the held zero-current state: the injector pulled the large vbp node far past its working level before the sense device saw M1's current. The injector is now 16 um long. The same command then gives t90 of 9.03 to 11.76 us and an overshoot of 8.3% at most (slow_cold, held case), and with 30 fixed mismatch seeds at typical (``--samples 30``) t90 of 9.60 to 11.67 us and an overshoot of 0.09% at most. No row bounds the overshoot; the datasheet is to state it.
+   The 32-unit mirror puts tens of picofarads on vbp. With the first start-up devices (a 0.5 um by 4 um injector), ``signoff sim signoff/gaibias.toml startup`` at the three corners met startup_time (10.66 us worst, slow_cold), but after release from the held zero-current state the outputs overshot their final current by 112% at typical and 172% at slow_cold: the injector pulled the large vbp node far past its working level before the sense device saw M1's current. The injector is now 16 um long, and the sense device is one M1 unit (6 um by 6 um), which also keeps the sense current 18 times the pull-up's at slow_cold and 1.98 V, where a quarter unit had left 4.5 (``signoff sim signoff/gaibias.toml op --corner slow_cold --at vdd=1.98``). The same start-up command now gives t90 of 9.47 to 12.13 us and an overshoot below 0.002% at the three corners, and with 30 fixed mismatch seeds at typical (``--samples 30``) t90 of 9.88 to 11.94 us. The sense device carries only the pull-up's current in the working state, so the quiescent current stays 43.5 uA.
 
 Benches
 -------
