@@ -10,7 +10,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 all: op
 
-op: netlist
+op: netlist layout
 	$(SIGNOFF) sim $(CONFIG) op --corner typical
 	@grep -h '^iout_ua' build/signoff/gaibias.sim.op/spec/op/typical/run.log
 

@@ -19,23 +19,29 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25 on the schematic netlists of `netlist/` (no block is drawn yet). Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance; the start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`. Limits are the specification's.
 
 | row | limit | result | where |
 |---|---|---|---|
-| output current at code 8, typical | 9.5 to 10.5 uA | 9.997 uA | typical |
-| output current at code 8, every corner | 5 to 20 uA | 6.92 to 17.68 uA | slow_cold, fast_hot |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.918 to 10.007 uA (codes 14, 8 and 1) | fast_hot process at 1.62 V |
-| compliance error, 0.4 to 1.5 V | 1% | 0.046% | slow_cold |
-| output resistance at 0.6 V | above 20 MOhm | 72.9 MOhm worst | fast_hot |
-| output mismatch sigma, 40 seeds | 1.5% | 0.47% at code 0, 0.41% at code 15 | typical |
-| supply change, 1.62 to 1.98 V | 2% | 0.72% worst | fast_hot |
-| start-up, 10 us ramp | 20 us | 10.16 us worst (held case), 8.41 us from a plain ramp | slow_cold |
-| quiescent current, code 15 | 60 uA | 35.2 uA | typical |
-| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.16% | all process corners |
+| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.05 uA | slow_cold, fast_hot |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V |
+| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold |
+| output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot |
+| output mismatch sigma, 40 seeds | 1.5% | 0.45% at code 15, 0.51% at code 0 | typical |
+| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold |
+| start-up, 10 us ramp | 20 us | 12.13 us worst (held case), 10.59 us from a plain ramp | fast_hot, slow_cold |
+| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner |
+| reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot |
+| quiescent current, code 15 | 60 uA | 43.5 uA | typical |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners |
 | model agreement | 3% | not built | |
 
-The project's own trim rows hold the code direction, the binary weights and the reach of the trim range: code 0 gives 0.750 and code 15 gives 1.218 of the code 8 current at every process corner.
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples at the slow_cold and fast_hot processes trim to 9.73 to 10.28 uA. The untrimmed current at code 8 has a mismatch sigma of 1.17% (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`).
+
+The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
+
+![core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -57,7 +63,8 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
 | `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
 | `make test` | regenerates the mirror netlists and checks they are unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
-| `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, about 8 minutes on two cores), judges every figure against its row and writes `doc/crossings.rst` |
+| `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
+| `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, with three benches at a time on two cores each), judges every figure against its row and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
@@ -70,12 +77,13 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
 | `scripts/crossings.py` | runs the benches at the crossings and tabulates their figures against the rows |
+| `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
 | `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and of the crossings script, their stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the core layout and the generated crossings table |
+| `doc/` | the design review table, the design notes, the core layout, and the generated crossings and core-margins tables |
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model and its agreement row, the extracted core in the rows of `signoff/gaibias.toml`, the datasheet, the runs at the crossings outside CI, and the planted fault of the model.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model with its agreement row and noise, the datasheet, and the planted fault of the model.
