@@ -61,5 +61,5 @@ Dead circuit under a planted fault
    With the injector disabled the start-up bench stopped without a figure, and a run without a figure counts as a crash, not as a caught fault. A case that ends outside the working state now reports the run's length (60 us) as a lower bound of t90, which fails the row.
 
 False operating point of the loop-gain run
-   The stability bench first added 1% of M1's current at vbn and ran a fresh operating point. At ff, 125 C and 1.62 V (a crossing of ``make crossings``) that operating point landed on a state that exists only with the added current: the reference off, vbp at 1.60 V, the cascode bias dead, and vbn held at 1.71 V by the added current alone, with every output at 0.02 uA. The bench stopped on its working-state check, as it must. The added current now ramps in over 10 us in a gear transient that starts from the working state, and the output is read 45 us later; the run fails unless the output has settled to 0.01% between 50 and 60 us. At the three corners the loop gain is unchanged to four digits (0.58419 against 0.58422 at fast_hot).
+   The stability bench first added 1% of M1's current at vbn and ran a fresh operating point. At ff, 125 C and 1.62 V (a crossing of ``make crossings``) that operating point landed on a state that exists only with the added current: the reference off, vbp at 1.60 V, the cascode bias dead, and vbn held at 1.71 V by the added current alone, with every output at 0.02 uA. The bench stopped on its working-state check, as it must. The added current now ramps in over 10 us in a gear transient that starts from the working state, and the output is read 45 us later; the run fails unless the output has settled to 0.01% between 50 and 60 us. At the three corners the loop gain is unchanged to four digits (0.58419 against 0.58422 at fast_hot), and the project row loop_gain_low_supply keeps the crossing in CI (0.585).
 

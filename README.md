@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners |
 | model agreement | 3% | not built | |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples at the slow_cold and fast_hot processes trim to 9.73 to 10.28 uA. The untrimmed current at code 8 has a mismatch sigma of 1.17% (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples at the slow_cold and fast_hot processes trim to 9.73 to 10.28 uA. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 1.17% (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`).
 
 The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
