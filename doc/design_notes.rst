@@ -63,3 +63,6 @@ Dead circuit under a planted fault
 False operating point of the loop-gain run
    The stability bench first added 1% of M1's current at vbn and ran a fresh operating point. At ff, 125 C and 1.62 V (a crossing of ``make crossings``) that operating point landed on a state that exists only with the added current: the reference off, vbp at 1.60 V, the cascode bias dead, and vbn held at 1.71 V by the added current alone, with every output at 0.02 uA. The bench stopped on its working-state check, as it must. The added current now ramps in over 10 us in a gear transient that starts from the working state, and the output is read 45 us later; the run fails unless the output has settled to 0.01% between 50 and 60 us. At the three corners the loop gain is unchanged to four digits (0.58419 against 0.58422 at fast_hot), and the project row loop_gain_low_supply keeps the crossing in CI (0.585).
 
+Planted start-up fault voided a run
+   With the injector's gate tied to vss (the planted fault no_injector), the operating point at fast_hot landed on the zero-current state, and the start-up bench stopped there without a figure. signoff counts a run without a figure as an error, so the fault was not seen to fail startup_time. An operating point outside the working state means that the start-up leaves that state a solution, which is itself a start-up failure, so the bench now reports the run's length (60 us) as t90 for every output of both cases, and the row fails. A known-answer test with a dead output and one with the injector on reads those 60 us.
+

@@ -81,6 +81,14 @@ def test_startup_that_never_arrives_reports_the_run_length():
 
 
 @pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+def test_startup_fails_from_an_operating_point_outside_the_working_state(fault):
+    code, figures = simulate("startup", STAND_IN, {fault: 1})
+    assert code == 0
+    assert figures["t90_us"] == [60.0] * 16
+    assert "overshoot_pct" not in figures
+
+
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
 def test_no_figures_outside_the_working_state(fault):
     for bench in ("op", "match", "supply"):
         code, figures = simulate(bench, STAND_IN, {fault: 1})
