@@ -28,7 +28,7 @@ Supply change of the cascode-bias branches
    The cascode-bias branches are fed by uncascoded lvt sources on vbp, whose current changes by 8% from 1.62 to 1.98 V. That moved vbnc and vbpc by 13 mV and changed the M3 to M4 ratio, so the current moved by 1.9% at slow_cold. A longer source (6 um) starved the nmos cascode bias and put M2 in triode. The fix is a low-voltage cascode on M1 and on M4, so that M1 and M2, and M3, M4 and the trim units, each share one drain voltage and a shift of vbnc or vbpc cancels in the ratio. The change is now 0.3 to 0.7%.
 
 Mismatch of the reference mirror
-   The first mirror and trim units were 2.4 um by 1.8 um pfet_01v8_lvt in moderate inversion, about 7% current mismatch a unit, and the beta multiplier doubles the M3 to M4 ratio error. Thirty fixed seeds at typical gave an untrimmed sigma of 4.2% at code 8; at ss with the resistor high, 3 of 30 trimmed samples stayed below 9.5 uA, and 5 of 30 samples had a step above 5%. The unit is now 1.2 um by 12 um (gm/I near 5.5 /V, about 1.6% a unit), M3 and M4 are 32 units each at 0.31 uA a unit, M1 is four 6 um by 6 um nmos units (inversion coefficient near 3, so the process spread stays inside the trim range) and M2 is sixteen. ``signoff sim signoff/gaibias.toml op --corner typical --samples 30`` now gives an untrimmed sigma of 1.17% at code 8 (9.656 to 10.232 uA, all eight outputs of 30 samples). ``signoff sim signoff/gaibias.toml steps trim --samples 40`` gives a worst step of 4.32% over 40 samples at typical and trimmed currents of 9.82 to 10.24 uA at slow_cold (codes 13 to 15) and 9.74 to 10.28 uA at fast_hot (codes 1 and 2), at 27 C and 1.8 V. The project rows trim_step_mismatch and trimmed_mismatch keep these cases in CI.
+   The first mirror and trim units were 2.4 um by 1.8 um pfet_01v8_lvt in moderate inversion, about 7% current mismatch a unit, and the beta multiplier doubles the M3 to M4 ratio error. Thirty fixed seeds at typical gave an untrimmed sigma of 4.2% at code 8; at ss with the resistor high, 3 of 30 trimmed samples stayed below 9.5 uA, and 5 of 30 samples had a step above 5%. The unit is now 1.2 um by 12 um (gm/I near 5.5 /V, about 1.6% a unit), M3 and M4 are 32 units each at 0.31 uA a unit, M1 is four 6 um by 6 um nmos units (inversion coefficient near 3, so the process spread stays inside the trim range) and M2 is sixteen. ``signoff sim signoff/gaibias.toml op --corner typical --samples 30`` then gave an untrimmed sigma of 1.17% at code 8 (9.656 to 10.232 uA, all eight outputs of 30 samples, every block on its schematic). On the present design, with the core extracted and the start-up's sense device one M1 unit, the same command gives 0.99% (9.70 to 10.22 uA); the seeds fall on other devices when the device list changes, and a sigma from 30 samples is uncertain by about 13% of itself. ``signoff sim signoff/gaibias.toml steps trim --samples 40`` gives a worst step of 4.32% over 40 samples at typical and trimmed currents of 9.82 to 10.24 uA at slow_cold (codes 13 to 15) and 9.74 to 10.28 uA at fast_hot (codes 1 and 2), at 27 C and 1.8 V. The project rows trim_step_mismatch and trimmed_mismatch keep these cases in CI.
 
 Drain switches of the trim mirror
    A pfet_01v8 switch in series with each switched group's drain needs about 1.3 V of gate drive. At code 15 the switched cascodes kept 14 mV of Vds - Vdsat at slow_cold and -143 mV at ff, 125 C and 1.62 V. The switches now act on the unit gates: a transmission gate of lvt devices passes vbp to a group's gates when its bit is high, and a pull-up holds them at vdd when it is low. The drains stay on vbias through their cascodes, so a unit and its cascode see the same voltages whatever the code. The op bench prints one switched unit and cascode per group at code 15 (83 and 679 mV at typical).

@@ -102,7 +102,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - high
      - Mirror and trim units of 1.2 um by 12 um pfet_01v8_lvt (about 1.6% a unit), 32 per side; M1 four and M2 sixteen 6 um by 6 um nmos units.
      - project row trimmed_mismatch, 30 seeds at slow_cold and fast_hot, 27 C, 1.8 V
-     - untrimmed sigma 1.17% at code 8 (``signoff sim signoff/gaibias.toml op --corner typical --samples 30``); trimmed 9.73 to 10.28 uA, codes 13 to 15 at slow_cold and 1 to 2 at fast_hot
+     - untrimmed sigma 0.99% at code 8 (``signoff sim signoff/gaibias.toml op --corner typical --samples 30``, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.78 to 10.23 uA at slow_cold and 9.73 to 10.28 uA at fast_hot
    * - S2
      - 5 of 30 samples with a step above 5% (5.64%).
      - high

@@ -19,25 +19,25 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance; the start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance; the start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
 
-| row | limit | result | where |
-|---|---|---|---|
-| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical |
-| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.05 uA | slow_cold, fast_hot |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V |
-| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold |
-| output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot |
-| output mismatch sigma, 40 seeds | 1.5% | 0.45% at code 15, 0.51% at code 0 | typical |
-| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold |
-| start-up, 10 us ramp | 20 us | 12.13 us worst (held case), 10.59 us from a plain ramp | fast_hot, slow_cold |
-| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner |
-| reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot |
-| quiescent current, code 15 | 60 uA | 43.5 uA | typical |
-| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners |
-| model agreement | 3% | not built | |
+| row | limit | result | where | run | netlist |
+|---|---|---|---|---|---|
+| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | core extracted, rest schematic |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.05 uA | slow_cold, fast_hot | signoff run | core extracted, rest schematic |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
+| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core extracted, rest schematic |
+| output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
+| output mismatch sigma, 40 seeds | 1.5% | 0.45% at code 15, 0.51% at code 0 | typical | signoff run | core extracted, rest schematic |
+| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp | 20 us | 12.13 us worst (held case), 10.59 us from a plain ramp | fast_hot, slow_cold | signoff run | core extracted, rest schematic |
+| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
+| reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
+| quiescent current, code 15 | 60 uA | 43.5 uA | typical | signoff run | core extracted, rest schematic |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners | signoff run | core extracted, rest schematic |
+| model agreement | 3% | not built | | | |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples at the slow_cold and fast_hot processes trim to 9.73 to 10.28 uA. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 1.17% (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples trim to 9.78 to 10.23 uA at the slow_cold process and 9.73 to 10.28 uA at the fast_hot process, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic).
 
 The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
