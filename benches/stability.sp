@@ -77,9 +77,7 @@ if working eq 0
   quit 1
 end
 
-* read m1's current and the output current before any addition
-let base_mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-set base_mean_text = "$&base_mean"
+* read m1's current, 1% of which the loop-gain run adds at vbn
 let m1_current = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_3.msky130_fd_pr__nfet_01v8[id]
 let added = 0.01 * m1_current
 set added_text = "$&added"
