@@ -44,7 +44,7 @@ The figures come from ``signoff run signoff/gaibias_core.toml`` of 2026-12-25, o
 ==========================================  ===========  ===========================================
 check                                       limit        result
 ==========================================  ===========  ===========================================
-size                                                     105.4 um by 28.9 um (3076 um2 with implants)
+size                                                     105.6 um by 29.1 um (3076 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
 LVS against the schematic                   match        20 devices and 11 ports match
 copy error, 0.4 to 1.5 V, typical           1%           0.047%
