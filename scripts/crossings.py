@@ -272,7 +272,8 @@ def main():
                 found = [(float(match.group(2)), match.group(1)) for text in logs.values()
                          for match in map(FIGURE.match, text.splitlines())
                          if match and match.group(1).startswith(prefix)]
-                results[name]["least:" + bench] = (f"{min(found)[0]:.4g} ({min(found)[1][len(prefix):]})"
+                value, figure = min(found, default=(None, None))
+                results[name]["least:" + bench] = (f"{value:.4g} ({figure[len(prefix):]})"
                                                    if found else "no figure")
             verdicts = [results[name][row["name"]] for row in rows]
             missed = sum(1 for met, _ in verdicts if not met)
