@@ -66,6 +66,7 @@ end
 
 * sweep every output from 0.4 to 1.5 V against its 1.0 V value
 dc vdrive 0.4 1.5 0.01
+wrdata compliance.txt i(vs0)
 let reference_index = 60
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)

@@ -69,8 +69,9 @@ foreach case 0 1
   * Use gear integration, because the trapezoidal rule rings on the output
   * currents for hundreds of microseconds after a fast edge.
   option method=gear
-  save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  save v(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   tran 20n 60u
+  wrdata startup_case{$case}.txt v(vdd) i(vs0)
 
   * Prove the working state at the end of the run. A case that ends outside
   * it reports the run's length for every output, a lower bound of t90.

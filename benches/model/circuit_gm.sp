@@ -1,0 +1,71 @@
+* gaibias whole circuit, output gm against vbias
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param vbias_cold=0.66 vbias_room=0.63 vbias_hot=0.6
+.csparam vbias_cold={vbias_cold}
+.csparam vbias_room={vbias_room}
+.csparam vbias_hot={vbias_hot}
+
+* code 8 on the trim pins through 1 kOhm, outputs into standard loads through 0 V sources
+vsupply vdd 0 {vdd}
+vload vload 0 1.8
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 {vdd}
+rbit0 bit0 trim0 1k
+rbit1 bit1 trim1 1k
+rbit2 bit2 trim2 1k
+rbit3 bit3 trim3 1k
+xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+* forces the core's vbias net in steps of 1 mV about its free value
+vforce xdut.vbias 0 0.63
+
+.control
+set num_threads=1
+
+* output 0 current at vbias 0.5 mV below and above its free value
+foreach celsius -40 27 125
+  option temp=$celsius
+  if $celsius eq -40
+    let center = vbias_cold
+  end
+  if $celsius eq 27
+    let center = vbias_room
+  end
+  if $celsius eq 125
+    let center = vbias_hot
+  end
+  echo "gm_temp = $celsius"
+  foreach offset -0.5m 0.5m
+    let vbias = center + $offset
+    set vbias_text = "$&vbias"
+    alter vforce dc = $vbias_text
+    op
+    let output = i(vs0)
+    echo "gm_vbias = $&vbias"
+    echo "gm_iout = $&output"
+  end
+end
+.endc
+.end
