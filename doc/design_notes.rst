@@ -66,3 +66,18 @@ False operating point of the loop-gain run
 Planted start-up fault voided a run
    With the injector's gate tied to vss (the planted fault no_injector), the operating point at fast_hot landed on the zero-current state, and the start-up bench stopped there without a figure. signoff counts a run without a figure as an error, so the fault was not seen to fail startup_time. An operating point outside the working state means that the start-up leaves that state a solution, which is itself a start-up failure, so the bench now reports the run's length (60 us) as t90 for every output of both cases, and the row fails. A known-answer test with a dead output and one with the injector on reads those 60 us.
 
+
+Model
+-----
+
+Loop variable named temp
+   The reference deck's temperature loop used ``temp`` as its variable, which ``option temp`` also sets, and ngspice printed "bad type given for option temp" at some points of the sweep. The loop variable is now ``celsius``, and the model bench fails on any line of a log that begins with "Error".
+
+Trim leakage at fast_hot
+   The first model took each trim ratio against the reference current of the same run and missed the whole circuit by 2.3% at fast_hot. A low bit leaves its transmission gate off with vdd on one side and vbp on the other, and the gate's leakage into vbp lowers the reference current by about 0.4% for each low bit at ff and 125 C. The trim ratio is now taken against the reference alone, and the model fits a leakage share for each low bit (0.69% at fast_hot, zero within 0.002% at the other corners). The worst error is 0.016%. The trim rows hold with this leakage, so the circuit is unchanged.
+
+Body effect in the mismatch model
+   The first mismatch model took the beta multiplier's offset resistance as R + 1/gm2 - 1/gm1 and put the untrimmed sigma at 1.40%, against 0.99% from 30 seeds. M2's source sits on R, so its body effect adds gmb2/gm2 of R. A 1 mV offset on M2's gate in a scratch copy of the reference moved the current by 1.63%, which the corrected formula gives. The model now reads gmb of M2 from the reference run.
+
+White and 1/f fit of the output noise
+   Fitted over 10 Hz to 10 MHz, the two terms gave 3.67 nA rms from 1 kHz to 1 MHz, against 5.32 nA from the spectrum at typical. The spectrum falls as f to the -0.8 at low frequency and has a shelf near 100 kHz from the reference loop, which two terms can't follow over seven decades. The fit now covers 1 kHz to 1 MHz, where the integrated figure is used. It lies within 2 dB of the spectrum there and gives the integrated noise within 0.5%.

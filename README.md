@@ -35,9 +35,12 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
 | quiescent current, code 15 | 60 uA | 43.5 uA | typical | signoff run | core extracted, rest schematic |
 | trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners | signoff run | core extracted, rest schematic |
-| model agreement | 3% | not built | | | |
+| model agreement, codes 0, 8 and 15 | 3% | 0.016% worst | fast_hot | signoff run | core extracted, rest schematic |
+| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% (whole circuit 5.59 to 6.85%) | every corner | signoff run | core extracted, rest schematic |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples trim to 9.78 to 10.23 uA at the slow_cold process and 9.73 to 10.28 uA at the fast_hot process, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples trim to 9.78 to 10.23 uA at the slow_cold process and 9.73 to 10.28 uA at the fast_hot process, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+
+The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.90 pA/rtHz white with a 27 kHz 1/f corner, and 5.34 nA rms from 1 kHz to 1 MHz at typical (4.32 to 6.83 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.98% worst case against 5%), the untrimmed spread and the drift before trim.
 
 The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
@@ -64,6 +67,9 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
 | `make test` | regenerates the mirror netlists and checks they are unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
+| `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
+| `make datasheet` | runs the model, start-up and compliance benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
+| `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
 | `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, with three benches at a time on two cores each), judges every figure against its row and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
@@ -76,14 +82,37 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 |---|---|
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
+| `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white and 1/f noise terms |
+| `benches/model.py`, `benches/model/` | the model bench: its block and whole-circuit decks, run through signoff's header and netlist |
+| `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
 | `scripts/crossings.py` | runs the benches at the crossings and tabulates their figures against the rows |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
 | `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
-| `tests/` | known-answer tests of the bench measurements and of the crossings script, their stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the core layout, and the generated crossings and core-margins tables |
+| `tests/` | known-answer tests of the bench measurements, the crossings script and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| `no_injector` | start-up injector left out | startup_time |
+| `reversed_trim` | trim switches driven by the inverted bits | trim_step |
+| `resistor_width` | reference resistor drawn 2.58 um wide in place of 2.85 um, so the reference and the model's reference current fall from 10.0 to 8.7 uA at typical | function_typical |
+| `core_strap` (core configuration) | vcas strap left out of the core's layout | LVS |
+
+## Release
+
+Both configurations were run with `--release` on 2026-12-25, with `signoff/pending` empty, and the three planted faults of `signoff/gaibias.toml` and the one of `signoff/gaibias_core.toml` each failed their row or check.
+
+| command | verdict |
+|---|---|
+| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed, 18 of 18 rows met |
+| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, 3076.4 um2 |
+
+The release holds the core drawn and extracted. The start-up, reference and trim mirror are still schematic netlists with estimated wire loads.
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built: the Python model with its agreement row and noise, the datasheet, and the planted fault of the model.
+`signoff/pending` is empty. Every row and part of the specification is built and met.
