@@ -172,9 +172,11 @@ def main():
              for current in outputs]
     error = model.error_pct([p for p, _ in pairs], [c for _, c in pairs])
 
-    # replica gm over temperature, from the law and from the circuit
+    # replica gm from the constant-gm law
     model_gm = {temp: model.replica_gm(params, temp) for temp in GM_TEMPS}
     terms = model.mismatch_terms(params, 8, corner_temp)
+
+    # check that the reference resistor makes thermal noise
     resistor_noise = model.interpolate(list(zip(noise["frequencies"], noise["resistor"])), 1e3)
     if not resistor_noise > 0:
         raise SimulationError("res_high_po shows no thermal noise")
