@@ -61,13 +61,12 @@ def simulate(env, name, params=None):
     return figures
 
 
-def read_table(env, name, columns):
+def read_table(path, columns):
     """Read a wrdata file as lists of columns."""
-    path = pathlib.Path(env["SIGNOFF_DIR"]) / name
     rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines()
             if line.strip()]
     if not rows or any(len(row) != 2 * columns for row in rows):
-        raise SimulationError(f"{name} is empty or garbled")
+        raise SimulationError(f"{path.name} is empty or garbled")
     return [[row[0] for row in rows]] + [[row[2 * k + 1] for row in rows] for k in range(columns)]
 
 
@@ -82,28 +81,27 @@ def block_parameters(env, corner_temp):
     """Take each factor's parameters from its block simulation."""
     reference = simulate(env, "reference")
     reference = {name: need(reference, name, 8)
-                 for name in ("temp", "iref", "resistance", "m1_gm", "m2_gm", "m2_gmb",
-                              "m1_gm_id", "m4_gm_id")}
+                 for name in ("temp", "iref", "resistance", "m1_gm", "m2_gm", "m2_gmb")}
 
     # ratio to the reference alone at the corner's temperature
     trim = simulate(env, "trim")
     alone = model.reference_current(reference, corner_temp)
     codes = [int(code) for code in need(trim, "code", 16)]
-    ratios = [irep / alone for irep in need(trim, "irep", 16)]
-    gates = [igate / irep for igate, irep in zip(need(trim, "igate", 16), need(trim, "irep", 16))]
-    trim = dict(model.fit_trim(codes, ratios), codes=codes, ratios=ratios,
+    replicas = need(trim, "irep", 16)
+    gates = [igate / irep for igate, irep in zip(need(trim, "igate", 16), replicas)]
+    trim = dict(model.fit_trim(codes, [irep / alone for irep in replicas]),
                 gate_ratio=gates[codes.index(8)], unit_gm_id=need(trim, "unit_gm_id", 16)[8])
 
-    replica = model.reference_current(reference, corner_temp) * model.trim_ratio(trim, 8)
+    replica = alone * model.trim_ratio(trim, 8)
     core = simulate(env, "core", {"irep": replica, "gate_ratio": trim["gate_ratio"]})
     steps = list(zip(need(core, "gm_vbias", 2), need(core, "gm_iout", 2)))
-    voltages, gains = read_table(env, "copy_gain.txt", 1)
-    currents, load_voltages = read_table(env, "load_voltage.txt", 1)
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    voltages, gains = read_table(folder / "copy_gain.txt", 1)
+    currents, load_voltages = read_table(folder / "load_voltage.txt", 1)
     fit = model.fit_copy_gain(voltages, gains)
     gm = model.step_gm(*steps)
     core = {"gain": fit["gain"], "slope": fit["slope"], "gm": gm,
-            "gm_id": gm / (0.5 * (steps[0][1] + steps[1][1])),
-            "voltages": voltages, "gains": gains}
+            "gm_id": gm / (0.5 * (steps[0][1] + steps[1][1]))}
     load = {"current": currents, "voltage": load_voltages}
     return {"reference": reference, "trim": trim, "core": core, "load": load,
             "corner_temp": corner_temp}
@@ -141,7 +139,8 @@ def circuit_figures(env):
 
 def noise_figures(env):
     simulate(env, "noise")
-    frequencies, output, resistor = read_table(env, "noise_spectrum.txt", 2)
+    spectrum = pathlib.Path(env["SIGNOFF_DIR"]) / "noise_spectrum.txt"
+    frequencies, output, resistor = read_table(spectrum, 2)
     if len(frequencies) != 61:
         raise SimulationError("the noise sweep is incomplete")
     power = [density ** 2 for density in output]
@@ -213,7 +212,6 @@ def main():
     # keep the curves for the datasheet
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": figures,
               "circuit": {key: value for key, value in circuit.items() if key != "gm"},
-              "copy_gain": {"voltage": params["core"]["voltages"], "gain": params["core"]["gains"]},
               "noise": {key: noise[key] for key in ("frequencies", "density", "fit")}}
     (pathlib.Path(env["SIGNOFF_DIR"]) / "model.json").write_text(json.dumps(record, indent=1))
 

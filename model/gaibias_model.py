@@ -18,7 +18,6 @@ OUTPUTS = 8
 
 # kit threshold mismatch of one device, mV um
 AVT_NFET = 3.36
-AVT_PFET = 5.86
 AVT_PFET_LVT = 10.89
 
 # kit res_high_po matching, % um
@@ -51,13 +50,17 @@ def constant_gm(resistance, k=K):
     return 2 * (1 - 1 / math.sqrt(k)) / resistance
 
 
+def at_temp(reference, name, temp):
+    return interpolate(list(zip(reference["temp"], reference[name])), temp)
+
+
 def reference_current(reference, temp):
     """Beta-multiplier branch current at a temperature, from the reference alone."""
-    return interpolate(list(zip(reference["temp"], reference["iref"])), temp)
+    return at_temp(reference, "iref", temp)
 
 
 def reference_resistance(reference, temp):
-    return interpolate(list(zip(reference["temp"], reference["resistance"])), temp)
+    return at_temp(reference, "resistance", temp)
 
 
 # trim mirror
@@ -174,10 +177,6 @@ def step_gm(low, high):
 def threshold_sigma(avt, area):
     """Threshold sigma in V of a device or a sum of units of the given area."""
     return avt / math.sqrt(area) * 1e-3
-
-
-def at_temp(reference, name, temp):
-    return interpolate(list(zip(reference["temp"], reference[name])), temp)
 
 
 def loop_resistance(reference, temp):

@@ -3,6 +3,7 @@
 
 import json
 import pathlib
+import sys
 
 import matplotlib
 
@@ -10,19 +11,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import read_table  # noqa: E402
+
 RUNS = ROOT / "build" / "datasheet"
 CORNERS = (("typical", "tt, 1.8 V, 27 C"), ("slow_cold", "ss, 1.62 V, -40 C"),
            ("fast_hot", "ff, 1.98 V, 125 C"))
 PROCESS = {"typical": "tt", "slow_cold": "ss", "fast_hot": "ff"}
 LIMIT_KB = 200
-
-
-def table(path, columns):
-    rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines()
-            if line.strip()]
-    if not rows or any(len(row) != 2 * columns for row in rows):
-        raise SystemExit(f"{path} is empty or garbled")
-    return [[row[0] for row in rows]] + [[row[2 * k + 1] for row in rows] for k in range(columns)]
 
 
 def record(runs, corner):
@@ -52,7 +49,7 @@ def save(fig, name):
 def compliance(runs):
     fig, axes = figure()
     for corner, label in CORNERS:
-        voltage, current = table(runs / "compliance" / "spec" / "compliance" / corner / "compliance.txt", 1)
+        voltage, current = read_table(runs / "compliance" / "spec" / "compliance" / corner / "compliance.txt", 1)
         axes.plot(voltage, [value * 1e6 for value in current], label=label)
     axes.set_xlabel("output voltage (V)")
     axes.set_ylabel("out0 current (uA)")
@@ -94,7 +91,7 @@ def startup(runs):
     fig, axes = figure()
     supply = axes.twinx()
     for number, (corner, label) in enumerate(CORNERS):
-        time, vdd, current = table(runs / "main" / "spec" / "startup" / corner / "startup_case0.txt", 2)
+        time, vdd, current = read_table(runs / "main" / "spec" / "startup" / corner / "startup_case0.txt", 2)
         microseconds = [value * 1e6 for value in time]
         axes.plot(microseconds, [value * 1e6 for value in current], color=f"C{number}", label=label)
         supply.plot(microseconds, vdd, color=f"C{number}", linestyle=":", linewidth=0.8)

@@ -156,15 +156,14 @@ def test_missing_inputs_fail():
 
 
 def test_bench_reading_fails_on_garbled_or_missing_figures(tmp_path):
-    env = {"SIGNOFF_DIR": str(tmp_path)}
     (tmp_path / "good.txt").write_text(" 1.0 2.0\n 2.0 3.0\n")
-    assert bench.read_table(env, "good.txt", 1) == [[1.0, 2.0], [2.0, 3.0]]
+    assert bench.read_table(tmp_path / "good.txt", 1) == [[1.0, 2.0], [2.0, 3.0]]
     (tmp_path / "short.txt").write_text(" 1.0 2.0\n 2.0\n")
     with pytest.raises(bench.SimulationError):
-        bench.read_table(env, "short.txt", 1)
+        bench.read_table(tmp_path / "short.txt", 1)
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(bench.SimulationError):
-        bench.read_table(env, "empty.txt", 1)
+        bench.read_table(tmp_path / "empty.txt", 1)
     with pytest.raises(bench.SimulationError):
         bench.need({"iref": [1.0]}, "iref", 8)
     with pytest.raises(bench.SimulationError):

@@ -29,16 +29,12 @@ foreach celsius -40 -20 0 27 50 75 100 125
   let m1_gm = 4 * @m.xreference.xm1_0.msky130_fd_pr__nfet_01v8[gm]
   let m2_gm = 16 * @m.xreference.xm2_0.msky130_fd_pr__nfet_01v8[gm]
   let m2_gmb = 16 * @m.xreference.xm2_0.msky130_fd_pr__nfet_01v8[gmbs]
-  let m1_gm_id = @m.xreference.xm1_0.msky130_fd_pr__nfet_01v8[gm] / @m.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id]
-  let m4_gm_id = abs(@m.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[id])
   echo "temp = $celsius"
   echo "iref = $&branch"
   echo "resistance = $&resistance"
   echo "m1_gm = $&m1_gm"
   echo "m2_gm = $&m2_gm"
   echo "m2_gmb = $&m2_gmb"
-  echo "m1_gm_id = $&m1_gm_id"
-  echo "m4_gm_id = $&m4_gm_id"
 end
 .endc
 .end
