@@ -16,3 +16,9 @@ bt1 p1 0 v={v(vdd) * (floor(code / 2) - 2 * floor(code / 4))}
 bt2 p2 0 v={v(vdd) * (floor(code / 4) - 2 * floor(code / 8))}
 bt3 p3 0 v={v(vdd) * (floor(code / 8) - 2 * floor(code / 16))}
 .ends
+
+* enable pin through 1 kOhm, high unless level is set to 0
+.subckt enable_drive vdd en level=1
+ren p en 1k
+ben p 0 v={v(vdd) * level}
+.ends

@@ -7,7 +7,8 @@
 vsupply vdd 0 {vdd}
 btemp ntemp 0 v=temper
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
-xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xenable vdd en enable_drive
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
 vdrive drive 0 1.0
 vs0 drive out0 0
 vs1 drive out1 0

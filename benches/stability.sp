@@ -9,7 +9,8 @@ vsupply vdd 0 {vdd}
 vload vload 0 1.8
 btemp ntemp 0 v=temper
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
-xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xenable vdd en enable_drive
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
 vs0 load0 out0 0
 vs1 load1 out1 0
 vs2 load2 out2 0

@@ -1,7 +1,7 @@
 * gaibias beta-multiplier reference
 * Typed out by scripts/mirror_netlists.py; edit the script, not this file.
 
-.subckt gaibias_reference vdd vss vbn vbp vbpc
+.subckt gaibias_reference vdd vss en vbn vbp vbpc
 
 * m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,
 * 144 um2 against threshold mismatch

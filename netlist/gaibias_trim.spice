@@ -1,7 +1,7 @@
 * gaibias trim mirror
 * Typed out by scripts/mirror_netlists.py; edit the script, not this file.
 
-.subckt gaibias_trim vdd vss vbp vbpc trim0 trim1 trim2 trim3 vbias vcas
+.subckt gaibias_trim vdd vss en vbp vbpc trim0 trim1 trim2 trim3 vbias vcas
 
 * Units are the reference mirror's unit, each its own instance, so that
 * each draws its own mismatch. A switched group's gates go to vbp through

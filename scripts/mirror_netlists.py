@@ -38,7 +38,7 @@ def reference():
     lines = ["* gaibias beta-multiplier reference",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
              "",
-             ".subckt gaibias_reference vdd vss vbn vbp vbpc",
+             ".subckt gaibias_reference vdd vss en vbn vbp vbpc",
              "",
              "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
              "* 144 um2 against threshold mismatch"]
@@ -88,7 +88,7 @@ def trim():
     lines = ["* gaibias trim mirror",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
              "",
-             ".subckt gaibias_trim vdd vss vbp vbpc trim0 trim1 trim2 trim3 vbias vcas",
+             ".subckt gaibias_trim vdd vss en vbp vbpc trim0 trim1 trim2 trim3 vbias vcas",
              "",
              "* Units are the reference mirror's unit, each its own instance, so that",
              "* each draws its own mismatch. A switched group's gates go to vbp through",

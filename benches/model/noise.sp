@@ -5,7 +5,7 @@
 .include $ROOT/netlist/gaibias.spice
 .include $ROOT/benches/fixture.spice
 
-* code 8 on the trim pins through 1 kOhm, outputs into standard loads through 0 V sources
+* code 8 on the trim pins and enable high through 1 kOhm, outputs into standard loads through 0 V sources
 vsupply vdd 0 {vdd} ac 1
 vload vload 0 1.8
 vbit0 bit0 0 0
@@ -16,7 +16,8 @@ rbit0 bit0 trim0 1k
 rbit1 bit1 trim1 1k
 rbit2 bit2 trim2 1k
 rbit3 bit3 trim3 1k
-xdut vdd 0 trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xenable vdd en enable_drive
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
 vs0 load0 out0 0
 vs1 load1 out1 0
 vs2 load2 out2 0

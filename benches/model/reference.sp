@@ -4,8 +4,9 @@
 .include $SIGNOFF_NETLIST
 
 vsupply vdd 0 {vdd}
-xstartup vdd 0 vbn vbp gaibias_startup
-xreference vdd 0 vbn vbp vbpc gaibias_reference
+renable vdd en 1k
+xstartup vdd 0 en vbn vbp vbpc gaibias_startup
+xreference vdd 0 en vbn vbp vbpc gaibias_reference
 
 .control
 set num_threads=1

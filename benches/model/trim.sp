@@ -14,9 +14,10 @@ rbit0 bit0 trim0 1k
 rbit1 bit1 trim1 1k
 rbit2 bit2 trim2 1k
 rbit3 bit3 trim3 1k
-xstartup vdd 0 vbn vbp gaibias_startup
-xreference vdd 0 vbn vbp vbpc gaibias_reference
-xtrim vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim_vbias trim_vcas gaibias_trim
+renable vdd en 1k
+xstartup vdd 0 en vbn vbp vbpc gaibias_startup
+xreference vdd 0 en vbn vbp vbpc gaibias_reference
+xtrim vdd 0 en vbp vbpc trim0 trim1 trim2 trim3 trim_vbias trim_vcas gaibias_trim
 vrep trim_vbias vbias 0
 vgate trim_vcas vcas 0
 xcore 0 vbias vcas out out out out out out out out gaibias_core

@@ -11,7 +11,7 @@ xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 .ends
 
 * each output sinks a trimmed base current plus a known voltage term
-.subckt gaibias vdd vss trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
 xstartup vdd vss known_startup
 rvbn vbn vss 100k
 rvbp vbp vdd 100k
