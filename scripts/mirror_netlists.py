@@ -33,15 +33,45 @@ GATE_UNIT = device(LVT, 0.6, 12)
 NMOS_UNIT = device(NFET, 6, 6)
 NMOS_CASCODE = device(NFET, 4, 1.2)
 
+INVERTER_PMOS = device(PFET, 0.84, 0.5)
+INVERTER_NMOS = device(NFET, 0.42, 0.5)
+CLAMP_PMOS = device(PFET, 0.42, 1)
+CLAMP_NMOS = device(NFET, 0.42, 1)
+
+
+def enable_inverter():
+    return ["* enable inverter for the clamps, 0.5 um long because an off 0.84 by",
+            "* 0.15 um pfet_01v8 leaks 146 nA at fast_hot and a 0.5 um one 0.4 pA",
+            f"xenp enb en vdd vdd {INVERTER_PMOS}",
+            f"xenn enb en vss vss {INVERTER_NMOS}"]
+
+
+def clamps(nodes):
+    lines = ["* power-down clamps"]
+    for node, rail in nodes:
+        if rail == "vdd":
+            lines += [f"* {node} to vdd, 1 um long because a 0.15 um pfet_01v8 leaks 15 nA at",
+                      f"* fast_hot; leaks 8 pA into {node} there with en high, nearly all drain",
+                      "* junction, and lifts the node within 1 us",
+                      f"xclamp{node} {node} en vdd vdd {CLAMP_PMOS}"]
+        else:
+            lines += [f"* {node} to vss, 1 um long like the pull-ups; leaks 23 pA from {node}",
+                      "* at fast_hot with en high, a third of it drain junction, and pulls the",
+                      "* node down within 1 us",
+                      f"xclamp{node} {node} enb vss vss {CLAMP_NMOS}"]
+    return lines
+
 
 def reference():
     lines = ["* gaibias beta-multiplier reference",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
              "",
              ".subckt gaibias_reference vdd vss en vbn vbp vbpc",
-             "",
-             "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
-             "* 144 um2 against threshold mismatch"]
+             ""]
+    lines += enable_inverter()
+    lines += ["",
+              "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
+              "* 144 um2 against threshold mismatch"]
     lines += [f"xm1_{i} n1 vbn vss vss {NMOS_UNIT}" for i in range(4)]
     lines += ["", "* m2, sixteen units, K = 4"]
     lines += [f"xm2_{i} n2 vbn nr vss {NMOS_UNIT}" for i in range(16)]
@@ -80,7 +110,9 @@ def reference():
               "* pmos cascode bias, unit drains at about 0.33 V below vdd at typical"]
     lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
     lines += [f"xrbp vdd sbp vss {RES} w=0.69 l=330",
-              ".ends"]
+              ""]
+    lines += clamps([("vbp", "vdd"), ("vbpc", "vdd"), ("vbn", "vss"), ("vbnc", "vss")])
+    lines.append(".ends")
     return lines
 
 
@@ -96,11 +128,13 @@ def trim():
              "* its drains stay on vbias, so no switch drop ever reaches a unit.",
              "* Gate units have half the width and feed the cascode generator's gate",
              "* device. They need no cascode, since vcas sets only the output cascodes.",
-             "",
-             "* bit inverters, active-high pins"]
+             ""]
+    lines += enable_inverter()
+    lines += ["",
+              "* bit inverters, active-high pins, as long as the enable inverter"]
     for bit in range(BITS):
-        lines.append(f"xinvp{bit} trimb{bit} trim{bit} vdd vdd {device(PFET, 0.84, 0.15)}")
-        lines.append(f"xinvn{bit} trimb{bit} trim{bit} vss vss {device(NFET, 0.42, 0.15)}")
+        lines.append(f"xinvp{bit} trimb{bit} trim{bit} vdd vdd {INVERTER_PMOS}")
+        lines.append(f"xinvn{bit} trimb{bit} trim{bit} vss vss {INVERTER_NMOS}")
     lines += ["",
               "* fixed units, code 0 at 24 of 32"]
     lines += group("n", FIXED_UNITS, "vbp")
@@ -114,6 +148,8 @@ def trim():
                   f"xtp{bit} g{bit} trimb{bit} vbp vdd {device(LVT, 0.42, 0.5)}",
                   f"xoff{bit} g{bit} trim{bit} vdd vdd {device(PFET, 0.42, 0.5)}"]
         lines += group(str(bit), count, f"g{bit}")
+    lines.append("")
+    lines += clamps([("vbias", "vss"), ("vcas", "vss")])
     lines.append(".ends")
     return lines
 
