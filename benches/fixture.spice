@@ -22,3 +22,22 @@ bt3 p3 0 v={v(vdd) * (floor(code / 8) - 2 * floor(code / 16))}
 ren p en 1k
 ben p 0 v={v(vdd) * level}
 .ends
+
+* enable pin through 1 kOhm, low from fall to rise, 10 ns edges
+.subckt enable_cycle en high=1.8 fall=10u rise=60u
+ren p en 1k
+ven p 0 pwl(0 {high} {fall} {high} {fall + 10n} 0 {rise} 0 {rise + 10n} {high})
+.ends
+
+* trim pins through 1 kOhm, the code steps from before to after at change,
+* 10 ns edges
+.subckt trim_change trim0 trim1 trim2 trim3 high=1.8 before=8 after=8 change=30u
+rt0 p0 trim0 1k
+rt1 p1 trim1 1k
+rt2 p2 trim2 1k
+rt3 p3 trim3 1k
+vt0 p0 0 pwl(0 {high * (floor(before / 1) - 2 * floor(before / 2))} {change} {high * (floor(before / 1) - 2 * floor(before / 2))} {change + 10n} {high * (floor(after / 1) - 2 * floor(after / 2))})
+vt1 p1 0 pwl(0 {high * (floor(before / 2) - 2 * floor(before / 4))} {change} {high * (floor(before / 2) - 2 * floor(before / 4))} {change + 10n} {high * (floor(after / 2) - 2 * floor(after / 4))})
+vt2 p2 0 pwl(0 {high * (floor(before / 4) - 2 * floor(before / 8))} {change} {high * (floor(before / 4) - 2 * floor(before / 8))} {change + 10n} {high * (floor(after / 4) - 2 * floor(after / 8))})
+vt3 p3 0 pwl(0 {high * (floor(before / 8) - 2 * floor(before / 16))} {change} {high * (floor(before / 8) - 2 * floor(before / 16))} {change + 10n} {high * (floor(after / 8) - 2 * floor(after / 16))})
+.ends

@@ -1,0 +1,159 @@
+* gaibias power-down and wake-up
+
+.include $ROOT/netlist/gaibias.spice
+.include $ROOT/benches/fixture.spice
+.param code=8
+.param changed=8
+
+vsupply vdd 0 {vdd}
+vload vload 0 1.8
+xtrim trim0 trim1 trim2 trim3 trim_change high={vdd} before={code} after={changed} change=30u
+xenable en enable_cycle high={vdd} fall=10u rise=60u
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+vs0 load0 out0 0
+vs1 load1 out1 0
+vs2 load2 out2 0
+vs3 load3 out3 0
+vs4 load4 out4 0
+vs5 load5 out5 0
+vs6 load6 out6 0
+vs7 load7 out7 0
+xl0 load0 vload standard_load
+xl1 load1 vload standard_load
+xl2 load2 vload standard_load
+xl3 load3 vload standard_load
+xl4 load4 vload standard_load
+xl5 load5 vload standard_load
+xl6 load6 vload standard_load
+xl7 load7 vload standard_load
+
+.control
+set num_threads=1
+
+* prove the working state at code 8
+op
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+set finals8 = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vs$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set finals8 = ( $finals8 "$&final" )
+end
+if working eq 0
+  echo "working state not reached at code 8: no figures"
+  quit 1
+end
+
+* add up the clamps' drain currents into vbp, vbn and vbias, junctions included
+let leak_vbp = abs(@m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[ibd])
+let leak_vbn = abs(@m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[ibd])
+let leak_vbias = abs(@m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[ibd])
+let leak = leak_vbp + leak_vbn + leak_vbias
+let mean_current = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
+let leak_na = leak * 1e9
+let share = leak / mean_current * 100
+set leak_text = "$&leak_na"
+set share_text = "$&share"
+
+* take the operating point at code 7, which differs from 8 in every bit
+alterparam code=7
+alterparam changed=7
+reset
+op
+let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+let working = abs(injector) lt 1e-7
+set finals7 = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vs$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set finals7 = ( $finals7 "$&final" )
+end
+if working eq 0
+  echo "working state not reached at code 7: no figures"
+  quit 1
+end
+
+echo "clamp_leak_na = $leak_text"
+echo "clamp_share_pct = $share_text"
+
+* Run 0 cycles en at code 8. Run 1 also steps the code from 8 to 7 while
+* en is low. en falls at 10 us and rises at 60 us.
+foreach run 0 1
+  alterparam code=8
+  if $run eq 0
+    alterparam changed=8
+    set finals = ( $finals8 )
+  else
+    alterparam changed=7
+    set finals = ( $finals7 )
+  end
+  reset
+
+  * Use gear integration, because the trapezoidal rule rings on the output
+  * currents for hundreds of microseconds after a fast edge.
+  option method=gear
+  save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  tran 20n 120u
+
+  * average the supply and output currents over the last 20 us with en low
+  meas tran off_supply_run$run avg i(vsupply) from=40u to=60u
+  let off_idd = abs(off_supply_run{$run}) * 1e9
+  echo "off_idd_na = $&off_idd"
+  foreach k 0 1 2 3 4 5 6 7
+    meas tran off_out{$k}_run$run avg i(vs$k) from=40u to=60u
+    let off_current = abs(off_out{$k}_run{$run}) * 1e9
+    echo "off_iout_na = $&off_current"
+  end
+
+  * Prove the working state at the end of the run. A run that ends outside
+  * it reports the wake-up window's length for every output, a lower bound
+  * of the wake-up time, and no peak.
+  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let last = length(injector) - 1
+  let working = abs(injector[last]) lt 1e-7
+  foreach k 0 1 2 3 4 5 6 7
+    let current = i(vs$k)
+    let current_ua = current[last] * 1e6
+    if current_ua lt 5 or current_ua gt 20
+      let working = 0
+    end
+  end
+  if working eq 0
+    echo "run $run ends outside the working state"
+  end
+
+  * measure wake-up time and peak from the start of the en edge
+  let asleep = (time ge 55u) * (time le 60u)
+  let awake = time ge 60u
+  foreach slot 1 2 3 4 5 6 7 8
+    let output = $slot - 1
+    set k = "$&output"
+    let final = $finals[$slot]
+    let threshold = 0.9 * final
+    let current = i(vs$k)
+    if working eq 0 or vecmax(current * asleep) ge threshold or vecmax(current * awake) lt threshold
+      echo "wake_us = 60"
+    else
+      meas tran wake_out{$k}_run$run when i(vs$k)=threshold rise=1 td=60u
+      let wake = (wake_out{$k}_run{$run} - 60e-6) * 1e6
+      echo "wake_us = $&wake"
+      let peak = vecmax(current * awake) / final * 100
+      echo "wake_peak_pct = $&peak"
+    end
+
+    * compare the current at the end with the operating point
+    let change = abs(current[last] / final - 1) * 100
+    if $run eq 0
+      echo "cycle_change_pct = $&change"
+    else
+      echo "code_change_pct = $&change"
+    end
+  end
+end
+.endc
+.end
