@@ -163,3 +163,89 @@ def test_copy_error_needs_the_working_state(params):
     code, figures = simulate("core_copy", CORE_STAND_IN, params)
     assert code != 0
     assert "copy_error_pct" not in figures
+
+
+POWERDOWN = "known_powerdown.spice"
+
+
+def wake_us(tau):
+    """First-order rise to 90%, plus half of the 10 ns en edge."""
+    return (tau * math.log(10) + 5e-9) * 1e6
+
+
+@pytest.mark.parametrize("tau0, tau1", [(2e-6, 4e-6), (4e-6, 2e-6)])
+def test_wake_up_time_of_each_output(tau0, tau1):
+    code, figures = simulate("powerdown", POWERDOWN, {"known_tau0": tau0, "known_tau1": tau1})
+    assert code == 0
+    expected = [wake_us(tau0), wake_us(tau1)] + [wake_us(2e-6)] * 6
+    assert figures["wake_us"] == pytest.approx(expected * 2, rel=2e-3)
+    assert figures["wake_peak_pct"] == pytest.approx([100.0] * 16, rel=1e-4)
+
+
+@pytest.mark.parametrize("off0, off1", [("3n", "6n"), ("6n", "3n")])
+def test_currents_with_en_low(off0, off1):
+    code, figures = simulate("powerdown", POWERDOWN,
+                             {"known_off_idle": "0.3u", "known_off0": off0, "known_off1": off1})
+    assert code == 0
+    assert figures["off_idd_na"] == pytest.approx([300.0, 300.0], rel=1e-3)
+    expected = [float(off0[:-1]), float(off1[:-1])] + [0.0] * 6
+    assert figures["off_iout_na"] == pytest.approx(expected * 2, abs=1e-3)
+
+
+def test_wake_up_peak():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_bump1": 0.5})
+    assert code == 0
+    assert figures["wake_peak_pct"] == pytest.approx(([100.0, 112.5] + [100.0] * 6) * 2, rel=1e-3)
+
+
+def test_current_after_an_en_cycle():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_drift0": 0.002})
+    assert code == 0
+    assert figures["cycle_change_pct"] == pytest.approx([0.2] + [0.0] * 7, abs=1e-4)
+    assert figures["code_change_pct"] == pytest.approx([0.2] + [0.0] * 7, abs=1e-4)
+
+
+def test_code_kept_through_power_down_fails():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_latch": 1})
+    assert code == 0
+    assert figures["cycle_change_pct"] == pytest.approx([0.0] * 8, abs=1e-4)
+    assert figures["code_change_pct"] == pytest.approx([100 * (32 / 31 - 1)] * 8, rel=1e-3)
+
+
+def test_clamp_leakage_and_share():
+    code, figures = simulate("powerdown", POWERDOWN,
+                             {"known_leak_vbp": "3n", "known_leak_vbn": "5n", "known_leak_vbias": "7n"})
+    assert code == 0
+    assert figures["clamp_leak_na"] == pytest.approx([15.0], rel=1e-3)
+    assert figures["clamp_share_pct"] == pytest.approx([0.15], rel=1e-3)
+
+
+def test_wake_up_that_never_arrives_reports_the_window():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_stuck": 1})
+    assert code == 0
+    assert figures["wake_us"] == [60.0] * 16
+    assert "wake_peak_pct" not in figures
+    assert figures["cycle_change_pct"] == pytest.approx([100.0] * 8, rel=1e-6)
+    assert figures["code_change_pct"] == pytest.approx([100.0] * 8, rel=1e-6)
+
+
+def test_outputs_that_never_turn_off_fail():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_ignore_en": 1})
+    assert code == 0
+    assert figures["off_iout_na"] == pytest.approx([10000.0] * 8 + [31 / 32 * 10000.0] * 8, rel=1e-3)
+    assert figures["wake_us"] == [60.0] * 16
+
+
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+def test_powerdown_needs_the_working_state(fault):
+    code, figures = simulate("powerdown", POWERDOWN, {fault: 1})
+    assert code != 0
+    assert not figures
+
+
+def test_powerdown_fails_on_a_missing_clamp(tmp_path):
+    stand_in = (CASES / POWERDOWN).read_text().replace("xclampvbias vbias", "xclamp vbias")
+    (tmp_path / POWERDOWN).write_text(stand_in)
+    code, figures = simulate("powerdown", tmp_path / POWERDOWN)
+    assert code != 0
+    assert "clamp_leak_na" not in figures and "clamp_share_pct" not in figures

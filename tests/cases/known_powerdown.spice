@@ -1,0 +1,70 @@
+* known-answer stand-in for the gaibias top with en
+
+.param known_base=10u known_idle=50u known_off_idle=0 known_injector=0 known_dead0=0
+.param known_tau=2u known_tau0=2u known_tau1=2u known_bump1=0 known_drift0=0
+.param known_off0=0 known_off1=0 known_stuck=0 known_ignore_en=0 known_latch=0
+.param known_leak_vbp=0 known_leak_vbn=0 known_leak_vbias=0
+
+* injector, off unless known_injector is set
+.subckt known_startup vdd vss
+binjector gate vss v={known_injector} * v(vdd)
+xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* Each clamp passes a known current from its own source, so that the bench
+* supply sees none of it.
+.subckt known_reference vss
+vhigh high vss 1.8
+vbpbias vbpbias vss 1.0
+rvbp vbp vbpbias 100k
+ileakvbp high sourcevbp {known_leak_vbp}
+xclampvbp vbp vss sourcevbp sourcevbp sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vbnbias vbnbias vss 0.7
+rvbn vbn vbnbias 100k
+ileakvbn sourcevbn vss {known_leak_vbn}
+xclampvbn vbn high sourcevbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt known_trim vss
+vhigh high vss 1.8
+vbiasbias vbiasbias vss 0.6
+rvbias vbias vbiasbias 100k
+ileakvbias sourcevbias vss {known_leak_vbias}
+xclampvbias vbias high sourcevbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* state from 0 (off) to 1 (working): follows en up with time constant tau
+* and down within 10 ns
+.subckt known_state vdd vss en state tau=2u
+btarget target vss v=min(max(v(en) / v(vdd), {known_ignore_en}), 1) * (1 - {known_stuck} * (time > 30u))
+bcharge vss state i=1p * (v(target) - v(state)) / (v(target) > v(state) ? {tau} : 10n)
+cstate state vss 1p
+.ends
+
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+xstartup vdd vss known_startup
+xreference vss known_reference
+xtrim vss known_trim
+
+* output 0 and output 1 have their own wake-up, the rest share one
+xstate0 vdd vss en state0 known_state tau={known_tau0}
+xstate1 vdd vss en state1 known_state tau={known_tau1}
+xstate vdd vss en state known_state tau={known_tau}
+
+* The code is read from the pins. With known_latch set, the outputs keep
+* the code that they had at time zero for about a second.
+bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(trim2) > v(vdd) / 2) + 8 * (v(trim3) > v(vdd) / 2)
+bheld vss held i=1m * (v(code) - v(held))
+cheld held vss {1m * (1n + known_latch)}
+bscale scale vss v={known_base} * (24 + v(held)) / 32
+
+bo0 out0 vss i=(1 - {known_dead0}) * v(scale) * v(state0) * (1 - {known_drift0} * (time > 60u)) + {known_off0}
+bo1 out1 vss i=v(scale) * (v(state1) + 4 * {known_bump1} * v(state1) * (1 - v(state1))) + {known_off1}
+bo2 out2 vss i=v(scale) * v(state)
+bo3 out3 vss i=v(scale) * v(state)
+bo4 out4 vss i=v(scale) * v(state)
+bo5 out5 vss i=v(scale) * v(state)
+bo6 out6 vss i=v(scale) * v(state)
+bo7 out7 vss i=v(scale) * v(state)
+bidle vdd vss i={known_idle} * v(state) + {known_off_idle}
+.ends
