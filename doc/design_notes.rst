@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that is now in the netlists or benches.
+Each entry is a failure met while the circuit was built, with its cause and the fix that is now in the netlists or benches. The power-down section also records the clamps' leakage.
 
 Circuit
 -------
@@ -46,7 +46,7 @@ Control-language comparisons
    In an ngspice control block ``<`` and ``>`` redirect input and output. The benches use ``lt`` and ``gt``.
 
 Vectors lost by reset
-   A vector made with ``let`` belongs to the current plot and is gone after ``reset``. The trim search keeps its best code in shell variables.
+   A vector made with ``let`` belongs to the current plot and is gone after ``reset``. The trim search keeps its best code in shell variables. The powerdown bench lost its clamp leakage the same way, because it takes the operating point at code 7 before printing, and keeps the figures in shell variables too.
 
 Operating point of a ramped supply
    ``op`` reads a PWL source at time zero, so the start-up reference currents came out as 2 pA and every t90 was meaningless. The supply carries a DC value for the operating point and the PWL ramp for the transient.
@@ -65,6 +65,21 @@ False operating point of the loop-gain run
 
 Planted start-up fault voided a run
    With the injector's gate tied to vss (the planted fault no_injector), the operating point at fast_hot landed on the zero-current state, and the start-up bench stopped there without a figure. signoff counts a run without a figure as an error, so the fault was not seen to fail startup_time. An operating point outside the working state means that the start-up leaves that state a solution, which is itself a start-up failure, so the bench now reports the run's length (60 us) as t90 for every output of both cases, and the row fails. A known-answer test with a dead output and one with the injector on reads those 60 us.
+
+Held code in the power-down stand-in
+   The stand-in that tests the powerdown bench can keep the code of time zero, to show that a design which misses a code change with en low fails. Its held node was set by a 1 pS conductance against a 1 pF capacitor. That conductance is too weak for the operating-point solver, which put the node at 1008 in place of 8, so the outputs left the working window and the bench printed nothing. The node now has 1 mS against a capacitor of 1 mF for the same time constant of one second.
+
+
+Power-down
+----------
+
+With en low, clamps in the reference pull vbp and vbpc to vdd and vbn and vbnc to vss, and clamps in the trim mirror pull vbias and vcas to vss. Each block drives its clamps from its own en inverter, and every clamped node comes within 50 mV of its rail within 1 us of en falling at slow_cold and fast_hot. The supply current with en low is 55 nA at fast_hot and below 1 nA at typical and slow_cold (``signoff sim signoff/gaibias.toml powerdown``). At fast_hot most of it is the off leakage of the pfet_01v8_lvt units: the trim units and M3 leak through their lvt cascodes, and the gate units and the cascode-bias sources have one off device between vdd and a clamped node.
+
+Clamp leakage
+   With en high the clamps on vbp, vbn and vbias leak 53 pA together at fast_hot, which is 0.00035% of the mean output current. The vbp clamp puts 8 pA into vbp, nearly all from its drain junction, and each nfet clamp takes 23 pA from its node, a third of it from the drain junction. A current on vbp or vbn moves the reference by about twice its share, so the output current moves by less than 0.001%. At typical and slow_cold the sum is 2.3 pA, most of it the simulator's minimum conductance across the junctions. ``signoff sim signoff/gaibias.toml powerdown`` prints the sum (clamp_leak_na) and its share (clamp_share_pct) at every corner, and the project row clamp_leakage holds the share to 0.1%.
+
+Leakage of the bit inverters
+   The trim bit inverters had a 0.84 by 0.15 um pfet_01v8. An operating point of one such pfet, off with 1.98 V across it at ff and 125 C, gives 146 nA, and a 0.42 um wide one 15 nA. Every bit that is high leaves its inverter's pfet off, so at code 15 the four inverters alone would have drawn about 0.58 uA of the 1 uA power-down budget at fast_hot. The bit inverters and the two en inverters are now 0.5 um long, and the same pfet leaks 0.4 pA. The quiescent current at typical and code 15 falls from 43.530 to 43.529 uA. ``signoff sim signoff/gaibias.toml op supply stability startup --corner typical,slow_cold,fast_hot``, run before and after the clamps and the longer inverters, moves every other figure by 0.01% of itself or less, apart from the start-up's overshoot and settling figures, which stay below 0.002%.
 
 
 Model
