@@ -51,7 +51,7 @@ foreach k 0 1 2 3 4 5 6 7
   echo "iout_ua = $&current"
   echo "vout_v = $&voltage"
 end
-let injector_na = injector * 1e9
+let injector_na = abs(injector) * 1e9
 echo "injector_na = $&injector_na"
 
 * compare the current of one m1 unit, which the sense device copies, with

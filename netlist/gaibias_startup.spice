@@ -1,19 +1,44 @@
 * gaibias start-up
 
 .subckt gaibias_startup vdd vss en vbn vbp vbpc
-* enable inverter
-xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* one m1 unit (6 by 6 um) senses the reference current, so it carries a
-* quarter of m1's current and outruns the pull-up at every corner
-xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pull-up weakens as vbn rises, so the working state sets it near off
-xpull sense vbn pullsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpullen pullsrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsenseoff sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* injector 16 um long: pulls vbp slowly enough that the 32-unit mirror's
-* charge follows and the sense releases it before the outputs overshoot;
-* leaks under 1 nA at fast_hot when off
-xinj vbp sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* enable inverter, 0.5 um long so that its off pfet leaks under 1 pA
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* zero-current detector
+* One m1 unit against a long pull-up gated by vbn. It only holds share low
+* while vbn is near vss, where both sides of the discriminator carry nothing.
+xsense zero vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpull zero vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdefault share zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* share discriminator
+* Two mirror units with their cascodes source a sixteenth of m1's current,
+* and only once vbpc has started the cascodes. Against them a degenerated
+* m1 unit sinks its own current, which the resistor cuts as the current
+* rises, the same law that sets the reference. The two cross at about 0.41
+* of the working current at every corner, and share rises there.
+xcopy_0 copy_0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcopy_1 copy_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcopyc_0 share vbpc copy_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xcopyc_1 share vbpc copy_1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xdegen share vbn degen vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 525 um of res_high_po (about 250 kOhm) puts the crossing near 0.41
+xrdegen degen vss vss sky130_fd_pr__res_high_po w=0.69 l=525
+
+* injector gate, nor of share and enb
+* 1 um long to limit the crowbar current while share passes mid-supply
+xnorp1 norsrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorp2 gate share norsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorn1 gate share vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorn2 gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* injectors
+* The vbp injector is 16 um long, so that the mirror's charge follows it and
+* the outputs do not overshoot after release. The vbpc injector starts the
+* cascodes together with vbp, so that vbp is never pulled far below its
+* working level while the cascodes are still cut off.
+xinj vbp gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinjcas vbpc gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

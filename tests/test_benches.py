@@ -67,16 +67,46 @@ def test_quiescent_current_from_the_supply():
     assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
 
 
+START_CASES = 15
+
+
 def test_startup_time_from_the_ramp_start():
     code, figures = simulate("startup", STAND_IN, {"known_ramp": 1})
     assert code == 0
-    assert figures["t90_us"] == pytest.approx([9.0] * 16, rel=2e-3)
+    assert figures["t90_us"] == pytest.approx([9.0] * 8 * START_CASES, rel=2e-3)
+
+
+def test_startup_takes_the_last_rise_through_90_percent():
+    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_dip": 1})
+    assert code == 0
+    assert figures["t90_us"] == pytest.approx([12.0] * 8 * START_CASES, rel=2e-3)
+
+
+def test_startup_overshoot_of_the_natural_starts():
+    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_peak": 0.05})
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx([5.0] * 16, rel=1e-3)
+    assert figures["held_overshoot_pct"] == pytest.approx([5.0] * 8 * (START_CASES - 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, share", [(0.3, 0.4), (0.1, 0.8)])
+def test_release_share_where_the_injector_turns_on(offset, share):
+    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_release_offset": offset})
+    assert code == 0
+    assert figures["release_share"] == pytest.approx([share], abs=5e-3)
+
+
+def test_release_share_bound_when_the_injector_never_turns_on():
+    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_release_offset": 1})
+    assert code == 0
+    # the sweep ends 0.35 V above the working vbp, where the stand-in's current is 0.30
+    assert figures["release_share"] == pytest.approx([0.30], abs=5e-3)
 
 
 def test_startup_that_never_arrives_reports_the_run_length():
     code, figures = simulate("startup", STAND_IN, {"known_stuck": 1})
     assert code == 0
-    assert figures["t90_us"] == [60.0] * 16
+    assert figures["t90_us"] == [60.0] * 8 * START_CASES
     assert "overshoot_pct" not in figures
 
 
@@ -84,8 +114,9 @@ def test_startup_that_never_arrives_reports_the_run_length():
 def test_startup_fails_from_an_operating_point_outside_the_working_state(fault):
     code, figures = simulate("startup", STAND_IN, {fault: 1})
     assert code == 0
-    assert figures["t90_us"] == [60.0] * 16
+    assert figures["t90_us"] == [60.0] * 8 * START_CASES
     assert "overshoot_pct" not in figures
+    assert "release_share" not in figures
 
 
 @pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
