@@ -70,7 +70,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up and compliance benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
 | `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
-| `make crossings` | runs op, startup, supply, steps, trim and stability once at each crossing of `benches/crossings.toml` (outside CI, with three benches at a time on two cores each), judges every figure against its row and writes `doc/crossings.rst` |
+| `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 3`, which judges every row at the crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
@@ -85,12 +85,12 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white and 1/f noise terms |
 | `benches/model.py`, `benches/model/` | the model bench: its block and whole-circuit decks, run through signoff's header and netlist |
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
-| `scripts/crossings.py` | runs the benches at the crossings and tabulates their figures against the rows |
+| `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
 | `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
-| `tests/` | known-answer tests of the bench measurements, the crossings script and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
 
 ## Planted faults
