@@ -38,6 +38,53 @@ def test_supply_change_over_the_range():
     assert figures["change_pct"] == pytest.approx([0.72] * 8, rel=1e-3)
 
 
+
+def lowest_supply(slope, knee=0.0):
+    """Lowest supply at which a stand-in output stays within 1% of its 1.8 V current."""
+    def deviation(supply):
+        return abs((1 + slope * (supply - 1.8)) * (1 - max(knee - supply, 0)) - 1)
+    high = 1.8
+    while deviation(high - 1e-3) <= 0.01:
+        high -= 1e-3
+    low = high - 1e-3
+    for _ in range(60):
+        middle = (high + low) / 2
+        high, low = (middle, low) if deviation(middle) <= 0.01 else (high, middle)
+    return high
+
+
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_low_supply_known_answer(slope):
+    code, figures = simulate("low_supply", STAND_IN, {"known_supply_slope": slope})
+    assert code == 0
+    assert figures["vdd_min_v"] == pytest.approx([1.3] * 8, abs=1e-3)
+
+
+@pytest.mark.parametrize("knee0, knee1", [(1.6, 1.5), (1.5, 1.6)])
+def test_low_supply_reads_each_output(knee0, knee1):
+    params = {"known_supply_slope": 0.02, "known_knee0": knee0, "known_knee1": knee1}
+    code, figures = simulate("low_supply", STAND_IN, params)
+    assert code == 0
+    expected = [lowest_supply(0.02, knee0), lowest_supply(0.02, knee1)] + [1.3] * 6
+    assert figures["vdd_min_v"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("params", [
+    {"known_supply_slope": 0},
+    {"known_supply_slope": 0.02, "known_dead0": 1},
+    {"known_supply_slope": 0.02, "known_stuck": 1},
+])
+def test_low_supply_fails_without_a_crossing_or_a_working_state(params):
+    code, figures = simulate("low_supply", STAND_IN, params)
+    assert code != 0
+    assert "vdd_min_v" not in figures
+
+
+def test_low_supply_needs_a_start_at_1v8():
+    code, figures = simulate("low_supply", STAND_IN, {"known_supply_slope": 0.02}, vdd=1.62)
+    assert code != 0
+    assert "vdd_min_v" not in figures
+
 def test_match_sign_and_size():
     for extra, expected in (("0.4u", 100 * 0.35 / 10.05), ("-0.4u", -100 * 0.35 / 9.95)):
         code, figures = simulate("match", STAND_IN, {"known_extra0": extra})

@@ -3,6 +3,7 @@
 .param known_base=10u known_gain=1 known_supply_slope=0 known_ramp=0 known_idle=50u known_injector=0
 .param known_r0=1e30 known_r1=1e30 known_r2=1e30 known_r3=1e30 known_r4=1e30 known_r5=1e30 known_r6=1e30 known_r7=1e30
 .param known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_extra0=0 known_dead0=0 known_stuck=0
+.param known_knee0=0 known_knee1=0
 
 * injector, off unless known_injector is set
 .subckt known_startup vdd vss
@@ -10,7 +11,8 @@ binjector gate vss v={known_injector} * v(vdd)
 xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* each output sinks a trimmed base current plus a known voltage term
+* each output sinks a trimmed base current plus a known voltage term, and
+* out0 and out1 fall by 100% a volt below their knees
 .subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
 xstartup vdd vss known_startup
 rvbn vbn vss 100k
@@ -18,8 +20,8 @@ rvbp vbp vdd 100k
 bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(trim2) > v(vdd) / 2) + 8 * (v(trim3) > v(vdd) / 2)
 bramp ramp vss v=(1 - {known_ramp} + {known_ramp} * min(v(vdd), 1.8) / 1.8) * (1 - {known_stuck} * (time > 1n))
 bscale scale vss v={known_base * known_gain} * (24 + v(code)) / 32 * (1 + {known_supply_slope} * (v(vdd) - 1.8)) * v(ramp)
-bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
-bo1 out1 vss i=v(scale) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
+bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) * (1 - max({known_knee0} - v(vdd), 0)) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
+bo1 out1 vss i=v(scale) * (1 - max({known_knee1} - v(vdd), 0)) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
 bo2 out2 vss i=v(scale) + (v(out2) - 1) / {known_r2}
 bo3 out3 vss i=v(scale) + (v(out3) - 1) / {known_r3}
 bo4 out4 vss i=v(scale) + (v(out4) - 1) / {known_r4}
