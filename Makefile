@@ -83,11 +83,12 @@ margins:
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model -j 3
 
-# runs behind the datasheet's plots, outside CI
+# runs behind the datasheet's plots and its lowest supplies, outside CI
 datasheet: layout
 	rm -rf build/datasheet
-	$(SIGNOFF) sim $(CONFIG) model startup -j 6 --out build/datasheet/main
+	$(SIGNOFF) sim $(CONFIG) model startup -j 3 --out build/datasheet/main
 	$(SIGNOFF) sim $(CONFIG) compliance --corner typical,slow_cold,fast_hot -j 3 --out build/datasheet/compliance
+	$(SIGNOFF) sim $(CONFIG) low_supply --corner typical,slow_cold,fast_hot --at vdd=1.8 -j 3 --out build/datasheet/low_supply
 	python3 scripts/datasheet_plots.py
 
 # model mismatch against the fixed-seed runs at typical, outside CI

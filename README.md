@@ -68,7 +68,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make test` | regenerates the mirror netlists and checks they are unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
-| `make datasheet` | runs the model, start-up and compliance benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
+| `make datasheet` | runs the model, start-up, compliance and low-supply benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
 | `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
 | `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 3`, which judges every row at the crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
