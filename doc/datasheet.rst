@@ -96,6 +96,21 @@ The compliance row of the specification is judged at slow_cold alone (0.053%), a
 
 .. image:: plot_startup.png
 
+Lowest supply
+-------------
+
+The outputs keep their current some way below the 1.62 V end of the supply range. The table gives, at the process and temperature of each corner, the lowest supply at which every output stays within 1% of its current at 1.8 V, with the code chosen at 27 C and 1.8 V. The low-supply bench proves the working state at 1.8 V, then lowers the supply at 0.5 mV/us in a transient and reads every point, so the figures hold for a falling supply that starts in the working state. The eight outputs give the same figure, because these runs carry no mismatch.
+
+=========  ===================================  ====  =============  ==============
+Corner     Process and temperature              Code  Lowest supply  Run
+=========  ===================================  ====  =============  ==============
+typical    tt, 27 C                             8     1.165 V        make datasheet
+slow_cold  ss, -40 C, resistor high             14    1.174 V        make datasheet
+fast_hot   ff, 125 C, resistor low              2     1.253 V        make datasheet
+=========  ===================================  ====  =============  ==============
+
+A ramp five times slower (0.1 mV/us), run once at typical and fast_hot, moved the figures by 0.5 mV or less.
+
 Trimmed current error budget
 ----------------------------
 
