@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that is now in the netlists or benches.
+Each entry is a failure met while the first circuit was built, with its cause and the fix that is now in the netlists or benches, unless the entry says that the fix is still open.
 
 Circuit
 -------
@@ -38,6 +38,9 @@ Reference cascodes at fast_hot
 
 Start-up with the larger mirror
    The 32-unit mirror puts tens of picofarads on vbp. With the first start-up devices (a 0.5 um by 4 um injector), ``signoff sim signoff/gaibias.toml startup`` at the three corners met startup_time (10.66 us worst, slow_cold), but after release from the held zero-current state the outputs overshot their final current by 112% at typical and 172% at slow_cold: the injector pulled the large vbp node far past its working level before the sense device saw M1's current. The injector is now 16 um long, and the sense device is one M1 unit (6 um by 6 um), which also keeps the sense current 18 times the pull-up's at slow_cold and 1.98 V, where a quarter unit had left 4.5 (``signoff sim signoff/gaibias.toml op --corner slow_cold --at vdd=1.98``). The same start-up command now gives t90 of 9.47 to 12.13 us and an overshoot below 0.002% at the three corners, and with 30 fixed mismatch seeds at typical (``--samples 30``) t90 of 9.88 to 11.94 us. The sense device carries only the pull-up's current in the working state, so the quiescent current stays 43.5 uA.
+
+Starved-cascode state at 125 C and 1.62 V
+   ``make crossings`` (revision ``d64742b``) found the reference at a second operating point at ff, 125 C and 1.62 V with each resistor corner, and at fs, 125 C and 1.62 V. With the resistor typical at code 8 every output carries 0.19 uA, vbpc sits 33 mV below vdd so the PMOS cascodes are cut off, and the injector is off, so the start-up releases below the current of this state. The op bench landed there with the resistor typical (code 8) and high (code 0), the supply and stability benches stopped on their working-state checks with the resistor typical, and the model's trim deck stopped at code 0 at all four crossings. At fs the supply bench's DC sweep fell into the state at five points between 1.66 and 1.82 V and printed a change of 129%. The start-up bench never reaches the state, because its ramp and its held cases start elsewhere. The fix is still open. It belongs to the start-up, which must hold the injector on until the cascodes carry current (gaibias architecture, section Operation).
 
 Benches
 -------
