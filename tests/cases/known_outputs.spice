@@ -4,6 +4,7 @@
 .param known_r0=1e30 known_r1=1e30 known_r2=1e30 known_r3=1e30 known_r4=1e30 known_r5=1e30 known_r6=1e30 known_r7=1e30
 .param known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_extra0=0 known_dead0=0 known_stuck=0
 .param known_dip=0 known_peak=0 known_release_offset=1 known_release_slope=2
+.param known_knee0=0 known_knee1=0
 
 * injector from vbp, off unless known_injector is set or vbp is forced more
 * than known_release_offset above vdd, where it turns on over 2 mV
@@ -17,7 +18,8 @@ xinj vbp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 rvbnc vbnc vss 100k
 .ends
 
-* each output sinks a trimmed base current plus a known voltage term
+* each output sinks a trimmed base current plus a known voltage term, and
+* out0 and out1 fall by 100% a volt below their knees
 .subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
 xstartup vdd vss vbp known_startup
 xreference vdd vss known_reference
@@ -32,8 +34,8 @@ bscale scale vss v={known_base * known_gain} * (24 + v(code)) / 32 * (1 + {known
 * a dip from 10 to 12 us, a peak from 20 to 21 us, and the current falling
 * as vbp is forced above vdd
 bshape shape vss v=(1 - 0.5 * {known_dip} * (time > 10u) * (time < 12u)) * (1 + {known_peak} * (time > 20u) * (time < 21u)) * (1 - {known_release_slope} * max(v(vbp) - v(vdd), 0))
-bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
-bo1 out1 vss i=v(scale) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
+bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) * (1 - max({known_knee0} - v(vdd), 0)) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
+bo1 out1 vss i=v(scale) * (1 - max({known_knee1} - v(vdd), 0)) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
 bo2 out2 vss i=v(scale) + (v(out2) - 1) / {known_r2}
 bo3 out3 vss i=v(scale) + (v(out3) - 1) / {known_r3}
 bo4 out4 vss i=v(scale) + (v(out4) - 1) / {known_r4}
