@@ -32,8 +32,8 @@ bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(
 bramp ramp vss v=(1 - {known_ramp} + {known_ramp} * min(v(vdd), 1.8) / 1.8) * (1 - {known_stuck} * (time > 1n))
 bscale scale vss v={known_base * known_gain} * (24 + v(code)) / 32 * (1 + {known_supply_slope} * (v(vdd) - 1.8)) * v(ramp) * v(shape)
 * a dip from 10 to 12 us, a peak from 20 to 21 us, and the current falling
-* as vbp is forced above vdd
-bshape shape vss v=(1 - 0.5 * {known_dip} * (time > 10u) * (time < 12u)) * (1 + {known_peak} * (time > 20u) * (time < 21u)) * (1 - {known_release_slope} * max(v(vbp) - v(vdd), 0))
+* as vbp is forced more than 1 mV above vdd
+bshape shape vss v=(1 - 0.5 * {known_dip} * (time > 10u) * (time < 12u)) * (1 + {known_peak} * (time > 20u) * (time < 21u)) * (1 - {known_release_slope} * max(v(vbp) - v(vdd) - 1m, 0))
 bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) * (1 - max({known_knee0} - v(vdd), 0)) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
 bo1 out1 vss i=v(scale) * (1 - max({known_knee1} - v(vdd), 0)) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
 bo2 out2 vss i=v(scale) + (v(out2) - 1) / {known_r2}
