@@ -126,7 +126,8 @@ def test_startup_time_from_the_ramp_start():
 def test_startup_takes_the_last_rise_through_90_percent():
     code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_dip": 1})
     assert code == 0
-    assert figures["t90_us"] == pytest.approx([12.0] * 8 * START_CASES, rel=2e-3)
+    # the bench bounds its step at 100 ns, which places a sharp edge within 0.1 us
+    assert figures["t90_us"] == pytest.approx([12.0] * 8 * START_CASES, abs=0.1)
 
 
 def test_startup_overshoot_of_the_natural_starts():

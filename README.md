@@ -1,14 +1,15 @@
 # gaibias
 
-gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive.
+gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down.
 
 ```
  vdd ─┬──────────────┬──────────────────────────────┐
-      │  start-up    │  reference (K = 4)           │
-      │  senses M1's ├─ vbn                         │
-      │  current,    ├─ vbp, vbpc ──► trim mirror ◄─┤ trim0..trim3
+ en ──┤  start-up    │  reference (K = 4)           │
+      │  compares    ├─ vbn                         │
+      │  two copies, ├─ vbp, vbpc ──► trim mirror ◄─┤ trim0..trim3
       │  pulls vbp   │               │ irep   │ igate
-      └──────────────┘               ▼        ▼
+      │  and vbpc    │               ▼        ▼
+      └──────────────┘
                           wide-swing cascode generator
                           replica bottom + cascode, gate device on a triode copy
                                      │ vbias  │ vcas
@@ -19,7 +20,7 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance; the start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance. The start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
@@ -28,17 +29,33 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
 | compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core extracted, rest schematic |
 | output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
-| output mismatch sigma, 40 seeds | 1.5% | 0.45% at code 15, 0.51% at code 0 | typical | signoff run | core extracted, rest schematic |
+| output mismatch sigma, 40 seeds | 1.5% | 0.42% at code 15, 0.48% at code 0 | typical | signoff run | core extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp | 20 us | 12.13 us worst (held case), 10.59 us from a plain ramp | fast_hot, slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp, 15 start cases | 20 us | 12.17 us worst (held zero state), 10.39 us from a plain ramp | fast_hot, slow_cold | signoff run | core extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
 | reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
-| quiescent current, code 15 | 60 uA | 43.5 uA | typical | signoff run | core extracted, rest schematic |
+| quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
 | trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners | signoff run | core extracted, rest schematic |
-| model agreement, codes 0, 8 and 15 | 3% | 0.016% worst | fast_hot | signoff run | core extracted, rest schematic |
-| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% (whole circuit 5.59 to 6.85%) | every corner | signoff run | core extracted, rest schematic |
+| model agreement, codes 0, 8 and 15 | 3% | 0.015% worst | fast_hot | signoff run | core extracted, rest schematic |
+| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core extracted, rest schematic |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.33%, and 30 samples trim to 9.78 to 10.23 uA at the slow_cold process and 9.73 to 10.28 uA at the fast_hot process, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+The project's own rows for the start-up and power-down come from the same run. They go beyond the specification, and their limits are the project's.
+
+| row | limit | result | where |
+|---|---|---|---|
+| start-up from every start case at ff, 125 C and 1.62 V (startup_low_supply) | 20 us | 12.75 us | fast_hot at 1.62 V |
+| release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.398 to 0.429 | fast_hot, slow_cold |
+| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.11% | fast_hot |
+| injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
+| supply current with en low (powerdown_supply) | 1 uA | 56 nA | fast_hot |
+| each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 1.92 us, 2.62 us at 1.62 V | fast_hot |
+| peak output after en rises (wakeup_overshoot) | 110% | 100.0% | every corner |
+| current after an en cycle (enable_cycle) | 0.1% | 0.0003% | typical |
+| current after a code change with en low (powerdown_code_change) | 0.1% | 0.0002% | typical |
+| clamp leakage with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% | fast_hot |
+
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.31%, and 30 samples trim to 9.77 to 10.29 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.90 pA/rtHz white with a 27 kHz 1/f corner, and 5.34 nA rms from 1 kHz to 1 MHz at typical (4.32 to 6.83 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.98% worst case against 5%), the untrimmed spread and the drift before trim.
 
@@ -52,10 +69,13 @@ The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic a
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and NMOS bodies |
+| en | input, static CMOS level | high: working; low: power-down, every output off and 1 uA or less from vdd |
 | trim0 to trim3 | input, static CMOS level | binary trim code, active high, trim3 the most significant bit, code 8 nominal |
 | out0 to out7 | analog output | 10 uA sink each after trim at 27 C |
 
 The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
+
+With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current, and every output is back within 2.7 us. A code written while en is low takes effect at wake-up.
 
 ## Using the project
 
@@ -70,7 +90,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance and low-supply benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
 | `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
-| `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 3`, which judges every row at the crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
+| `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 3`, which judges every row at the 14 crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
@@ -88,7 +108,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
-| `benches/` | one ngspice deck for each row, the shared standard load and trim drive, and the crossings' corners (`crossings.toml`) |
+| `benches/` | one ngspice deck for each row, the shared standard load and the trim and enable drives, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
@@ -97,7 +117,8 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 | fault | slip | caught by |
 |---|---|---|
-| `no_injector` | start-up injector left out | startup_time |
+| `no_injector` | start-up injectors left out | startup_time |
+| `old_release` | injector driven by the zero-current detector, the first start-up, which lets go at about 2% of the working current | startup_low_supply |
 | `reversed_trim` | trim switches driven by the inverted bits | trim_step |
 | `resistor_width` | reference resistor drawn 2.58 um wide in place of 2.85 um, so the reference and the model's reference current fall from 10.0 to 8.7 uA at typical | function_typical |
 | `core_strap` (core configuration) | vcas strap left out of the core's layout | LVS |
