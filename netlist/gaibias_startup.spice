@@ -7,12 +7,11 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.243
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * zero-current detector
-* A long pull-up gated by vbn feeds a diode, and a mirror of the diode holds
-* share low at zero current, where neither side of the discriminator
-* conducts. One m1 unit steals the pull-up's current as vbn rises. The
-* mirror's pull-down is only twice the pull-up's current, so share can rise
-* as soon as the mirror copy outruns it; a full-swing pull-down held the
-* injector on too long at ss, -40 C and 1.98 V, and the outputs overshot.
+* A long pull-up gated by vbn feeds a diode, and a mirror of the diode at
+* twice its current holds share low while vbn is near vss, where neither
+* side of the discriminator conducts. One m1 unit takes the pull-up's
+* current as vbn rises. A full-swing pull-down here held the injector on
+* too long at ss, -40 C and 1.98 V, and the outputs overshot.
 xsense zero vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpull zero vbn pullsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cut the pull-up's current into the diode with en low

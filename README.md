@@ -29,9 +29,9 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
 | compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core extracted, rest schematic |
 | output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
-| output mismatch sigma, 40 seeds | 1.5% | 0.42% at code 15, 0.48% at code 0 | typical | signoff run | core extracted, rest schematic |
+| output mismatch sigma, 40 seeds | 1.5% | 0.39% at code 15, 0.45% at code 0 | typical | signoff run | core extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp, 15 start cases | 20 us | 12.17 us worst (held zero state), 10.39 us from a plain ramp | fast_hot, slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp, 15 start cases | 20 us | 12.75 us worst (held zero state), 11.19 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
 | reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
 | quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
@@ -43,21 +43,21 @@ The project's own rows for the start-up and power-down come from the same run. T
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up from every start case at ff, 125 C and 1.62 V (startup_low_supply) | 20 us | 12.75 us | fast_hot at 1.62 V |
+| start-up from every start case at ff, 125 C and 1.62 V (startup_low_supply) | 20 us | 12.81 us | fast_hot at 1.62 V |
 | release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.398 to 0.429 | fast_hot, slow_cold |
-| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.11% | fast_hot |
+| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.054% | fast_hot |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
-| supply current with en low (powerdown_supply) | 1 uA | 56 nA | fast_hot |
+| supply current with en low (powerdown_supply) | 1 uA | 55 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
-| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 1.92 us, 2.62 us at 1.62 V | fast_hot |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 2.88 us; 2.69 us at ff, 125 C, 1.62 V | slow_cold |
 | peak output after en rises (wakeup_overshoot) | 110% | 100.0% | every corner |
 | current after an en cycle (enable_cycle) | 0.1% | 0.0003% | typical |
 | current after a code change with en low (powerdown_code_change) | 0.1% | 0.0002% | typical |
 | clamp leakage with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% | fast_hot |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.31%, and 30 samples trim to 9.77 to 10.29 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.25%, and 30 samples trim to 9.68 to 10.28 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
-The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.90 pA/rtHz white with a 27 kHz 1/f corner, and 5.34 nA rms from 1 kHz to 1 MHz at typical (4.32 to 6.83 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.98% worst case against 5%), the untrimmed spread and the drift before trim.
+The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.88 pA/rtHz white with a 28 kHz 1/f corner, and 5.32 nA rms from 1 kHz to 1 MHz at typical (4.31 to 6.80 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.80% worst case against 5%), the untrimmed spread and the drift before trim.
 
 The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
@@ -75,7 +75,7 @@ The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic a
 
 The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
 
-With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current, and every output is back within 2.7 us. A code written while en is low takes effect at wake-up.
+With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current, and every output is back within 2.9 us. A code written while en is low takes effect at wake-up.
 
 ## Using the project
 
