@@ -57,11 +57,14 @@ xl7 load7 vload standard_load
 .param offset_vcas=0
 
 * hold switches, a transmission gate from a level source for each node
+* The gates turn off 0.5 V beyond the rails. An off pfet gated only at its
+* source voltage leaked into vbp at fast_hot, and a held case then settled
+* 2.9% below the operating point.
 .subckt hold_switch node supply hold=0 share=0 offset=0
 blevel level 0 v=v(supply) * {share + offset / vdd}
-vgaten gaten 0 pwl(0 {2 * hold} 10u {2 * hold} 10.01u 0)
-vgatep gatep 0 pwl(0 {2 - 2.2 * hold} 10u {2 - 2.2 * hold} 10.01u 2)
-vwell well 0 2
+vgaten gaten 0 pwl(0 {2.5 * hold - 0.5 * (1 - hold)} 10u {2.5 * hold - 0.5 * (1 - hold)} 10.01u -0.5)
+vgatep gatep 0 pwl(0 {2.5 - 3 * hold} 10u {2.5 - 3 * hold} 10.01u 2.5)
+vwell well 0 2.5
 xn node gaten level 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp node gatep level well sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
@@ -74,9 +77,9 @@ xholdvcas xdut.vcas vdd hold_switch hold={hold_vcas} share={share_vcas} offset={
 
 * vbp forced from a swept source for the release point, open otherwise
 vrelease release 0 0
-vreleasen releasen 0 {2 * release}
-vreleasep releasep 0 {2 - 2.2 * release}
-vreleasewell releasewell 0 2
+vreleasen releasen 0 {2.5 * release - 0.5 * (1 - release)}
+vreleasep releasep 0 {2.5 - 3 * release}
+vreleasewell releasewell 0 2.5
 xreleasen xdut.vbp releasen release 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xreleasep xdut.vbp releasep release releasewell sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

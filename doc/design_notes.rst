@@ -102,6 +102,9 @@ Held code in the power-down stand-in
 Hold levels named after a parameter
    The start-up bench's hold subcircuit first set its level as ``{share + offset / vdd} * v(vdd)`` with a port named vdd. The deck's parameter vdd replaced the node name inside ``v()``, so every held node sat at 1 V whatever its case, and the first forced-state runs were wrong (a held vbp at fast_hot showed outputs at 2.3 times their current during the hold). The port is now named supply, and each held node follows its level with the ramp.
 
+Leakage of the hold switches
+   The start-up bench's hold switches first turned off with their gates at 0 V and 2 V. At fast_hot a 20 um pfet of a switch whose level sat at vdd (1.98 V) was off by only 20 mV and leaked into vbp, so the cases that held vbp at vdd settled 2.9% below the operating point, and one forced case ended 5.8% off after 55 us. t90 was still measured against the operating point, so no row saw it. The gates now turn off 0.5 V beyond the rails, and every case settles within 0.0002% of the operating point by 55 us at fast_hot.
+
 Release read at the injector gate
    The first release measurement read the NOR output that drives the injector. Under the planted fault old_release the injector is driven by the zero-current detector instead, and the figure still read 0.41. The bench now reads the injector's own current. A sweep in which the injector never turns on reports the share at the sweep's end, and one in which it is on at the working vbp reports the share at its start, so a release outside the sweep gives a failing figure and no void run.
 

@@ -66,7 +66,7 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - low
      - Bottom devices are 30 um by 4 um, each its own instance.
      - match at codes 0 and 15, 40 seeds
-     - sigma 0.45 to 0.51% at codes 0 and 15
+     - sigma 0.39 to 0.45% at codes 0 and 15
    * - T1
      - No bench checks the trim code's direction, weights or step, so bits that act active low pass every row and a slow part trimmed to code 14 gives 6.6 uA.
      - medium
@@ -80,7 +80,7 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - op prints the output voltage at every corner
      - 0.669 V at slow_cold, above 0.45 V
 
-The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 43.5 uA at code 15 (the first cut drew 35.2 uA), and the start-up bench settles within 0.0005% of the operating-point current by 55 us at every corner.
+The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 43.9 uA at code 15 (the first cut drew 35.2 uA), and the start-up bench settles within 0.0005% of the operating-point current by 55 us at every corner.
 
 Second review
 -------------
@@ -102,13 +102,13 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - high
      - Mirror and trim units of 1.2 um by 12 um pfet_01v8_lvt (about 1.6% a unit), 32 per side; M1 four and M2 sixteen 6 um by 6 um nmos units.
      - project row trimmed_mismatch, 30 seeds at slow_cold and fast_hot, 27 C, 1.8 V
-     - untrimmed sigma 0.99% at code 8 (``signoff sim signoff/gaibias.toml op --corner typical --samples 30``, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.78 to 10.23 uA at slow_cold and 9.73 to 10.28 uA at fast_hot
+     - untrimmed sigma 1.01% at code 8 (``make mismatch``, 30 samples of op at typical, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.77 to 10.18 uA at slow_cold and 9.68 to 10.28 uA at fast_hot
    * - S2
      - 5 of 30 samples with a step above 5% (5.64%).
      - high
      - The same units; every step is one group of whole units.
      - project row trim_step_mismatch, 40 seeds at typical
-     - worst step 4.33% over 40 samples
+     - worst step 4.25% over 40 samples
    * - S3
      - Drain switches leave the switched cascodes 14 mV at slow_cold and -143 mV at ff, 125 C, 1.62 V.
      - high

@@ -55,7 +55,7 @@ The project's own rows for the start-up and power-down come from the same run. T
 | current after a code change with en low (powerdown_code_change) | 0.1% | 0.0002% | typical |
 | clamp leakage with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% | fast_hot |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.25%, and 30 samples trim to 9.68 to 10.28 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 0.99% of 10 uA over 30 samples, 9.70 to 10.22 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.25%, and 30 samples trim to 9.68 to 10.28 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 1.01% of 10 uA over 30 samples, 9.77 to 10.34 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.88 pA/rtHz white with a 28 kHz 1/f corner, and 5.32 nA rms from 1 kHz to 1 MHz at typical (4.31 to 6.80 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.80% worst case against 5%), the untrimmed spread and the drift before trim.
 
