@@ -25,14 +25,19 @@ layout:
 	test -f build/layout/gaibias_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py
 
-# every part runs, so that one failure hides no other
+# Every part runs, so that one failure hides no other. The bench tests run
+# on one core beside the sign-off runs, and their log follows them.
 test:
 	@status=0; \
+	mkdir -p build; \
 	$(MAKE) --no-print-directory netlist || status=1; \
-	$(MAKE) --no-print-directory benches-test || status=1; \
 	$(MAKE) --no-print-directory layout || status=1; \
+	{ $(MAKE) --no-print-directory benches-test > build/benches-test.log 2>&1; echo $$? > build/benches-test.status; } & \
 	$(MAKE) --no-print-directory signoff-core || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	wait; \
+	cat build/benches-test.log; \
+	[ "$$(cat build/benches-test.status)" = 0 ] || status=1; \
 	exit $$status
 
 benches-test:

@@ -50,13 +50,13 @@ Release point of the start-up
    ==========================  ==============
    Corner                      Release share
    ==========================  ==============
-   typical                     0.410
+   typical                     0.409
    slow_cold                   0.429
    fast_hot                    0.398
-   fast_hot at 1.62 V          0.397
+   fast_hot at 1.62 V          0.396
    ==========================  ==============
 
-   ``make crossings`` gives 0.397 to 0.432 over the 14 crossings, the highest at ss, -40 C and 1.98 V. Thirty fixed mismatch seeds at typical give 0.396 to 0.424 (sigma 0.008), with t90 of the plain ramp, the held state and the starved state at most 12.7 us and no overshoot above 0.001% (``signoff sim`` of a copy of the startup bench reduced to those three cases, ``--samples 30``, not kept in the project). A crossing at 490 um of resistor gave 0.426 to 0.460 at the three corners, too near the top of the window at slow_cold, and 525 um centres it.
+   ``make crossings`` gives 0.396 to 0.432 over the 14 crossings and the three corners. Thirty fixed mismatch seeds at typical give 0.396 to 0.424 (sigma 0.008), with t90 of the plain ramp, the held state and the starved state at most 12.7 us and no overshoot above 0.001% (``signoff sim`` of a copy of the startup bench reduced to those three cases, ``--samples 30``, not kept in the project). A crossing at 490 um of resistor gave 0.426 to 0.460 at the three corners, too near the top of the window at slow_cold, and 525 um centres it.
 
 Overshoot after a late release
    With a release near 0.4 of the working current and the 0.5 by 16 um injector alone, the outputs overshot by 1.6% at typical after the held zero-current state was let go. vbpc lagged behind vbp, so the mirror's cascodes conducted late, the injector pulled vbp 6 mV below its working level, and the reference regenerated past it. Two 16 um injectors in series cut the overshoot to 0.3% but slowed t90 to 14.5 us at fast_hot and 1.62 V. A second injector on vbpc, which starts the cascodes with vbp, removed it at the three corners.
@@ -67,7 +67,7 @@ Overshoot after a late release
    - holding share low until vbn catches up with a copy of vbp: 50% overshoot, because the hold runs longer still;
    - a pull-down that mirrors the pull-up's current into a diode instead of switching at full swing: no overshoot, but at a sixteenth of the pull-up's current share rose before vbn had caught up, the reference fell back and the injector came on a second time (t90 up to 14.6 us at slow_cold).
 
-   The mirror was kept at twice the pull-up's current, where t90 is 12.8 us at most and no corner overshoots. At eight times it overshoots by 8% at ss_cold_high, and at four times not at all. The pull-up is cut by en, because its current now flows into the diode whenever vbn is low. ``signoff sim benches/crossings.toml startup powerdown`` at typical, slow_cold, fast_hot, ss_cold_high, ff_hot_low and ss_cold_low_res_low gives t90 of 12.81 us at most, an overshoot of 0.054% at most, a release at 0.397 to 0.432 and a wake-up within 2.9 us with no output above its final current.
+   The mirror was kept at twice the pull-up's current, where t90 is 12.8 us at most and no corner overshoots. At eight times it overshoots by 8% at ss_cold_high, and at four times not at all. The pull-up is cut by en, because its current now flows into the diode whenever vbn is low. ``make crossings`` (revision ``d24fa9b``) then gives t90 of 13.46 us at most over every start case and crossing, an overshoot of 0.050% at most, a release at 0.396 to 0.432 and a wake-up within 3.4 us with no output above its final current.
 
 Benches
 -------

@@ -31,7 +31,7 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
 | output mismatch sigma, 40 seeds | 1.5% | 0.39% at code 15, 0.45% at code 0 | typical | signoff run | core extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp, 15 start cases | 20 us | 12.75 us worst (held zero state), 11.19 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp, 15 start cases | 20 us | 12.69 us worst (held zero state), 11.73 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
 | reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
 | quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
@@ -45,7 +45,7 @@ The project's own rows for the start-up and power-down come from the same run. T
 |---|---|---|---|
 | start-up from every start case at ff, 125 C and 1.62 V (startup_low_supply) | 20 us | 12.81 us | fast_hot at 1.62 V |
 | release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.398 to 0.429 | fast_hot, slow_cold |
-| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.054% | fast_hot |
+| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.050% | fast_hot |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
 | supply current with en low (powerdown_supply) | 1 uA | 55 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
@@ -85,7 +85,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
 | `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
-| `make test` | regenerates the mirror netlists and checks they are unchanged, runs the known-answer tests of the bench measurements, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml` |
+| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance and low-supply benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
@@ -125,14 +125,14 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 ## Release
 
-Both configurations were run with `--release` on 2026-12-25, with `signoff/pending` empty, and the three planted faults of `signoff/gaibias.toml` and the one of `signoff/gaibias_core.toml` each failed their row or check.
+Both configurations were run with `--release` on 2026-12-25, with `signoff/pending` empty, on the circuits and benches of revision `d24fa9b`. The four planted faults of `signoff/gaibias.toml` and the one of `signoff/gaibias_core.toml` each failed their row or check.
 
 | command | verdict |
 |---|---|
-| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed, 18 of 18 rows met |
-| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, 3076.4 um2 |
+| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 30 of 30 items, faults 4 of 4) |
+| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, area 3076.4 um2 |
 
-The release holds the core drawn and extracted. The start-up, reference and trim mirror are still schematic netlists with estimated wire loads.
+The release holds the core drawn and extracted. The start-up, reference and trim mirror are still schematic netlists with estimated wire loads. `make crossings` met every row at the 14 crossings of `benches/crossings.toml` on the same revision (`doc/crossings.rst`).
 
 ## Open items
 
