@@ -86,6 +86,9 @@ xreleasep xdut.vbp releasep release releasewell sky130_fd_pr__pfet_01v8 w=20 l=0
 .control
 set num_threads=1
 
+* the start cases, as the hold parameters number them
+set cases = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
+
 * take the operating-point currents, the reference for t90
 op
 let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
@@ -107,7 +110,7 @@ end
 * reports the run's length, a lower bound of t90, and the row fails.
 if working eq 0
   echo "operating point outside the working state"
-  foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach case $cases
     foreach k 0 1 2 3 4 5 6 7
       echo "t90_us = 60"
     end
@@ -115,7 +118,7 @@ if working eq 0
   quit 0
 end
 
-foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+foreach case $cases
   alterparam case=$case
   reset
 
