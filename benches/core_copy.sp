@@ -16,7 +16,7 @@ igate_source vdd gate_node {irep * igate_ratio}
 rgate_source vdd gate_node 50meg
 vgate gate_node vcas 0
 
-xdut 0 vbias vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
+xdut 0 vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
 
 * outputs driven together, each read through its own 0 V source
 vdrive drive 0 1.0

@@ -4,7 +4,7 @@
 xstartup vdd vss en vbn vbp vbpc gaibias_startup
 xreference vdd vss en vbn vbp vbpc gaibias_reference
 xtrim vdd vss en vbp vbpc trim0 trim1 trim2 trim3 vbias vcas gaibias_trim
-xcore vss vbias vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
+xcore vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
 
 * estimated wire loads of the blocks not yet drawn, 0.1 fF/um of metal;
 * the core's nets (vbias, vcas, out0 to out7) carry its extracted capacitance

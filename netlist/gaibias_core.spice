@@ -1,6 +1,6 @@
 * gaibias core
 
-.subckt gaibias_core vss vbias vcas out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias_core vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7
 * Bottoms are 30 by 4 um in 4 fingers, for an overdrive of 0.1 V at 10 uA and
 * 120 um2 of gate against mismatch. Cascodes are 27 by 1.2 um in 4 fingers,
 * three times the bottom's W/L. Each device is its own instance so that each
@@ -16,35 +16,52 @@ xgate vcas vcas ncopy vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.2 nf=1 ad=0.203 as=0
 * triode copy of the bottom, 24 by 4 um, below its knee at code 15
 xcopy ncopy vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
+* supply filter between the replica and the output gates
+* About 300 kOhm of res_high_po against the output gates' own 7 pF puts a
+* pole near 75 kHz, below the supply ripple that the trim units pass into
+* vbias. No dc current flows in it. Twelve equal segments, as drawn.
+xfilter0 vbias nfilter1 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter1 nfilter1 nfilter2 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter2 nfilter2 nfilter3 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter3 nfilter3 nfilter4 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter4 nfilter4 nfilter5 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter5 nfilter5 nfilter6 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter6 nfilter6 nfilter7 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter7 nfilter7 nfilter8 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter8 nfilter8 nfilter9 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter9 nfilter9 nfilter10 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter10 nfilter10 nfilter11 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xfilter11 nfilter11 vbias_filtered vss sky130_fd_pr__res_high_po w=0.35 l=25
+
 * output 0
-xb0 nb0 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb0 nb0 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc0 out0 vcas nb0 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 1
-xb1 nb1 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb1 nb1 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc1 out1 vcas nb1 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 2
-xb2 nb2 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb2 nb2 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc2 out2 vcas nb2 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 3
-xb3 nb3 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb3 nb3 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc3 out3 vcas nb3 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 4
-xb4 nb4 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb4 nb4 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc4 out4 vcas nb4 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 5
-xb5 nb5 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb5 nb5 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc5 out5 vcas nb5 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 6
-xb6 nb6 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb6 nb6 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc6 out6 vcas nb6 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 
 * output 7
-xb7 nb7 vbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xb7 nb7 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc7 out7 vcas nb7 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 .ends

@@ -14,7 +14,7 @@ vrep rep_node vbias 0
 igate_source vdd gate_node {irep * gate_ratio}
 rgate_source vdd gate_node 50meg
 vgate gate_node vcas 0
-xcore 0 vbias vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
+xcore 0 vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
 
 * outputs driven together, output 0 read through its own 0 V source
 vdrive drive 0 1.0

@@ -3,11 +3,13 @@
 .param known_copy0=0 known_copy1=0 known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_dead0=0
 
 * vbias and vcas are resistive loads; each output copies the vbias input
-* current with a known gain, plus a known term above and below 1 V
-.subckt gaibias_core vss vbias vcas out0 out1 out2 out3 out4 out5 out6 out7
+* current with a known gain, plus a known term above and below 1 V.
+* vbias_filtered follows vbias through a resistor, as in the core.
+.subckt gaibias_core vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7
 vsense vbias sense 0
 rbias sense vss 60k
 rcas vcas vss 160k
+rfilter vbias vbias_filtered 300k
 f0 out0 vss vsense {(1 - known_dead0) * (1 + known_copy0)}
 f1 out1 vss vsense {1 + known_copy1}
 f2 out2 vss vsense 1
