@@ -328,3 +328,49 @@ def test_powerdown_fails_on_a_missing_clamp(tmp_path):
     code, figures = simulate("powerdown", tmp_path / POWERDOWN)
     assert code != 0
     assert "clamp_leak_na" not in figures and "clamp_share_pct" not in figures
+
+
+PSR = "known_psr.spice"
+PSR_FREQUENCIES = {"psr_dc": 10.0, "psr_100khz": 1e5, "psr_1mhz": 1e6, "psr_10mhz": 1e7}
+
+
+def low_pass(gain, pole, frequency):
+    return 100 * gain / math.hypot(1, frequency / pole)
+
+
+def high_pass(gain, pole, frequency):
+    ratio = frequency / pole
+    return 100 * gain * ratio / math.hypot(1, ratio)
+
+
+@pytest.mark.parametrize("pole", [1e6, 3e5])
+def test_psr_reads_a_first_order_response_at_both_ends(pole):
+    params = {"known_low_pole": pole, "known_high_pole": pole}
+    code, figures = simulate("psr", PSR, params)
+    assert code == 0
+    for name, frequency in PSR_FREQUENCIES.items():
+        expected = [low_pass(0.02, pole, frequency), high_pass(0.03, pole, frequency)] + [1.0] * 6
+        assert figures[name] == pytest.approx(expected, rel=2e-3, abs=1e-6), name
+    # the low-pass peaks at the sweep's first point, the high-pass at its last
+    peaks = [low_pass(0.02, pole, 10.0), high_pass(0.03, pole, 1e8)] + [1.0] * 6
+    assert figures["psr_peak"] == pytest.approx(peaks, rel=2e-3)
+
+
+def test_psr_reads_both_filtered_nodes():
+    code, figures = simulate("psr", PSR)
+    assert code == 0
+    assert figures["vbias_ripple_mv"] == pytest.approx([500.0], rel=1e-4)
+    assert figures["filtered_ripple_mv"] == pytest.approx([250.0], rel=1e-4)
+
+
+def test_psr_fails_on_a_missing_node(tmp_path):
+    stand_in = (CASES / PSR).read_text().replace("vbias_filtered", "vbias_out")
+    (tmp_path / PSR).write_text(stand_in)
+    code, _ = simulate("psr", tmp_path / PSR)
+    assert code != 0
+
+
+def test_psr_needs_the_working_state():
+    code, figures = simulate("psr", PSR, {"known_injector": 1})
+    assert code != 0
+    assert not figures
