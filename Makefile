@@ -21,9 +21,9 @@ netlist:
 # Magic exits 0 after a script error, so a missing GDS is the failure
 layout:
 	rm -f build/layout/gaibias_core.gds
-	$(MAGIC) scripts/core_layout.tcl </dev/null
+	$(MAGIC) layout/gaibias_core.tcl </dev/null
 	test -f build/layout/gaibias_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py
+	$(PYTHON_EXE) layout/render.py
 
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.

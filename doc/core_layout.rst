@@ -1,11 +1,11 @@
 Core layout
 ===========
 
-The core, gaibias_core, holds the wide-swing cascode generator and the output array in one cell, so that the replica bottom device matches the eight output bottoms. Its schematic is ``netlist/gaibias_core.spice``, a leaf with the same devices and sizes as the generator and the output array. ``scripts/core_layout.tcl`` draws it in Magic from the kit's nfet_01v8 generator and writes ``build/layout/gaibias_core.gds``.
+The core, gaibias_core, holds the wide-swing cascode generator and the output array in one cell, so that the replica bottom device matches the eight output bottoms. Its schematic is ``netlist/gaibias_core.spice``, a leaf with the same devices and sizes as the generator and the output array. ``layout/gaibias_core.tcl`` draws it in Magic from the kit's nfet_01v8 generator and writes ``build/layout/gaibias_core.gds``.
 
 .. image:: core_layout.png
 
-The image is made by ``scripts/layout_png.py`` from that GDS.
+The image is made by ``layout/render.py`` from that GDS.
 
 Placement
 ---------

@@ -107,7 +107,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
-| `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
+| `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core from the kit's device generators), and `render.py`, which renders every drawn cell's image into `doc/` |
 | `benches/` | one ngspice deck for each row, the shared standard load and the trim and enable drives, and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
