@@ -1,5 +1,10 @@
 # gaibias_core layout
 
+# Supply filter between vbias and vbias_filtered. Change these together with
+# the xfilter lines of netlist/gaibias_core.spice, one line a segment.
+set filter_segments 12
+set filter_length 25.0
+
 set root [pwd]
 set outdir [file join $root build layout]
 file mkdir $outdir
@@ -14,13 +19,24 @@ set slot0 5.08
 set row1_y 0.0
 set row2_y 9.51
 set row3_y 19.52
-set left_edge -1.0
+set array_left -1.0
+set array_top 27.88
 set right_edge 104.36
 set bottom_edge -1.0
-set top_edge 27.88
 set track_pitch 0.8
 set nb_track0 9.9
 set out_track0 19.9
+
+# Filter block left of the array, segments 0.35 um wide at the generator's
+# own pitch, a dummy at each end, heads 2.08 um long
+set filter_pitch 0.83
+set filter_y 0.0
+set filter_height [expr {$filter_length + 4.16}]
+set filter_right [expr {$array_left - 0.5}]
+set filter_left [expr {$filter_right - 0.35 - ($filter_segments + 1) * $filter_pitch}]
+set left_edge [expr {$filter_left - 1.0}]
+set top_edge [expr {max($array_top, $filter_y + $filter_height + 1.0)}]
+set vbias_link_y [expr {$bottom_edge + 0.25}]
 
 # Round to the internal grid (5 nm)
 proc grid {value} {
@@ -112,20 +128,37 @@ load gaibias_core
 cellname delete "(UNNAMED)"
 snap internal
 
-# Draw the substrate ring and the tap strips under each row
+# Draw the substrate ring, the strip between filter and array, and the
+# strips under each row
 puts "drawing substrate ring"
 tap $left_edge $bottom_edge $right_edge [expr {$row1_y - 0.5}]
 tap $left_edge [expr {$top_edge - 0.5}] $right_edge $top_edge
 tap $left_edge $bottom_edge [expr {$left_edge + 0.5}] $top_edge
 tap [expr {$right_edge - 0.5}] $bottom_edge $right_edge $top_edge
-tap $left_edge [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
-tap $left_edge [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
+tap $array_left $bottom_edge [expr {$array_left + 0.5}] $array_top
+tap $array_left [expr {$array_top - 0.5}] $right_edge $array_top
+tap $array_left [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
+tap $array_left [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
+
+# Draw a filter segment from the kit's generator, lower left corner at (x, y)
+proc resistor {name x y l} {
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l
+    dict set p guard 0
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+}
 
 # List the devices along each row
 set row1_order {0 1 2 3 4 5 6 7 8}
 set row2_order {8 7 6 5 4 3 2 1 0}
 set row3_order {0 1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1 0}
 set names {0 1 2 3 4 5 6 7 r}
+
+# Split each bottom row's gate strap by slot (9 is the triode copy). The
+# outputs take vbias_filtered, the replica and the copy vbias.
+set row1_straps {{0 7} {8 9}}
+set row2_straps {{0 0} {1 8} {9 9}}
 
 # Place the nb tracks over row 2 (ncopy on top), outputs and vbias over row 3
 for {set d 0} {$d < 9} {incr d} {
@@ -163,8 +196,13 @@ foreach row {1 2} order [list $row1_order $row2_order] {
         rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$copy_y + 0.2}]
     }
 
-    # Draw the vbias gate strap
-    rect m1 [expr {$slot0 + 0.03}] [expr {$y + 7.79}] [expr {$copy_x + 8.84}] [expr {$y + 8.21}]
+    # Draw the gate straps
+    foreach piece [set row${row}_straps] {
+        lassign $piece first last
+        set x1 [expr {$slot0 + $first * $bottom_pitch + 0.03}]
+        set x2 [expr {$slot0 + $last * $bottom_pitch + 8.84}]
+        rect m1 $x1 [expr {$y + 7.79}] $x2 [expr {$y + 8.21}]
+    }
 }
 
 # Route each bottom drain to its nb track. Row 1 jogs onto its left finger
@@ -276,18 +314,77 @@ vline $gate_left $gy $ncopy_track
 via2 $gate_left $ncopy_track
 lappend ncopy_x $gate_left
 
-# Join vbias over the left dummies to both straps and the replica's track
-puts "routing vbias and the tracks"
-set vbias_x 2.18
-foreach row {1 2} {
-    set sy [expr {[set row${row}_y] + 8.0}]
-    set vx [expr {$slot0 + 0.4}]
-    via1 $vx $sy
-    rect m2 [expr {$vbias_x - 0.18}] [expr {$sy - 0.21}] $vx [expr {$sy + 0.21}]
+# Draw the filter segments between two dummies, joined head to head in
+# metal1. The chain starts at the bottom of the segment beside the array
+# (vbias) and ends on the outermost one (vbias_filtered).
+puts "drawing filter, $filter_segments segments of $filter_length um"
+set filter_top [expr {$filter_y + $filter_height}]
+set outer [expr {$filter_segments + 1}]
+for {set i 0} {$i <= $outer} {incr i} {
+    set x [expr {$filter_left + $i * $filter_pitch}]
+    set filter_x($i) [expr {$x + 0.175}]
+    if {$i == 0 || $i == $outer} {
+        resistor xdf$i $x $filter_y $filter_length
+        rect m1 [expr {$filter_x($i) - 0.125}] $bottom_edge [expr {$filter_x($i) + 0.125}] [expr {$filter_y + 1.0}]
+        rect m1 [expr {$filter_x($i) - 0.125}] [expr {$filter_top - 1.0}] [expr {$filter_x($i) + 0.125}] $top_edge
+    } else {
+        resistor xfilter[expr {$filter_segments - $i}] $x $filter_y $filter_length
+    }
 }
-vline $vbias_x [expr {$row1_y + 8.0}] $vbias_track
-via2 $vbias_x $vbias_track
-lappend out_x(8) $vbias_x
+for {set i 1} {$i < $filter_segments} {incr i} {
+    set x1 [expr {$filter_x($i) - 0.125}]
+    set x2 [expr {$filter_x([expr {$i + 1}]) + 0.125}]
+    if {($filter_segments - $i) % 2 == 1} {
+        rect m1 $x1 [expr {$filter_top - 2.135}] $x2 [expr {$filter_top - 0.03}]
+    } else {
+        rect m1 $x1 [expr {$filter_y + 0.03}] $x2 [expr {$filter_y + 2.135}]
+    }
+}
+
+# Take vbias from the chain along the bottom tap strip in metal3, up the
+# left dummies to row 2's replica and the vbias track, and up the right
+# side of the copies to the replica and copy straps. The link runs over the
+# tap strip rather than row 1 to keep it off the output gates, which it
+# would couple past the filter.
+puts "routing vbias, vbias_filtered and the tracks"
+set row1_strap_y [expr {$row1_y + 8.0}]
+set row2_strap_y [expr {$row2_y + 8.0}]
+set start_x $filter_x($filter_segments)
+via1 $start_x [expr {$filter_y + 1.0}]
+vline $start_x [expr {$filter_y + 1.0}] $vbias_link_y
+via2 $start_x $vbias_link_y
+
+set vbias_x 2.18
+rect m3 [expr {$vbias_x - 0.2}] [expr {$vbias_link_y - 0.2}] [expr {$vbias_x + 0.2}] [expr {$vbias_track + 0.2}]
+via2 $vbias_x $row2_strap_y
+set replica_x [expr {$slot0 + 0.4}]
+rect m2 [expr {$vbias_x - 0.18}] [expr {$row2_strap_y - 0.21}] $replica_x [expr {$row2_strap_y + 0.21}]
+via1 $replica_x $row2_strap_y
+
+set copy_strap_x [expr {$copy_x + 8.09}]
+via2 $copy_strap_x $vbias_link_y
+vline $copy_strap_x $vbias_link_y $row2_strap_y
+via1 $copy_strap_x $row1_strap_y
+via1 $copy_strap_x $row2_strap_y
+track $vbias_link_y [expr {$start_x - 0.2}] [expr {$copy_strap_x + 0.2}]
+
+# Take vbias_filtered from the chain's far end to row 1's output strap and
+# the left edge, and join row 2's output strap to it between two drains
+set end_x $filter_x(1)
+if {$filter_segments % 2 == 0} {
+    set end_y [expr {$filter_y + 1.0}]
+} else {
+    set end_y [expr {$filter_top - 1.0}]
+}
+via1 $end_x $end_y
+vline $end_x $end_y $row1_strap_y
+rect m2 $left_edge [expr {$row1_strap_y - 0.21}] $replica_x [expr {$row1_strap_y + 0.21}]
+via1 $replica_x $row1_strap_y
+
+set filtered_x [expr {$slot0 + $bottom_pitch + 5.55}]
+via1 $filtered_x $row1_strap_y
+via1 $filtered_x $row2_strap_y
+vline $filtered_x $row1_strap_y $row2_strap_y
 
 # Draw every track between its end vias
 for {set d 0} {$d < 9} {incr d} {
@@ -307,20 +404,22 @@ track $vbias_track $left_edge [expr {[lindex $xs end] + 0.2}]
 puts "labelling ports"
 pin vss m1 $left_edge $bottom_edge [expr {$left_edge + 0.5}] [expr {$row1_y - 0.5}] 1
 pin vbias m3 $left_edge [expr {$vbias_track - 0.2}] [expr {$left_edge + 0.4}] [expr {$vbias_track + 0.2}] 2
-pin vcas m2 [expr {$right_edge - 0.4}] [expr {$strap_y - 0.21}] $right_edge [expr {$strap_y + 0.21}] 3
+pin vbias_filtered m2 $left_edge [expr {$row1_strap_y - 0.21}] [expr {$left_edge + 0.4}] [expr {$row1_strap_y + 0.21}] 3
+pin vcas m2 [expr {$right_edge - 0.4}] [expr {$strap_y - 0.21}] $right_edge [expr {$strap_y + 0.21}] 4
 for {set d 0} {$d < 8} {incr d} {
-    pin out$d m3 [expr {$right_edge - 0.4}] [expr {$out_track($d) - 0.2}] $right_edge [expr {$out_track($d) + 0.2}] [expr {$d + 4}]
+    pin out$d m3 [expr {$right_edge - 0.4}] [expr {$out_track($d) - 0.2}] $right_edge [expr {$out_track($d) + 0.2}] [expr {$d + 5}]
 }
 
-# Check and write the cell
+# Write the cell, then check it. The GDS must be written before the full
+# DRC runs, because after it Magic writes no RPM implant over the resistors.
 select top cell
 puts "cell size [magic::i2u [box width]] um x [magic::i2u [box height]] um"
+writeall force
+gds write gaibias_core.gds
+puts "wrote [file join $outdir gaibias_core.gds]"
 drc style drc(full)
 drc check
 drc catchup
 set errors [drc list count total]
 puts "magic drc errors: $errors"
-writeall force
-gds write gaibias_core.gds
-puts "wrote [file join $outdir gaibias_core.gds]"
 quit -noprompt
