@@ -1,11 +1,11 @@
 Core layout
 ===========
 
-The core, gaibias_core, holds the wide-swing cascode generator and the output array in one cell, so that the replica bottom device matches the eight output bottoms. Its schematic is ``netlist/gaibias_core.spice``, a leaf with the same devices and sizes as the generator and the output array. ``layout/gaibias_core.tcl`` draws it in Magic from the kit's nfet_01v8 generator and writes ``build/layout/gaibias_core.gds``.
+The core, gaibias_core, holds the wide-swing cascode generator, the output array and the supply filter of the output gates in one cell, so that the replica bottom device matches the eight output bottoms. Its schematic is ``netlist/gaibias_core.spice``, a leaf with the same devices and sizes as the generator, the output array and the filter. ``layout/gaibias_core.tcl`` draws it in Magic from the kit's nfet_01v8 and res_high_po_0p35 generators and writes ``build/layout/gaibias_core.gds``.
 
 .. image:: core_layout.png
 
-The image is made by ``layout/render.py`` from that GDS.
+The image is made by ``layout/render.py`` from that GDS. The filter is the block of thin poly segments at the left.
 
 Placement
 ---------
@@ -22,39 +22,68 @@ row                        units from left to right
 
 Each bottom device has one unit in each bottom row and each cascode two units in the cascode row, so all nine share one centroid in both rows. The triode copy (6 by 4 um units) has one unit at the end of each bottom row, in the same orientation, and the gate device sits at the end of the cascode row. Every dummy is one finger with its gate, source and drain on vss, and LVS drops it.
 
-The vbias strap runs in metal1 over the gates of each bottom row and the vcas strap over the cascode gates. The bottom drains and cascode sources meet on metal3 tracks over row 2, and the cascode drains leave on metal3 tracks over row 3, one for each output. A substrate tie ring on vss surrounds the cell, with a tie strip under each row.
+The output bottoms' gates are on vbias_filtered, while the replica's and the triode copy's gates stay on vbias. The metal1 gate strap of each bottom row is therefore split. In row 1 the outputs' strap covers units 0 to 7 and a vbias strap covers the replica and the copy. In row 2 the replica at the left end and the copy at the right end each have their own vbias strap, and the outputs' strap lies between them. The vcas strap runs over the cascode gates. The bottom drains and cascode sources meet on metal3 tracks over row 2, and the cascode drains leave on metal3 tracks over row 3, one for each output. A substrate tie ring on vss surrounds the cell, with a tie strip under each row and one between the filter and the array.
+
+Supply filter
+-------------
+
+The filter is a chain of twelve res_high_po segments, each 0.35 um wide and 25 um long, left of the array. The segments stand at the generator's own pitch of 0.83 um, with a dummy segment at each end whose heads are tied to the substrate ring. Metal1 joins the heads of neighbouring segments, at the top and the bottom in turn, so that the twelve segments are in series. The chain starts at vbias on the segment next to the array and ends at vbias_filtered on the outermost segment.
+
+vbias leaves the chain in metal3 along the bottom tie strip. It rises over the left dummies to the replica strap of row 2 and to the vbias track, and over the right end of the copies to the replica strap of row 1 and to both copy straps. The link runs over the tie strip and not over row 1, because over the output gates it would couple vbias past the filter. vbias_filtered runs in metal2 from the chain's far end to the left edge and to row 1's output strap, and a metal2 link between two drains of unit 1 joins row 2's output strap to it.
+
+The block is 12.1 um by 29.6 um (356 um2, the extent of its poly resistor implant). Its segments are longer than the array is high, so the cell is 2.3 um taller than the array alone.
 
 Ports
 -----
 
-============  =====  ==============================================
-port          metal  place
-============  =====  ==============================================
-vss           met1   the substrate tie ring
-vbias         met3   left edge, at the top of the cascode row
-vcas          met2   right edge, level with the vcas strap
-out0 to out7  met3   right edge, one track each over the cascode row
-============  =====  ==============================================
+==============  =====  ==============================================
+port            metal  place
+==============  =====  ==============================================
+vss             met1   the substrate tie ring
+vbias           met3   left edge, at the top of the cascode row
+vbias_filtered  met2   left edge, level with row 1's gate strap
+vcas            met2   right edge, level with the vcas strap
+out0 to out7    met3   right edge, one track each over the cascode row
+==============  =====  ==============================================
 
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_core.toml`` of 2026-12-25, on the extracted netlist with wiring capacitance (397 fF). ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs; ``doc/margins.rst`` gives the core devices' margins on the schematic.
+The figures come from ``signoff run signoff/gaibias_core.toml -j 2`` of 2026-12-25, on the extracted netlist with wiring capacitance (425 fF in all). ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs. ``doc/margins.rst`` gives the core devices' margins on the schematic.
 
 ==========================================  ===========  ===========================================
 check                                       limit        result
 ==========================================  ===========  ===========================================
-size                                                     105.6 um by 29.1 um (3076 um2)
+size                                                     118.3 um by 31.4 um (3714 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
-LVS against the schematic                   match        20 devices and 11 ports match
+LVS against the schematic                   match        32 devices and 12 ports match
 copy error, 0.4 to 1.5 V, typical           1%           0.047%
 copy error, slow_cold                       1%           0.049%
 copy error, fast_hot                        1%           0.052%
+core_strap fault                            fails LVS    fails LVS
 ==========================================  ===========  ===========================================
 
-The copy error is the largest deviation of an output current from the current that enters vbias, with every output swept from 0.4 to 1.5 V. ``benches/core_copy.sp`` feeds 10 uA into vbias and 5.1 uA into vcas, the trim mirror's gate branch at typical (0.48 to 0.53 of irep over the three corners and codes 0, 8 and 15, read from the gate device's and the replica cascode's currents in schematic op runs of the whole circuit), each from a current source with 50 MOhm to the supply.
+The copy error is the largest deviation of an output current from the current that enters vbias, with every output swept from 0.4 to 1.5 V. ``benches/core_copy.sp`` feeds 10 uA into vbias and 5.1 uA into vcas, the trim mirror's gate branch at typical (0.48 to 0.53 of irep over the three corners and codes 0, 8 and 15, read from the gate device's and the replica cascode's currents in schematic op runs of the whole circuit), each from a current source with 50 MOhm to the supply. No dc current flows in the filter, so it leaves the copy error unchanged.
+
+The wiring capacitance of the filter's nets is read from the extracted netlist of that run (``build/signoff/gaibias_core/netlists/gaibias_core.spice``), which ``signoff extract`` also writes.
+
+==============  ===========  ==================  ===============================================
+net             to vss       to every net        largest coupling
+==============  ===========  ==================  ===============================================
+vbias_filtered  76 fF        129 fF              the output bottoms' drains (45 fF together)
+vbias           35 fF        58 fF               the replica's drain and the copy's (9 fF)
+==============  ===========  ==================  ===============================================
+
+The filter's pole is set by its resistance and the capacitance on vbias_filtered. The output bottoms' gates, which the device models carry, hold about 7 pF of it, so the 129 fF of wiring lowers the pole by about 2%. vbias and vbias_filtered couple directly by 3.8 fF, which passes supply ripple around the filter only far above the pole.
 
 Rebuilding
 ----------
 
-``make layout`` runs the Magic script and renders the image. ``signoff extract signoff/gaibias_core.toml gaibias_core`` matches the layout in seconds and writes ``build/extracted/gaibias_core.spice``. The configuration also plants ``tests/faults/core_strap.patch``, a vcas strap that misses one cascode unit, which LVS must catch.
+``make layout`` runs the Magic script and renders the image. ``signoff extract signoff/gaibias_core.toml gaibias_core`` matches the layout in seconds and writes ``build/extracted/gaibias_core.spice``. That netlist holds the twelve segments as sky130_fd_pr__res_high_po_0p35 with l = 25, the kit's fixed-width form of the schematic's res_high_po with w = 0.35, and the two dummies with every terminal on vss. The configuration also plants ``tests/faults/core_strap.patch``, a vcas strap that misses one cascode unit, which LVS must catch.
+
+Changing the filter
+-------------------
+
+The variables ``filter_segments`` and ``filter_length`` at the top of ``layout/gaibias_core.tcl`` set the segment count and length. When you change them, change the xfilter lines of ``netlist/gaibias_core.spice`` to match, because signoff's LVS merges series resistors and does not compare resistor bodies, so it will not catch a mismatch. The schematic needs one line for each segment, xfilter0 from vbias to nfilter1 up to the last one from the highest nfilter node to vbias_filtered, each with w = 0.35 and l equal to ``filter_length``.
+
+A segment 25 um long is about 24 kOhm, so a value from 150 to 450 kOhm takes 6 to 19 segments. Change the count rather than the length where you can, since each segment widens the block by only 0.83 um. A longer segment makes the whole cell taller, because the block already reaches above the array at 25 um. Segments of 22.7 um or less fit the array's height. The script draws an odd count as well as an even one, with vbias_filtered then taken from the top of the outermost segment.

@@ -59,7 +59,7 @@ The project's own rows hold the code direction, the binary weights and the reach
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.88 pA/rtHz white with a 28 kHz 1/f corner, and 5.32 nA rms from 1 kHz to 1 MHz at typical (4.31 to 6.80 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.80% worst case against 5%), the untrimmed spread and the drift before trim.
 
-The core alone is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3076 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
+The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3714 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`). The whole-circuit figures above come from the run before the filter was added.
 
 ![core layout](doc/core_layout.png)
 
