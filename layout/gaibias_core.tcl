@@ -2,8 +2,8 @@
 
 # Supply filter between vbias and vbias_filtered. Change these together with
 # the xfilter lines of netlist/gaibias_core.spice, one line a segment.
-set filter_segments 12
-set filter_length 25.0
+set filter_segments 9
+set filter_length 21.5
 
 set root [pwd]
 set outdir [file join $root build layout]

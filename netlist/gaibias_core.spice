@@ -17,21 +17,20 @@ xgate vcas vcas ncopy vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.2 nf=1 ad=0.203 as=0
 xcopy ncopy vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * supply filter between the replica and the output gates
-* About 300 kOhm of res_high_po against the output gates' own 7 pF puts a
-* pole near 75 kHz, below the supply ripple that the trim units pass into
-* vbias. No dc current flows in it. Twelve equal segments, as drawn.
-xfilter0 vbias nfilter1 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter1 nfilter1 nfilter2 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter2 nfilter2 nfilter3 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter3 nfilter3 nfilter4 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter4 nfilter4 nfilter5 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter5 nfilter5 nfilter6 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter6 nfilter6 nfilter7 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter7 nfilter7 nfilter8 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter8 nfilter8 nfilter9 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter9 nfilter9 nfilter10 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter10 nfilter10 nfilter11 vss sky130_fd_pr__res_high_po w=0.35 l=25
-xfilter11 nfilter11 vbias_filtered vss sky130_fd_pr__res_high_po w=0.35 l=25
+* About 200 kOhm of res_high_po against the output gates' own 7 pF puts a
+* pole near 110 kHz, well below 1 MHz, where the trim units pass the supply
+* ripple into vbias. No dc current flows in it. A larger resistor filters
+* more but slows the start-up, which waits on the output gates. Nine equal
+* segments, as drawn.
+xfilter0 vbias nfilter1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter1 nfilter1 nfilter2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter2 nfilter2 nfilter3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter3 nfilter3 nfilter4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter4 nfilter4 nfilter5 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter5 nfilter5 nfilter6 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter6 nfilter6 nfilter7 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter7 nfilter7 nfilter8 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xfilter8 nfilter8 vbias_filtered vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * output 0
 xb0 nb0 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
