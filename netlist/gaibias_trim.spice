@@ -100,20 +100,24 @@ xugn_22 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as
 xugn_23 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * trim0, 1 unit
-* lvt pass devices keep the gate node on vbp at slow_cold, where vbp
-* sits near 0.7 V
+* lvt nfet passes vbp alone at slow_cold, where vbp sits near 0.7 V
 xtn0 g0 trim0 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp0 g0 trimb0 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard pfet, since an off lvt one leaked 99 nA into vbp at fs,
+* 125 C and 1.62 V; 0.84 um wide for fs, where the nfet is weakest
+xtp0 g0 trimb0 vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pull-up, 0.5 um long so that its leakage through an on gate is pA
 xoff0 g0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xur0_0 ur0_0 g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcr0_0 vbias vbpc ur0_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xug0_0 vcas g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * trim1, 2 units
-* lvt pass devices keep the gate node on vbp at slow_cold, where vbp
-* sits near 0.7 V
+* lvt nfet passes vbp alone at slow_cold, where vbp sits near 0.7 V
 xtn1 g1 trim1 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp1 g1 trimb1 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard pfet, since an off lvt one leaked 99 nA into vbp at fs,
+* 125 C and 1.62 V; 0.84 um wide for fs, where the nfet is weakest
+xtp1 g1 trimb1 vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pull-up, 0.5 um long so that its leakage through an on gate is pA
 xoff1 g1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xur1_0 ur1_0 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcr1_0 vbias vbpc ur1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
@@ -123,10 +127,12 @@ xug1_0 vcas g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0
 xug1_1 vcas g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * trim2, 4 units
-* lvt pass devices keep the gate node on vbp at slow_cold, where vbp
-* sits near 0.7 V
+* lvt nfet passes vbp alone at slow_cold, where vbp sits near 0.7 V
 xtn2 g2 trim2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp2 g2 trimb2 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard pfet, since an off lvt one leaked 99 nA into vbp at fs,
+* 125 C and 1.62 V; 0.84 um wide for fs, where the nfet is weakest
+xtp2 g2 trimb2 vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pull-up, 0.5 um long so that its leakage through an on gate is pA
 xoff2 g2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xur2_0 ur2_0 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcr2_0 vbias vbpc ur2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
@@ -142,10 +148,12 @@ xug2_2 vcas g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0
 xug2_3 vcas g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * trim3, 8 units
-* lvt pass devices keep the gate node on vbp at slow_cold, where vbp
-* sits near 0.7 V
+* lvt nfet passes vbp alone at slow_cold, where vbp sits near 0.7 V
 xtn3 g3 trim3 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp3 g3 trimb3 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard pfet, since an off lvt one leaked 99 nA into vbp at fs,
+* 125 C and 1.62 V; 0.84 um wide for fs, where the nfet is weakest
+xtp3 g3 trimb3 vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pull-up, 0.5 um long so that its leakage through an on gate is pA
 xoff3 g3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xur3_0 ur3_0 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcr3_0 vbias vbpc ur3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78

@@ -140,13 +140,8 @@ def trim():
     lines += group("n", FIXED_UNITS, "vbp")
     for bit in range(BITS):
         count = 2 ** bit
-        lines += ["",
-                  f"* trim{bit}, {count} unit{'s' if count > 1 else ''}",
-                  "* lvt pass devices keep the gate node on vbp at slow_cold, where vbp",
-                  "* sits near 0.7 V",
-                  f"xtn{bit} g{bit} trim{bit} vbp vss {device(NFET_LVT, 0.42, 0.5)}",
-                  f"xtp{bit} g{bit} trimb{bit} vbp vdd {device(LVT, 0.42, 0.5)}",
-                  f"xoff{bit} g{bit} trim{bit} vdd vdd {device(PFET, 0.42, 0.5)}"]
+        lines += ["", f"* trim{bit}, {count} unit{'s' if count > 1 else ''}"]
+        lines += pass_gate(bit)
         lines += group(str(bit), count, f"g{bit}")
     lines.append("")
     lines += clamps([("vbias", "vss"), ("vcas", "vss")])
@@ -162,6 +157,16 @@ def group(name, count, gate):
         lines.append(f"xcr{tag} vbias vbpc ur{tag} vdd {UNIT_CASCODE}")
     lines += [f"xug{name}_{index} vcas {gate} vdd vdd {GATE_UNIT}" for index in range(count)]
     return lines
+
+
+def pass_gate(bit):
+    return ["* lvt nfet passes vbp alone at slow_cold, where vbp sits near 0.7 V",
+            f"xtn{bit} g{bit} trim{bit} vbp vss {device(NFET_LVT, 0.42, 0.5)}",
+            "* standard pfet, since an off lvt one leaked 99 nA into vbp at fs,",
+            "* 125 C and 1.62 V; 0.84 um wide for fs, where the nfet is weakest",
+            f"xtp{bit} g{bit} trimb{bit} vbp vdd {device(PFET, 0.84, 0.5)}",
+            "* pull-up, 0.5 um long so that its leakage through an on gate is pA",
+            f"xoff{bit} g{bit} trim{bit} vdd vdd {device(PFET, 0.42, 0.5)}"]
 
 
 def main():
