@@ -144,6 +144,8 @@ def trim():
         lines += pass_gate(bit)
         lines += group(str(bit), count, f"g{bit}")
     lines.append("")
+    lines += decoupling()
+    lines.append("")
     lines += clamps([("vbias", "vss"), ("vcas", "vss")])
     lines.append(".ends")
     return lines
@@ -156,6 +158,20 @@ def group(name, count, gate):
         lines.append(f"xur{tag} ur{tag} {gate} vdd vdd {UNIT}")
         lines.append(f"xcr{tag} vbias vbpc ur{tag} vdd {UNIT_CASCODE}")
     lines += [f"xug{name}_{index} vcas {gate} vdd vdd {GATE_UNIT}" for index in range(count)]
+    return lines
+
+
+def decoupling():
+    lines = ["* vbias and vcas decoupling",
+             "* nfet gates with drain, source and body on vss, 6.4 to 6.8 fF/um2 at",
+             "* vbias and 7.5 fF/um2 at vcas over the corners. vcas takes 2 pF, because",
+             "* the gate units' drains in the vdd n-well couple the supply into it, and",
+             "* vcas ripple reaches the outputs through the cascodes' source nodes near",
+             "* 100 MHz. vbias takes 6 pF, so that vcas (3.6 pF with the cascode gates)",
+             "* stays below half of vbias and leads it at start-up; otherwise the",
+             "* replica node runs ahead of its cascode and the outputs overshoot."]
+    lines += [f"xdecapvcas_{i} vss vcas vss vss {device(NFET, 8, 8)}" for i in range(4)]
+    lines += [f"xdecapvbias_{i} vss vbias vss vss {device(NFET, 10, 11.5)}" for i in range(8)]
     return lines
 
 
