@@ -145,7 +145,7 @@ def noise_figures(env):
         raise SimulationError("the noise sweep is incomplete")
     power = [density ** 2 for density in output]
 
-    # fit the two terms in the band that the integrated noise covers
+    # fit the model's terms in the band that the integrated noise covers
     band = model.in_band(frequencies, power)
     fit = model.fit_noise(*band)
     return {"frequencies": frequencies, "density": output, "resistor": resistor, "fit": fit,
@@ -198,6 +198,8 @@ def main():
         "model_common_sigma_pct": model.common_sigma_pct(terms),
         "noise_white_pa": noise["fit"]["white"] ** 0.5 * 1e12,
         "noise_corner_hz": noise["fit"]["flicker"] / noise["fit"]["white"],
+        "noise_filtered_pa": noise["fit"]["filtered"] ** 0.5 * 1e12,
+        "noise_pole_khz": noise["fit"]["pole"] / 1e3,
         "noise_rms_na": model.integrated_noise(noise["fit"]) * 1e9,
         "circuit_noise_rms_na": noise["rms"] * 1e9,
         "noise_fit_error_db": noise["fit_error_db"],

@@ -238,27 +238,65 @@ def output_match_sigma_pct(params):
 
 # noise
 
-def fit_noise(frequencies, densities):
-    """White and 1/f terms of a current noise power density, in A2/Hz.
+def fit_terms(frequencies, densities, pole):
+    """White, 1/f and filtered terms for one pole frequency, by least squares.
 
     Each point is weighted by its own level, so the fit holds its relative
     error alike over the decades."""
-    rows = [(1 / s, 1 / (f * s)) for f, s in zip(frequencies, densities) if s > 0]
-    if len(rows) < 2 or len(rows) != len(frequencies):
-        raise ValueError("the noise fit needs two or more positive densities")
-    aa = sum(a * a for a, _ in rows)
-    ab = sum(a * b for a, b in rows)
-    bb = sum(b * b for _, b in rows)
-    ya = sum(a for a, _ in rows)
-    yb = sum(b for _, b in rows)
-    det = aa * bb - ab * ab
-    white = (ya * bb - yb * ab) / det
-    flicker = (yb * aa - ya * ab) / det
-    return {"white": white, "flicker": flicker}
+    rows = [(1 / s, 1 / (f * s), 1 / ((1 + (f / pole) ** 2) * s)) for f, s in zip(frequencies, densities)]
+    normal = [[sum(a[i] * a[j] for a in rows) for j in range(3)] for i in range(3)]
+    target = [sum(a[i] for a in rows) for i in range(3)]
+    white, flicker, filtered = solve(normal, target)
+    return {"white": white, "flicker": flicker, "filtered": filtered, "pole": pole}
+
+
+def solve(matrix, vector):
+    """Solve a small linear system by Gaussian elimination."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        if rows[column][column] == 0:
+            raise ValueError("the noise fit is singular")
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][k] * result[k] for k in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def fit_noise(frequencies, densities):
+    """Terms of a current noise power density, in A2/Hz: the output devices'
+    own white and 1/f noise, and the noise that reaches the output gates
+    through the supply filter, S(f) = white + flicker / f + filtered / (1 + (f / pole)^2).
+
+    The pole is searched over a log grid for the least error in dB, with
+    every term kept positive."""
+    if len(frequencies) < 4 or any(not s > 0 for s in densities):
+        raise ValueError("the noise fit needs four or more positive densities")
+    low, high = min(frequencies), max(frequencies)
+    best = None
+    for step in range(121):
+        pole = low * (high / low) ** (step / 120)
+        fit = fit_terms(frequencies, densities, pole)
+        terms = (fit["white"], fit["flicker"], fit["filtered"])
+        if min(terms) < -1e-9 * max(terms):
+            continue
+        error = fit_error_db(fit, frequencies, densities)
+        if best is None or error < best[0]:
+            best = (error, fit)
+    if best is None:
+        raise ValueError("no pole gives positive noise terms")
+    return best[1]
 
 
 def noise_density(noise, frequency):
-    return noise["white"] + noise["flicker"] / frequency
+    return (noise["white"] + noise["flicker"] / frequency
+            + noise["filtered"] / (1 + (frequency / noise["pole"]) ** 2))
 
 
 def in_band(frequencies, values, low=NOISE_LOW, high=NOISE_HIGH):
@@ -275,7 +313,9 @@ def fit_error_db(noise, frequencies, densities):
 
 def integrated_noise(noise, low=NOISE_LOW, high=NOISE_HIGH):
     """RMS current from low to high frequency, in A."""
-    return math.sqrt(noise["white"] * (high - low) + noise["flicker"] * math.log(high / low))
+    filtered = noise["pole"] * (math.atan(high / noise["pole"]) - math.atan(low / noise["pole"]))
+    return math.sqrt(noise["white"] * (high - low) + noise["flicker"] * math.log(high / low)
+                     + noise["filtered"] * filtered)
 
 
 def spectrum_rms(frequencies, densities, low=NOISE_LOW, high=NOISE_HIGH):

@@ -12,7 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import gaibias_model  # noqa: E402
 from model import read_table  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
@@ -108,14 +110,29 @@ def noise(runs):
     data = record(runs, "typical")["noise"]
     frequencies = data["frequencies"]
     fit = data["fit"]
-    fitted = [(fit["white"] + fit["flicker"] / f) ** 0.5 * 1e12 for f in frequencies]
+    fitted = [gaibias_model.noise_density(fit, f) ** 0.5 * 1e12 for f in frequencies]
     axes.loglog(frequencies, [value * 1e12 for value in data["density"]], label=".noise, out0")
-    axes.loglog(frequencies, fitted, linestyle="--", label="model, white + 1/f")
+    axes.loglog(frequencies, fitted, linestyle="--", label="model, white + 1/f + filtered")
     axes.axvspan(1e3, 1e6, color="0.9")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("current noise (pA/rtHz)")
     axes.legend(fontsize=7)
     save(fig, "plot_noise.png")
+
+
+def supply_rejection(runs):
+    fig, axes = figure(3.0)
+    folder = runs / "psr" / "spec" / "psr"
+    for number, (corner, label) in enumerate(CORNERS):
+        frequency, rejection = read_table(folder / corner / "psr_out0.txt", 1)
+        axes.loglog(frequency, rejection, color=f"C{number}", label=label)
+    frequency, rejection = read_table(runs / "psr_vdd" / "spec" / "psr" / "typical_load_on_vdd_1.0" / "psr_out0.txt", 1)
+    axes.loglog(frequency, rejection, color="C0", linestyle="--", label="tt, load on vdd")
+    axes.set_xlabel("supply ripple frequency (Hz)")
+    axes.set_ylabel("out0 change (%/V)")
+    axes.set_ylim(0.1, 300)
+    axes.legend(fontsize=7)
+    save(fig, "plot_psr.png")
 
 
 def main():
@@ -124,6 +141,7 @@ def main():
     trim(RUNS)
     startup(RUNS)
     noise(RUNS)
+    supply_rejection(RUNS)
 
 
 if __name__ == "__main__":

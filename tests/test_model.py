@@ -136,6 +136,18 @@ def test_noise_fit_recovers_white_and_flicker():
     assert model.fit_error_db(fit, frequencies, densities) == pytest.approx(0, abs=1e-9)
 
 
+@pytest.mark.parametrize("pole", [5e4, 2e5])
+def test_noise_fit_recovers_the_filtered_term(pole):
+    frequencies = [10 ** (3 + k / 20) for k in range(61)]
+    densities = [4e-24 + 1e-19 / f + 3e-23 / (1 + (f / pole) ** 2) for f in frequencies]
+    fit = model.fit_noise(frequencies, densities)
+    assert fit["pole"] == pytest.approx(pole, rel=0.06)
+    assert model.fit_error_db(fit, frequencies, densities) < 0.1
+    filtered = pole * (math.atan(1e6 / pole) - math.atan(1e3 / pole))
+    expected = math.sqrt(4e-24 * (1e6 - 1e3) + 1e-19 * math.log(1000) + 3e-23 * filtered)
+    assert model.integrated_noise(fit) == pytest.approx(expected, rel=0.02)
+
+
 def test_missing_inputs_fail():
     params = flat_params()
     del params["reference"]["iref"]
