@@ -33,6 +33,28 @@ Mismatch of the reference mirror
 Drain switches of the trim mirror
    A pfet_01v8 switch in series with each switched group's drain needs about 1.3 V of gate drive. At code 15 the switched cascodes kept 14 mV of Vds - Vdsat at slow_cold and -143 mV at ff, 125 C and 1.62 V. The switches now act on the unit gates: a transmission gate of lvt devices passes vbp to a group's gates when its bit is high, and a pull-up holds them at vdd when it is low. The drains stay on vbias through their cascodes, so a unit and its cascode see the same voltages whatever the code. The op bench prints one switched unit and cascode per group at code 15 (83 and 679 mV at typical).
 
+Leakage of the trim pass gates
+   A switched group's gate node sits at vdd while its bit is low, and its pass gate joins that node to vbp. The pfet half was a 0.42 by 0.5 um pfet_01v8_lvt, whose gate and source then both sit at vdd, and when hot it conducts at zero gate drive. Operating points at code 0, with a 0 V source in series with each pass device's vbp terminal, gave 99 nA into vbp from each off pfet at fs, 125 C and 1.62 V with the resistor low (0.66% of the 15.0 uA reference branch), 96 nA with the resistor typical and 47 nA at ff, 125 C and 1.62 V (0.31%). All of it was channel current. The pfet's junctions added 2 pA, and the nfet_01v8_lvt half took 8 pA out of vbp. The reference loop doubles a current added to vbp, so each low bit lowered the output by about 1.5% at fs, code 7 and code 8 gave the same current, and the steps bench gave these figures at each corner's own temperature and supply (``signoff sim`` on the schematic, with a scratch configuration that includes ``signoff/gaibias.toml`` and adds the crossings):
+
+   ==============================  ================  ================  ================  ================
+   Corner                          Steps before      Steps after       Code 0 / 15       Code 0 / 15
+                                   (%)               (%)               before            after
+   ==============================  ================  ================  ================  ================
+   typical                         2.63 to 4.17      2.63 to 4.17      0.6155            0.6155
+   slow_cold                       2.63 to 4.17      2.63 to 4.17      0.6155            0.6155
+   fast_hot                        1.75 to 4.92      2.63 to 4.16      0.5984            0.6159
+   ff, 125 C, 1.62 V, res low      1.75 to 4.92      2.63 to 4.16      0.5984            0.6159
+   ff, 125 C, 1.62 V, res typical  1.50 to 5.05      2.63 to 4.16      0.5957            0.6160
+   fs, 125 C, 1.62 V, res low      -0.06 to 5.89     2.62 to 4.15      0.5782            0.6166
+   fs, 125 C, 1.62 V, res typical  -0.66 to 6.23     2.62 to 4.14      0.5715            0.6169
+   sf, 125 C, 1.62 V, res low      2.63 to 4.17      2.63 to 4.17      0.6154            0.6155
+   sf, 125 C, 1.62 V, res typical  2.63 to 4.17      2.63 to 4.16      0.6154            0.6155
+   ==============================  ================  ================  ================  ================
+
+   The ideal code 0 over code 15 is 24/39 = 0.6154. The pfet half is now a standard-threshold pfet_01v8, 0.84 by 0.5 um. An off group puts at most 0.012 nA into vbp at the three corners, the 15 crossings and sf, 125 C, 1.62 V with the resistor low, which is 0.0001% of the reference current, nearly all of it the pfet's junction on vbp. The nfet half is unchanged, because it alone passes vbp at slow_cold, where vbp sits near 0.69 V and the nfet keeps 0.22 V of overdrive (55 uS). At fs the nfet is weakest, and the two halves give 16 uS together against 44 uS before. A code change from 7 to 8 and back still settles to 0.1% within 2.0 to 2.4 us at the three corners and at fs and ff, 125 C, as before, because the reference loop sets that time and not the pass gate. The dip while the gate nodes charge is slightly deeper, 0.735 of the final current at typical against 0.766 (scratch transients with gear integration, not kept in the project). The remaining excess of 0.2% at code 0 at fs, 125 C is the off units' own leakage into vbias, 1.4 nA a unit against 0.49 uA on.
+
+   The project row trim_step_corners runs the steps at each corner's own temperature and supply, and ``benches/crossings.toml`` holds fs, 125 C, 1.62 V with the resistor low as fs_hot_low_res_low. With 30 fixed mismatch seeds at typical (``signoff sim signoff/gaibias.toml steps --schematic --corner typical --samples 30``) the steps lie between 2.54 and 4.28%, against 2.60 to 4.25% before, since the seeds fall on other devices when a device changes. The switched units and their cascodes keep 83 and 679 mV at code 15 at typical, 83 and 588 mV at slow_cold and 89 and 681 mV at fast_hot, as before. The output current at code 8 stays 10.007 uA at typical and rises from 15.05 to 15.37 uA at fast_hot (op, schematic core), where the three low bits no longer take 2%.
+
 Reference cascodes at fast_hot
    The low-voltage cascodes of M4 and M1 took their bias from diodes fed by uncascoded lvt sources. At fast_hot the lvt threshold falls to 0.14 V and the mirror runs at 0.29 V, so the M4 and M1 cascodes worked in triode (-343 and -100 mV). Each cascode bias is now a diode at its cascodes' current density over a res_high_po resistor, fed from eight mirror units. The resistor drop goes as I R, which tracks the overdrive of every device that this constant-gm loop biases, so the margin above Vdsat follows the saturation voltage from slow_cold to fast_hot. The op bench prints every reference cascode's margin at codes 0, 8 and 15 (at typical, M1 cascode 370 mV, M4 cascode 354 mV, M3 83 mV, M4 79 mV).
 
@@ -131,7 +153,7 @@ Loop variable named temp
    The reference deck's temperature loop used ``temp`` as its variable, which ``option temp`` also sets, and ngspice printed "bad type given for option temp" at some points of the sweep. The loop variable is now ``celsius``, and the model bench fails on any line of a log that begins with "Error".
 
 Trim leakage at fast_hot
-   The first model took each trim ratio against the reference current of the same run and missed the whole circuit by 2.3% at fast_hot. A low bit leaves its transmission gate off with vdd on one side and vbp on the other, and the gate's leakage into vbp lowers the reference current by about 0.4% for each low bit at ff and 125 C. The trim ratio is now taken against the reference alone, and the model fits a leakage share for each low bit (0.69% at fast_hot, zero within 0.002% at the other corners). The worst error is 0.016%. The trim rows hold with this leakage, so the circuit is unchanged.
+   The first model took each trim ratio against the reference current of the same run and missed the whole circuit by 2.3% at fast_hot. A low bit leaves its transmission gate off with vdd on one side and vbp on the other, and the gate's leakage into vbp lowers the reference current by about 0.4% for each low bit at ff and 125 C. The trim ratio is now taken against the reference alone, and the model fits a leakage share for each low bit (0.69% at fast_hot, zero within 0.002% at the other corners). The worst error is 0.016%. Since the pass gates' pfet half became standard threshold (Leakage of the trim pass gates, above), the fitted share at fast_hot is -0.018% and the error 0.017% (model bench, schematic core).
 
 Body effect in the mismatch model
    The first mismatch model took the beta multiplier's offset resistance as R + 1/gm2 - 1/gm1 and put the untrimmed sigma at 1.40%, against 0.99% from 30 seeds. M2's source sits on R, so its body effect adds gmb2/gm2 of R. A 1 mV offset on M2's gate in a scratch copy of the reference moved the current by 1.63%, which the corrected formula gives. The model now reads gmb of M2 from the reference run.
