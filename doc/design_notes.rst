@@ -91,6 +91,21 @@ Overshoot after a late release
 
    The mirror was kept at twice the pull-up's current, where t90 is 12.8 us at most and no corner overshoots. At eight times it overshoots by 8% at ss_cold_high, and at four times not at all. The pull-up is cut by en, because its current now flows into the diode whenever vbn is low. ``make crossings`` (revision ``d24fa9b``) then gives t90 of 13.46 us at most over every start case and crossing, an overshoot of 0.050% at most, a release at 0.396 to 0.432 and a wake-up within 3.4 us with no output above its final current.
 
+Supply rejection
+----------------
+
+Supply ripple in the outputs
+   The psr bench drives the supply with an ac source and reads each output's current into its standard load, whose own supply stays quiet. On the core as first drawn it gave 0.33 to 0.81 %/V at 10 Hz but 5.3 to 11.6 %/V at 1 MHz and a peak of 10.6 to 19.9 %/V above 10 MHz (``signoff sim signoff/gaibias.toml psr`` at the three corners and fast_hot at 1.62 V, on revision ``b0881d5`` with the bench added). Two paths end on vbias. The trim units' current follows vdd - vbp, which carries about 1% of the supply ripple at 1 MHz, and the 39 trim cascode drains in the vdd n-well couple the supply straight into vbias above a few megahertz. vbias is now split. The replica and the triode copy keep vbias, and the eight output bottoms sit on vbias_filtered, joined to it by res_high_po. The output gates' own capacitance (about 6.7 pF with the wiring) is the filter capacitor, and no dc current flows in the resistor.
+
+vcas at 100 MHz
+   With 300 kOhm in the filter the supply rejection at 1 MHz fell to 1.2 to 1.7 %/V, but slow_cold still peaked at 5.43 %/V at 100 MHz, rising with frequency (schematic core). The gate units' drains sit on vcas in the vdd n-well, and vcas ripple moves each output through its cascode's source node. With those drain junctions removed in a scratch netlist the peak fell to 2.82 %/V, and with 2 pF more on vcas to 2.13 %/V. The trim block now decouples vcas with 2 pF of nfet gate (four 8 by 8 um devices).
+
+Start-up through the filter
+   The outputs follow vbias through the filter's time constant, so every start case lost about 5 us. With 300 kOhm t90 reached 17.9 to 19.4 us at ss, 125 C and 1.62 V, and from the held zero-current state the outputs overshot by 5.2% at slow_cold, because vbias had lost the output gates' 7 pF and ran ahead of vcas, whose cascode then opened onto a high gate voltage. A bypass switch that shorted the resistor while the injector was on saved only 0.9 us, since the outputs still wait on the filter after the start-up lets go at 0.4 of the current, and it let the outputs overshoot by 14% at ss, 125 C and 1.62 V, so it was dropped. The resistor is now about 200 kOhm (nine 21.5 um segments), a pole near 120 kHz, and vbias takes 6 pF of nfet gate in the trim block, so that vcas (3.6 pF with the cascode gates) stays below half of vbias and leads it. Without the vbias capacitor the 200 kOhm filter gave an overshoot of 49% at slow_cold. An accumulation varactor (sky130_fd_pr__cap_var_lvt) was tried first for its flat capacitance at 0.6 V, but its model fails in ngspice's operating point ("out of range for cosh"), so the decoupling is nfet gate, which keeps 6.4 to 6.8 fF/um2 at vbias over the corners. These runs used the start-up bench's ramp, held and starved cases at slow_cold, fast_hot and ss, 125 C, all at 1.62 V, on scratch copies with ideal capacitors, and were then repeated on the committed netlists.
+
+Noise behind the filter
+   Below its pole the filter passes the resistor's own 4kTR to the output gates, and above it removes the reference's and the replica's noise. The white and 1/f fit of the output noise then missed the spectrum by 6.3 dB and the integrated noise by 24%. The model now adds a filtered term with its own pole, fitted together with the white and 1/f terms, and meets the spectrum within 0.25 dB.
+
 Benches
 -------
 
