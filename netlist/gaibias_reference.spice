@@ -8,6 +8,13 @@
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* second inverter for the pfet clamps, so that they switch at the
+* enable inverter's threshold with the nfet clamps and the injector's
+* nor; the enable inverter's sizes keep its off nfet at 24 pA and its
+* off pfet at 0.4 pA at fast_hot
+xenbufp enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenbufn enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,
 * 144 um2 against threshold mismatch
 xm1_0 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -216,11 +223,11 @@ xrbp vdd sbp vss sky130_fd_pr__res_high_po w=0.69 l=330
 * vbp to vdd, 1 um long because a 0.15 um pfet_01v8 leaks 15 nA at
 * fast_hot; leaks 8 pA into vbp there with en high, nearly all drain
 * junction, and lifts the node within 1 us
-xclampvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampvbp vbp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vbpc to vdd, 1 um long because a 0.15 um pfet_01v8 leaks 15 nA at
 * fast_hot; leaks 8 pA into vbpc there with en high, nearly all drain
 * junction, and lifts the node within 1 us
-xclampvbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampvbpc vbpc enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vbn to vss, 1 um long like the pull-ups; leaks 23 pA from vbn
 * at fast_hot with en high, a third of it drain junction, and pulls the
 * node down within 1 us

@@ -46,6 +46,15 @@ def enable_inverter():
             f"xenn enb en vss vss {INVERTER_NMOS}"]
 
 
+def clamp_inverter():
+    return ["* second inverter for the pfet clamps, so that they switch at the",
+            "* enable inverter's threshold with the nfet clamps and the injector's",
+            "* nor; the enable inverter's sizes keep its off nfet at 24 pA and its",
+            "* off pfet at 0.4 pA at fast_hot",
+            f"xenbufp enbuf enb vdd vdd {INVERTER_PMOS}",
+            f"xenbufn enbuf enb vss vss {INVERTER_NMOS}"]
+
+
 def clamps(nodes):
     lines = ["* power-down clamps"]
     for node, rail in nodes:
@@ -53,7 +62,7 @@ def clamps(nodes):
             lines += [f"* {node} to vdd, 1 um long because a 0.15 um pfet_01v8 leaks 15 nA at",
                       f"* fast_hot; leaks 8 pA into {node} there with en high, nearly all drain",
                       "* junction, and lifts the node within 1 us",
-                      f"xclamp{node} {node} en vdd vdd {CLAMP_PMOS}"]
+                      f"xclamp{node} {node} enbuf vdd vdd {CLAMP_PMOS}"]
         else:
             lines += [f"* {node} to vss, 1 um long like the pull-ups; leaks 23 pA from {node}",
                       "* at fast_hot with en high, a third of it drain junction, and pulls the",
@@ -69,6 +78,8 @@ def reference():
              ".subckt gaibias_reference vdd vss en vbn vbp vbpc",
              ""]
     lines += enable_inverter()
+    lines += [""]
+    lines += clamp_inverter()
     lines += ["",
               "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
               "* 144 um2 against threshold mismatch"]
