@@ -23,10 +23,10 @@ ren p en 1k
 ben p 0 v={v(vdd) * level}
 .ends
 
-* enable pin through 1 kOhm, low from fall to rise, 10 ns edges
-.subckt enable_cycle en high=1.8 fall=10u rise=60u
+* enable pin through 1 kOhm, edges starting at fall and rise
+.subckt enable_cycle en high=1.8 fall=10u rise=60u edge=10n
 ren p en 1k
-ven p 0 pwl(0 {high} {fall} {high} {fall + 10n} 0 {rise} 0 {rise + 10n} {high})
+ven p 0 pwl(0 {high} {fall} {high} {fall + edge} 0 {rise} 0 {rise + edge} {high})
 .ends
 
 * trim pins through 1 kOhm, the code steps from before to after at change,

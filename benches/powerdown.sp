@@ -33,7 +33,7 @@ set num_threads=1
 * prove the working state at code 8
 op
 let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let working = abs(injector) lt 1e-8
 set finals8 = ( )
 foreach k 0 1 2 3 4 5 6 7
   let final = i(vs$k)
@@ -47,11 +47,14 @@ if working eq 0
   quit 1
 end
 
-* add up the clamps' drain currents into vbp, vbn and vbias, junctions included
+* add up the six clamps' drain currents, junctions included
 let leak_vbp = abs(@m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[ibd])
+let leak_vbpc = abs(@m.xdut.xreference.xclampvbpc.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreference.xclampvbpc.msky130_fd_pr__pfet_01v8[ibd])
 let leak_vbn = abs(@m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[ibd])
+let leak_vbnc = abs(@m.xdut.xreference.xclampvbnc.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xreference.xclampvbnc.msky130_fd_pr__nfet_01v8[ibd])
 let leak_vbias = abs(@m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[ibd])
-let leak = leak_vbp + leak_vbn + leak_vbias
+let leak_vcas = abs(@m.xdut.xtrim.xclampvcas.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xtrim.xclampvcas.msky130_fd_pr__nfet_01v8[ibd])
+let leak = leak_vbp + leak_vbpc + leak_vbn + leak_vbnc + leak_vbias + leak_vcas
 let mean_current = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
 let leak_na = leak * 1e9
 let share = leak / mean_current * 100
@@ -64,7 +67,7 @@ alterparam changed=7
 reset
 op
 let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let working = abs(injector) lt 1e-8
 set finals7 = ( )
 foreach k 0 1 2 3 4 5 6 7
   let final = i(vs$k)
@@ -115,7 +118,7 @@ foreach run 0 1
   * of the wake-up time, and no peak.
   let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   let last = length(injector) - 1
-  let working = abs(injector[last]) lt 1e-7
+  let working = abs(injector[last]) lt 1e-8
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vs$k)
     let current_ua = current[last] * 1e6

@@ -291,12 +291,23 @@ def test_code_kept_through_power_down_fails():
     assert figures["code_change_pct"] == pytest.approx([100 * (32 / 31 - 1)] * 8, rel=1e-3)
 
 
+CLAMPS = ["vbp", "vbpc", "vbn", "vbnc", "vbias", "vcas"]
+
+
 def test_clamp_leakage_and_share():
-    code, figures = simulate("powerdown", POWERDOWN,
-                             {"known_leak_vbp": "3n", "known_leak_vbn": "5n", "known_leak_vbias": "7n"})
+    leaks = {f"known_leak_{node}": f"{index + 1}n" for index, node in enumerate(CLAMPS)}
+    code, figures = simulate("powerdown", POWERDOWN, leaks)
     assert code == 0
-    assert figures["clamp_leak_na"] == pytest.approx([15.0], rel=1e-3)
-    assert figures["clamp_share_pct"] == pytest.approx([0.15], rel=1e-3)
+    # each clamp of the stand-in also carries about 1 pA of junction current
+    assert figures["clamp_leak_na"] == pytest.approx([21.0], abs=0.01)
+    assert figures["clamp_share_pct"] == pytest.approx([0.21], abs=1e-4)
+
+
+@pytest.mark.parametrize("node", CLAMPS)
+def test_clamp_leakage_of_each_clamp(node):
+    code, figures = simulate("powerdown", POWERDOWN, {f"known_leak_{node}": "4n"})
+    assert code == 0
+    assert figures["clamp_leak_na"] == pytest.approx([4.0], abs=0.01)
 
 
 def test_wake_up_that_never_arrives_reports_the_window():
@@ -322,9 +333,37 @@ def test_powerdown_needs_the_working_state(fault):
     assert not figures
 
 
-def test_powerdown_fails_on_a_missing_clamp(tmp_path):
-    stand_in = (CASES / POWERDOWN).read_text().replace("xclampvbias vbias", "xclamp vbias")
+@pytest.mark.parametrize("node", CLAMPS)
+def test_powerdown_fails_on_a_missing_clamp(tmp_path, node):
+    stand_in = (CASES / POWERDOWN).read_text().replace(f"xclamp{node} {node}", f"xclamp {node}")
     (tmp_path / POWERDOWN).write_text(stand_in)
     code, figures = simulate("powerdown", tmp_path / POWERDOWN)
     assert code != 0
     assert "clamp_leak_na" not in figures and "clamp_share_pct" not in figures
+
+
+def test_slow_edges_peak():
+    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_bump1": 0.5})
+    assert code == 0
+    assert figures["peak_pct"] == pytest.approx([100.0, 112.5] + [100.0] * 6, rel=1e-3)
+    assert figures["change_pct"] == pytest.approx([0.0] * 8, abs=1e-4)
+
+
+def test_slow_edges_current_after_the_edges():
+    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_drift0": 0.002})
+    assert code == 0
+    assert figures["change_pct"] == pytest.approx([0.2] + [0.0] * 7, abs=1e-4)
+
+
+def test_slow_edges_stuck_state_fails():
+    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_stuck": 1})
+    assert code == 0
+    assert figures["change_pct"] == pytest.approx([100.0] * 8, rel=1e-6)
+    assert "peak_pct" not in figures
+
+
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+def test_slow_edges_need_the_working_state(fault):
+    code, figures = simulate("powerdown_slow", POWERDOWN, {fault: 1})
+    assert code != 0
+    assert not figures

@@ -3,7 +3,7 @@
 .param known_base=10u known_idle=50u known_off_idle=0 known_injector=0 known_dead0=0
 .param known_tau=2u known_tau0=2u known_tau1=2u known_bump1=0 known_drift0=0
 .param known_off0=0 known_off1=0 known_stuck=0 known_ignore_en=0 known_latch=0
-.param known_leak_vbp=0 known_leak_vbn=0 known_leak_vbias=0
+.param known_leak_vbp=0 known_leak_vbpc=0 known_leak_vbn=0 known_leak_vbnc=0 known_leak_vbias=0 known_leak_vcas=0
 
 * injector, off unless known_injector is set
 .subckt known_startup vdd vss
@@ -19,10 +19,18 @@ vbpbias vbpbias vss 1.0
 rvbp vbp vbpbias 100k
 ileakvbp high sourcevbp {known_leak_vbp}
 xclampvbp vbp vss sourcevbp sourcevbp sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vbpcbias vbpcbias vss 1.2
+rvbpc vbpc vbpcbias 100k
+ileakvbpc high sourcevbpc {known_leak_vbpc}
+xclampvbpc vbpc vss sourcevbpc sourcevbpc sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vbnbias vbnbias vss 0.7
 rvbn vbn vbnbias 100k
 ileakvbn sourcevbn vss {known_leak_vbn}
 xclampvbn vbn high sourcevbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vbncbias vbncbias vss 0.5
+rvbnc vbnc vbncbias 100k
+ileakvbnc sourcevbnc vss {known_leak_vbnc}
+xclampvbnc vbnc high sourcevbnc vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt known_trim vss
@@ -31,6 +39,10 @@ vbiasbias vbiasbias vss 0.6
 rvbias vbias vbiasbias 100k
 ileakvbias sourcevbias vss {known_leak_vbias}
 xclampvbias vbias high sourcevbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vcasbias vcasbias vss 0.9
+rvcas vcas vcasbias 100k
+ileakvcas sourcevcas vss {known_leak_vcas}
+xclampvcas vcas high sourcevcas vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * state from 0 (off) to 1 (working): follows en up with time constant tau
