@@ -114,20 +114,32 @@ def test_quiescent_current_from_the_supply():
     assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
 
 
-START_CASES = 15
+START_CASES = 3
+HELD_BENCHES = {"startup_vbp": 4, "startup_vbn": 4, "startup_vbias": 4}
+START_BENCHES = {"startup": START_CASES, **HELD_BENCHES}
 
 
-def test_startup_time_from_the_ramp_start():
-    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1})
+@pytest.mark.parametrize("bench, cases", START_BENCHES.items())
+def test_startup_time_from_the_ramp_start(bench, cases):
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1})
     assert code == 0
-    assert figures["t90_us"] == pytest.approx([9.0] * 8 * START_CASES, rel=2e-3)
+    assert figures["t90_us"] == pytest.approx([9.0] * 8 * cases, rel=2e-3)
+    assert figures["settle_pct"] == pytest.approx([0.0] * 8 * cases, abs=1e-4)
 
 
-def test_startup_takes_the_last_rise_through_90_percent():
-    code, figures = simulate("startup", STAND_IN, {"known_ramp": 1, "known_dip": 1})
+@pytest.mark.parametrize("bench, cases", START_BENCHES.items())
+def test_startup_takes_the_last_rise_through_90_percent(bench, cases):
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_dip": 1})
     assert code == 0
     # the bench bounds its step at 100 ns, which places a sharp edge within 0.1 us
-    assert figures["t90_us"] == pytest.approx([12.0] * 8 * START_CASES, abs=0.1)
+    assert figures["t90_us"] == pytest.approx([12.0] * 8 * cases, abs=0.1)
+
+
+@pytest.mark.parametrize("bench, cases", START_BENCHES.items())
+def test_settled_current_of_every_case(bench, cases):
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_settle0": 0.002})
+    assert code == 0
+    assert figures["settle_pct"] == pytest.approx(([0.2] + [0.0] * 7) * cases, abs=1e-4)
 
 
 def test_startup_overshoot_of_the_natural_starts():
@@ -135,6 +147,25 @@ def test_startup_overshoot_of_the_natural_starts():
     assert code == 0
     assert figures["overshoot_pct"] == pytest.approx([5.0] * 16, rel=1e-3)
     assert figures["held_overshoot_pct"] == pytest.approx([5.0] * 8 * (START_CASES - 2), rel=1e-3)
+
+
+def test_plain_ramp_overshoot_before_the_ramp_ends():
+    # the stand-in reaches its full current at 1.5 V, 8.3 us into the ramp,
+    # and peaks from 8.5 to 9.5 us; the held cases are read from their release
+    params = {"known_ramp": 1, "known_ramp_top": 1.5, "known_peak": 0.05,
+              "known_peak_start": "8.5u", "known_peak_stop": "9.5u"}
+    code, figures = simulate("startup", STAND_IN, params)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx([5.0] * 8 + [0.0] * 8, abs=5e-3)
+    assert figures["held_overshoot_pct"] == pytest.approx([0.0] * 8 * (START_CASES - 2), abs=1e-4)
+
+
+@pytest.mark.parametrize("bench, cases", HELD_BENCHES.items())
+def test_held_benches_read_no_natural_start(bench, cases):
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_peak": 0.05})
+    assert code == 0
+    assert figures["held_overshoot_pct"] == pytest.approx([5.0] * 8 * cases, rel=1e-3)
+    assert "overshoot_pct" not in figures and "release_share" not in figures
 
 
 @pytest.mark.parametrize("offset, share", [(0.3, 0.4), (0.1, 0.8)])
@@ -151,18 +182,33 @@ def test_release_share_bound_when_the_injector_never_turns_on():
     assert figures["release_share"] == pytest.approx([0.30], abs=5e-3)
 
 
-def test_startup_that_never_arrives_reports_the_run_length():
-    code, figures = simulate("startup", STAND_IN, {"known_stuck": 1})
+@pytest.mark.parametrize("bench, cases", START_BENCHES.items())
+def test_startup_that_never_arrives_reports_the_run_length(bench, cases):
+    code, figures = simulate(bench, STAND_IN, {"known_stuck": 1})
     assert code == 0
-    assert figures["t90_us"] == [60.0] * 8 * START_CASES
-    assert "overshoot_pct" not in figures
+    assert figures["t90_us"] == [60.0] * 8 * cases
+    assert figures["settle_pct"] == pytest.approx([100.0] * 8 * cases, rel=1e-6)
+    assert "overshoot_pct" not in figures and "held_overshoot_pct" not in figures
 
 
+# The startup bench shares this check, but its release sweep would read the
+# stand-in's late current too, because a B source's time is not zero in a dc
+# sweep that follows a transient.
+@pytest.mark.parametrize("bench, cases", HELD_BENCHES.items())
+@pytest.mark.parametrize("injector, t90", [("5n", 9.0), ("20n", 60.0)])
+def test_startup_case_ends_within_the_injector_limit(bench, cases, injector, t90):
+    # the stand-in's injector carries this current from 30 us, against the 10 nA limit
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_late_injector": injector})
+    assert code == 0
+    assert figures["t90_us"] == pytest.approx([t90] * 8 * cases, rel=2e-3)
+
+
+@pytest.mark.parametrize("bench, cases", START_BENCHES.items())
 @pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
-def test_startup_fails_from_an_operating_point_outside_the_working_state(fault):
-    code, figures = simulate("startup", STAND_IN, {fault: 1})
+def test_startup_fails_from_an_operating_point_outside_the_working_state(fault, bench, cases):
+    code, figures = simulate(bench, STAND_IN, {fault: 1})
     assert code == 0
-    assert figures["t90_us"] == [60.0] * 8 * START_CASES
+    assert figures["t90_us"] == [60.0] * 8 * cases
     assert "overshoot_pct" not in figures
     assert "release_share" not in figures
 

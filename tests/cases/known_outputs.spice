@@ -3,13 +3,17 @@
 .param known_base=10u known_gain=1 known_supply_slope=0 known_ramp=0 known_idle=50u known_injector=0
 .param known_r0=1e30 known_r1=1e30 known_r2=1e30 known_r3=1e30 known_r4=1e30 known_r5=1e30 known_r6=1e30 known_r7=1e30
 .param known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_extra0=0 known_dead0=0 known_stuck=0
-.param known_dip=0 known_peak=0 known_release_offset=1 known_release_slope=2
+.param known_dip=0 known_peak=0 known_peak_start=20u known_peak_stop=21u known_ramp_top=1.8
+.param known_release_offset=1 known_release_slope=2 known_settle0=0 known_late_injector=0
 .param known_knee0=0 known_knee1=0
 
 * injector from vbp, off unless known_injector is set or vbp is forced more
-* than known_release_offset above vdd, where it turns on over 2 mV
+* than known_release_offset above vdd, where it turns on over 2 mV; from
+* 30 us it also mirrors known_late_injector from a diode of its own size
 .subckt known_startup vdd vss vbp
-binjector gate vss v=v(vdd) * {known_injector} + 0.7 * min(max((v(vbp) - v(vdd) - {known_release_offset}) / 2m + 0.5, 0), 1)
+blate vdd late i={known_late_injector} * (time > 30u)
+xlate late late vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+binjector gate vss v=v(vdd) * {known_injector} + 0.7 * min(max((v(vbp) - v(vdd) - {known_release_offset}) / 2m + 0.5, 0), 1) + v(late)
 xinj vbp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
@@ -29,12 +33,12 @@ rvcas vcas vss 100k
 rvbn vbn vss 100k
 rvbp vbp vdd 100k
 bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(trim2) > v(vdd) / 2) + 8 * (v(trim3) > v(vdd) / 2)
-bramp ramp vss v=(1 - {known_ramp} + {known_ramp} * min(v(vdd), 1.8) / 1.8) * (1 - {known_stuck} * (time > 1n))
+bramp ramp vss v=(1 - {known_ramp} + {known_ramp} * min(v(vdd), {known_ramp_top}) / {known_ramp_top}) * (1 - {known_stuck} * (time > 1n))
 bscale scale vss v={known_base * known_gain} * (24 + v(code)) / 32 * (1 + {known_supply_slope} * (v(vdd) - 1.8)) * v(ramp) * v(shape)
-* a dip from 10 to 12 us, a peak from 20 to 21 us, and the current falling
-* as vbp is forced more than 1 mV above vdd
-bshape shape vss v=(1 - 0.5 * {known_dip} * (time > 10u) * (time < 12u)) * (1 + {known_peak} * (time > 20u) * (time < 21u)) * (1 - {known_release_slope} * max(v(vbp) - v(vdd) - 1m, 0))
-bo0 out0 vss i=(1 - {known_dead0}) * (v(scale) * (1 - max({known_knee0} - v(vdd), 0)) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
+* a dip from 10 to 12 us, a peak from known_peak_start to known_peak_stop,
+* and the current falling as vbp is forced more than 1 mV above vdd
+bshape shape vss v=(1 - 0.5 * {known_dip} * (time > 10u) * (time < 12u)) * (1 + {known_peak} * (time > {known_peak_start}) * (time < {known_peak_stop})) * (1 - {known_release_slope} * max(v(vbp) - v(vdd) - 1m, 0))
+bo0 out0 vss i=(1 - {known_dead0}) * (1 + {known_settle0} * (time > 30u)) * (v(scale) * (1 - max({known_knee0} - v(vdd), 0)) + {known_extra0} + (v(out0) - 1) / {known_r0} + {known_high0} * max(v(out0) - 1, 0) + {known_low0} * min(v(out0) - 1, 0))
 bo1 out1 vss i=v(scale) * (1 - max({known_knee1} - v(vdd), 0)) + (v(out1) - 1) / {known_r1} + {known_high1} * max(v(out1) - 1, 0) + {known_low1} * min(v(out1) - 1, 0)
 bo2 out2 vss i=v(scale) + (v(out2) - 1) / {known_r2}
 bo3 out3 vss i=v(scale) + (v(out3) - 1) / {known_r3}
