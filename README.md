@@ -31,7 +31,7 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12
 | output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
 | output mismatch sigma, 40 seeds | 1.5% | 0.39% at code 15, 0.45% at code 0 | typical | signoff run | core extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp, 15 start cases | 20 us | 12.69 us worst (held zero state), 11.73 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 12.69 us worst (held zero state), 11.73 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
 | reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
 | quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
@@ -43,17 +43,23 @@ The project's own rows for the start-up and power-down come from the same run. T
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up from every start case at ff, 125 C and 1.62 V (startup_low_supply) | 20 us | 12.81 us | fast_hot at 1.62 V |
+| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 12.81 us | fast_hot at 1.62 V |
+| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | not in that run | |
+| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | not in that run | |
+| start-up with vbias or vcas held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | not in that run | |
+| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | not in that run | |
 | release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.398 to 0.429 | fast_hot, slow_cold |
-| overshoot after the ramp and the held zero state (startup_overshoot) | 1% | 0.050% | fast_hot |
+| overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.050% | fast_hot |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
 | supply current with en low (powerdown_supply) | 1 uA | 55 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
 | wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 2.88 us; 2.69 us at ff, 125 C, 1.62 V | slow_cold |
-| peak output after en rises (wakeup_overshoot) | 110% | 100.0% | every corner |
+| peak output after en rises (wakeup_overshoot) | 101% | 100.0% | every corner |
 | current after an en cycle (enable_cycle) | 0.1% | 0.0003% | typical |
 | current after a code change with en low (powerdown_code_change) | 0.1% | 0.0002% | typical |
-| clamp leakage with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% | fast_hot |
+| peak output with en falling and rising over 200 us each (slow_edge_peak) | 101% | not in that run | |
+| current after the slow en edges (slow_edge_return) | 0.1% | not in that run | |
+| leakage of all six clamps with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% (vbp, vbn and vbias clamps) | fast_hot |
 
 The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.25%, and 30 samples trim to 9.68 to 10.28 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 1.01% of 10 uA over 30 samples, 9.77 to 10.34 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
@@ -108,7 +114,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `scripts/core_layout.tcl`, `scripts/layout_png.py` | draw the core (cascode generator and output array) from the kit's device generators, and render its image |
-| `benches/` | one ngspice deck for each row, the shared standard load and the trim and enable drives, and the crossings' corners (`crossings.toml`) |
+| `benches/` | one ngspice deck for each row, the shared standard load and the trim and enable drives, the start cases that the four start-up benches share (`startup_cases.spice`), and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
@@ -117,8 +123,8 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 | fault | slip | caught by |
 |---|---|---|
-| `no_injector` | start-up injectors left out | startup_time |
-| `old_release` | injector driven by the zero-current detector, the first start-up, which lets go at about 2% of the working current | startup_low_supply |
+| `no_injector` | start-up injectors left out | startup_vbp_time |
+| `old_release` | injector driven by the zero-current detector, the first start-up, which lets go at about 2% of the working current | startup_vbn_low_supply |
 | `reversed_trim` | trim switches driven by the inverted bits | trim_step |
 | `resistor_width` | reference resistor drawn 2.58 um wide in place of 2.85 um, so the reference and the model's reference current fall from 10.0 to 8.7 uA at typical | function_typical |
 | `core_strap` (core configuration) | vcas strap left out of the core's layout | LVS |
