@@ -35,8 +35,8 @@ xl7 load7 vload standard_load
 *   1  vbn at vss and vbp at vdd, the zero-current state
 *   2  the starved-cascode state: vbp 0.16 V and vbpc 0.03 V below vdd,
 *      vbn 0.43 V, vbnc 0.35 V and vbias 0.33 V
-*   3 to 14  one node at vss, then at vdd, in the order vbp, vbpc, vbn,
-*      vbnc, vbias, vcas
+*   3 to 16  one node at vss, then at vdd, in the order vbp, vbpc, vbn,
+*      vbnc, vbias, vcas, vbias_filtered
 * A held level is a share of the ramping supply plus an offset that reaches
 * its full value at the end of the ramp.
 .param hold_vbp={(case == 1) + (case == 2) + (case == 3) + (case == 4)}
@@ -57,6 +57,9 @@ xl7 load7 vload standard_load
 .param hold_vcas={(case == 13) + (case == 14)}
 .param share_vcas={case == 14}
 .param offset_vcas=0
+.param hold_filtered={(case == 15) + (case == 16)}
+.param share_filtered={case == 16}
+.param offset_filtered=0
 
 * hold switches, a transmission gate from a level source for each node
 * The gates turn off 0.5 V beyond the rails. An off pfet gated only at its
@@ -76,6 +79,7 @@ xholdvbn xdut.vbn vdd hold_switch hold={hold_vbn} share={share_vbn} offset={offs
 xholdvbnc xdut.xreference.vbnc vdd hold_switch hold={hold_vbnc} share={share_vbnc} offset={offset_vbnc}
 xholdvbias xdut.vbias vdd hold_switch hold={hold_vbias} share={share_vbias} offset={offset_vbias}
 xholdvcas xdut.vcas vdd hold_switch hold={hold_vcas} share={share_vcas} offset={offset_vcas}
+xholdfiltered xdut.vbias_filtered vdd hold_switch hold={hold_filtered} share={share_filtered} offset={offset_filtered}
 
 * vbp forced from a swept source for the release point, open otherwise
 vrelease release 0 0

@@ -115,7 +115,7 @@ def test_quiescent_current_from_the_supply():
 
 
 START_CASES = 3
-HELD_BENCHES = {"startup_vbp": 4, "startup_vbn": 4, "startup_vbias": 4}
+HELD_BENCHES = {"startup_vbp": 4, "startup_vbn": 4, "startup_vbias": 6}
 START_BENCHES = {"startup": START_CASES, **HELD_BENCHES}
 
 

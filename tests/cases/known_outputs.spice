@@ -30,6 +30,7 @@ xreference vdd vss known_reference
 rvbpc vbpc vdd 100k
 rvbias vbias vss 100k
 rvcas vcas vss 100k
+rfiltered vbias_filtered vss 100k
 rvbn vbn vss 100k
 rvbp vbp vdd 100k
 bcode code vss v=(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v(trim2) > v(vdd) / 2) + 8 * (v(trim3) > v(vdd) / 2)
