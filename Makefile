@@ -56,7 +56,7 @@ crossings: layout
 	@python3 scripts/crossings_list.py > build/crossings_list.rst
 	@revision=$$(git describe --always --dirty); \
 	status=0; \
-	$(SIGNOFF) run benches/crossings.toml --only spec -j 3 --out build/crossings || status=$$?; \
+	$(SIGNOFF) run benches/crossings.toml --only spec -j 7 --out build/crossings || status=$$?; \
 	[ -f build/crossings/spec/table.md ] || { echo "signoff wrote no table"; exit 1; }; \
 	{ \
 	  echo "Crossings"; \

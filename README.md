@@ -96,7 +96,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance and low-supply benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
 | `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
-| `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 3`, which judges every row at the 15 crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
+| `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 7`, which judges every row at the 15 crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
 
