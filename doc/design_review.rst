@@ -204,3 +204,125 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - The quiescent bench subtracts each source's current, read through its 0 V source, with a known-answer test.
      - quiescent_current at typical, code 15
      - not built yet: the PMOS source array is later work; the quiescent current without sources is 43.9 uA
+
+Fourth review
+-------------
+
+The start-up with its share discriminator and the power-down clamps were read as built and run outside CI at the process corners, both temperature ends and both supply ends, with slow supply ramps, slow en edges, en glitches, brown-outs and trim steps while running, and with a held-out trim walk at fourteen corners (gaibias plan review, section "Fourth review, the start-up and power-down as built"). No low state was left. The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``, core extracted, every other block schematic) unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - U1
+     - A start case that ends 2 to 9% below its operating point passes, because startup_time asks only for 90%, no row reads the settled current, and the end-of-case injector check allows 100 nA.
+     - minor
+     - Rows on the settled current of every start case (0.1%, every corner), and the end-of-case injector check at 10 nA, the injector_off limit.
+     - startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle
+     - 0.0084% worst (vbias_filtered held, fast_hot), every other case 0.0006% or less
+   * - U2
+     - The plain ramp reaches t90 before 10.1 us at some corners at 1.98 V, but its overshoot was read from 10.1 us.
+     - minor
+     - The plain ramp's peak is read from its first 50% crossing.
+     - startup_overshoot; a known-answer test with a peak before 10.1 us
+     - 0.0003% worst (typical)
+   * - U3
+     - wakeup_overshoot allowed 110% while the same start from a plain ramp is held to 101%.
+     - minor
+     - wakeup_overshoot is held to 101%.
+     - wakeup_overshoot
+     - 100.0% at every corner
+   * - U4
+     - clamp_leakage summed the vbp, vbn and vbias clamps only.
+     - minor
+     - The powerdown bench sums all six clamps, with a known-answer test for each.
+     - clamp_leakage
+     - 0.00071% of the current at fast_hot (109 pA)
+   * - U5
+     - The pfet clamps took en directly while the injector's NOR and the nfet clamps took each block's inverter, so on a slow en edge the start-up ran while vbp and vbpc were still clamped (52% of the current at en = 0.79 V at ff, -40 C, 1.98 V).
+     - minor
+     - A second inverter after the reference's enb drives the pfet clamps, so the whole power-down switches at one threshold. The powerdown_slow bench drives en over 200 us in each direction.
+     - slow_edge_peak and slow_edge_return (powerdown_slow)
+     - peak 100.0%, return within 0.0003%; at ff, -40 C, 1.98 V the outputs now switch between en = 0.779 and 0.795 V, against 0.788 to 0.841 V before (``signoff sim ... powerdown_slow --corner fast_hot --at temp=-40``)
+   * - U6
+     - Off trim groups leaked into vbp through their lvt pass pfets when hot, so the current fell with the number of off bits: at fs, 125 C, 1.62 V (resistor low) code 7 and code 8 gave the same current, and code 0 over code 15 was 0.578 against 0.615.
+     - medium
+     - The pass gate's pfet half is a standard-threshold pfet_01v8, 0.84 by 0.5 um. An off group now puts 0.012 nA or less into vbp.
+     - trim_step_corners at every corner's own temperature and supply; the crossing fs_hot_low_res_low
+     - steps 2.63 to 4.17% at every corner; code 0 over code 15 0.6166 at fs, 125 C, 1.62 V, resistor low (steps bench on a crossings configuration, schematic)
+
+Supply rejection
+----------------
+
+The plan's supply-rejection section was reviewed against the landed netlists before the work (gaibias plan review, section "Review of the supply-rejection plan"), and the work itself found the faults W1 to W5. The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - V1
+     - Capacitance added to vcas without more on vbias lets vbias run ahead of the replica cascode at start-up, so the outputs open at several times their current. Likewise vbpc must follow vbp down.
+     - high
+     - vcas carries 3.6 pF (2 pF of decoupling and the cascode gates), below half of vbias's 7.5 pF (6 pF of decoupling and the replica and copy gates). vbp and vbpc take no capacitor.
+     - startup_overshoot and wakeup_overshoot, every corner
+     - 0.0003% and 100.0%
+   * - V2
+     - Each picofarad on vbp costs about 0.3 us of start-up at ss, 125 C, 1.62 V, and a filter resistor delays the outputs by its time constant.
+     - high
+     - No capacitor on vbp. The filter is about 200 kOhm, not the 300 kOhm of the plan, see W3.
+     - every start-up row at every corner and at fast_hot with vdd 1.62 V; make crossings
+     - t90 16.30 us worst (slow_cold, plain ramp and held cases alike) and 15.46 us at fast_hot, 1.62 V
+   * - V3
+     - Capacitors alone cannot reach the target, because the trim cascode drains in the vdd n-well couple the supply straight into the replica node and vdd - vbp moves irep below that.
+     - high
+     - vbias is split between the replica and the output gates, joined by nine res_high_po segments (about 200 kOhm), and the output gates' own capacitance makes the filter.
+     - psr_1mhz and psr_peak at every corner
+     - 2.05 %/V at 1 MHz and a peak of 2.84 %/V (slow_cold), against 11.55 and 19.9 %/V before
+   * - V4
+     - On chip a peripheral's mirror input often shares vdd, and the output pin's own capacitance then carries a current that no internal filter removes.
+     - medium
+     - The rows keep the quiet load supply and say so. The datasheet gives the figure with the loads on the driven vdd as well.
+     - psr bench with load_on_vdd = 1, typical (make datasheet)
+     - 3.0 to 3.2 %/V at 1 MHz and 13 to 17 %/V at 10 MHz (``signoff sim signoff/gaibias.toml psr --corner typical --at load_on_vdd=1``)
+   * - W1
+     - With the filter alone, slow_cold still peaked at 5.43 %/V at 100 MHz: the gate units' drains sit on vcas in the vdd n-well, and vcas ripple reaches each output through its cascode's source node.
+     - high
+     - 2 pF of nfet gate decouples vcas in the trim block.
+     - psr_peak at every corner
+     - 2.84 %/V worst (slow_cold)
+   * - W2
+     - The split took the output gates' 7 pF off the replica node, which then ran ahead of vcas at start-up: from the held zero-current state the outputs overshot by 5.2% with 300 kOhm and by 49% with 200 kOhm at slow_cold.
+     - high
+     - 6 pF of nfet gate on vbias in the trim block, so that vcas leads (V1).
+     - startup_overshoot at every corner
+     - 0.0003% worst
+   * - W3
+     - The outputs wait on the filter's time constant, so 300 kOhm took t90 to 17.9 to 19.4 us at ss, 125 C, 1.62 V against 13.5 us before, and a bypass switch driven by the injector gate saved only 0.9 us and let the outputs overshoot by 14%.
+     - high
+     - About 200 kOhm (a pole near 120 kHz) with no bypass, which keeps the rejection at 1 MHz below 2.1 %/V.
+     - every start-up row; psr_1mhz
+     - t90 16.30 us worst at the three corners; see ``doc/crossings.rst`` for the crossings
+   * - W4
+     - An accumulation varactor (sky130_fd_pr__cap_var_lvt), chosen for its flat capacitance at the 0.55 to 0.7 V of vbias, fails ngspice's operating point ("out of range for cosh") and voids every run.
+     - medium
+     - nfet_01v8 gates with drain, source and body on vss, which keep 6.4 to 6.8 fF/um2 at vbias over the corners.
+     - every row
+     - no run voided
+   * - W5
+     - Behind the filter the output noise is no longer white plus 1/f, and the model's two-term fit missed the spectrum by 6.3 dB and the integrated noise by 24%.
+     - medium
+     - The model adds a filtered term with its own pole, fitted with the white and 1/f terms.
+     - the model bench's noise_fit_error_db and circuit_noise_rms_na
+     - within 0.25 dB; 5.70 nA rms from 1 kHz to 1 MHz against 5.72 nA from the spectrum at typical
