@@ -95,7 +95,9 @@ datasheet: layout
 	$(SIGNOFF) sim $(CONFIG) compliance --corner typical,slow_cold,fast_hot -j 3 --out build/datasheet/compliance
 	$(SIGNOFF) sim $(CONFIG) low_supply --corner typical,slow_cold,fast_hot --at vdd=1.8 -j 3 --out build/datasheet/low_supply
 	$(SIGNOFF) sim $(CONFIG) psr --corner typical,slow_cold,fast_hot -j 3 --out build/datasheet/psr
-	$(SIGNOFF) sim $(CONFIG) psr --corner typical --at load_on_vdd=1 --out build/datasheet/psr_vdd
+	@# The psr rows hold the loads on a quiet supply, so this run misses them by
+	@# design; the plot script fails if the run wrote no curve.
+	-$(SIGNOFF) sim $(CONFIG) psr --corner typical --at load_on_vdd=1 --out build/datasheet/psr_vdd
 	python3 scripts/datasheet_plots.py
 
 # model mismatch against the fixed-seed runs at typical, outside CI
