@@ -1,6 +1,6 @@
 # gaibias
 
-gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down.
+gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. The output gates take their bias through a res_high_po filter of about 200 kOhm, and vbias and vcas carry 6 pF and 2 pF of decoupling, so that supply ripple stays out of the outputs. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down.
 
 ```
  vdd ─┬──────────────┬──────────────────────────────┐
@@ -13,6 +13,10 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
                           wide-swing cascode generator
                           replica bottom + cascode, gate device on a triode copy
                                      │ vbias  │ vcas
+                                     ▼        │
+                          supply filter,      │
+                          9 x res_high_po     │
+                                     │ vbias_filtered
                                      ▼        ▼
                           output array, 8 x (bottom + cascode) ──► out0..out7
  vss ───────────────────────────────────────────────────────────
@@ -20,52 +24,56 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run on 2026-12-25. The core (cascode generator and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance. The start-up, reference and trim mirror are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26. The core (cascode generator, supply filter and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
 | output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | core extracted, rest schematic |
-| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.05 uA | slow_cold, fast_hot | signoff run | core extracted, rest schematic |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.137 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | core extracted, rest schematic |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
 | compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core extracted, rest schematic |
-| output resistance at 0.6 V | above 20 MOhm | 95.9 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
-| output mismatch sigma, 40 seeds | 1.5% | 0.39% at code 15, 0.45% at code 0 | typical | signoff run | core extracted, rest schematic |
+| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
+| output mismatch sigma, 40 seeds | 1.5% | 0.54% at code 15, 0.62% at code 0 | typical | signoff run | core extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 12.69 us worst (held zero state), 11.73 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.30 us worst (starved-cascode state), 15.47 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
-| reference loop gain | 0.8 | 0.541 to 0.584 | fast_hot | signoff run | core extracted, rest schematic |
+| reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | core extracted, rest schematic |
 | quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
-| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.19% | all process corners | signoff run | core extracted, rest schematic |
-| model agreement, codes 0, 8 and 15 | 3% | 0.015% worst | fast_hot | signoff run | core extracted, rest schematic |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | core extracted, rest schematic |
+| model agreement, codes 0, 8 and 15 | 3% | 0.018% worst | fast_hot | signoff run | core extracted, rest schematic |
 | replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core extracted, rest schematic |
 
-The project's own rows for the start-up and power-down come from the same run. They go beyond the specification, and their limits are the project's.
+The project's own rows for the start-up, power-down, supply rejection and trim steps come from the same run. They go beyond the specification, and their limits are the project's.
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 12.81 us | fast_hot at 1.62 V |
-| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | not in that run | |
-| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | not in that run | |
-| start-up with vbias or vcas held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | not in that run | |
-| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | not in that run | |
-| release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.398 to 0.429 | fast_hot, slow_cold |
-| overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.050% | fast_hot |
+| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.46 us | fast_hot at 1.62 V |
+| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 15.96 us; 15.36 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.22 us; 14.12 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.13 us; 14.01 us at ff, 125 C, 1.62 V | slow_cold |
+| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0084% (vbias_filtered held at vdd), 0.0003% or less in every other case | fast_hot |
+| release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.389 to 0.429 | fast_hot, slow_cold |
+| overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.0003% | typical |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
 | supply current with en low (powerdown_supply) | 1 uA | 55 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
-| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 2.88 us; 2.69 us at ff, 125 C, 1.62 V | slow_cold |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 6.83 us; 5.45 us at ff, 125 C, 1.62 V | slow_cold |
 | peak output after en rises (wakeup_overshoot) | 101% | 100.0% | every corner |
-| current after an en cycle (enable_cycle) | 0.1% | 0.0003% | typical |
-| current after a code change with en low (powerdown_code_change) | 0.1% | 0.0002% | typical |
-| peak output with en falling and rising over 200 us each (slow_edge_peak) | 101% | not in that run | |
-| current after the slow en edges (slow_edge_return) | 0.1% | not in that run | |
-| leakage of all six clamps with en high, share of the current (clamp_leakage) | 0.1% | 0.00035% (vbp, vbn and vbias clamps) | fast_hot |
+| current after an en cycle (enable_cycle) | 0.1% | 0.0004% | typical |
+| current after a code change with en low (powerdown_code_change) | 0.1% | 0.0003% | fast_hot |
+| peak output with en falling and rising over 200 us each (slow_edge_peak) | 101% | 100.0% | every corner |
+| current after the slow en edges (slow_edge_return) | 0.1% | 0.0003% | typical |
+| leakage of all six clamps with en high, share of the current (clamp_leakage) | 0.1% | 0.00071% | fast_hot |
+| supply rejection at 10 Hz, loads on their own quiet supply (psr_dc) | 1 %/V | 0.81 %/V | slow_cold |
+| supply rejection at 1 MHz, loads on their own quiet supply (psr_1mhz) | 3 %/V | 2.05 %/V | slow_cold |
+| largest supply rejection from 10 Hz to 100 MHz, loads on their own quiet supply (psr_peak) | 5 %/V | 2.84 %/V, near 280 kHz | slow_cold |
+| trim step, code to code, at each corner's own temperature and supply (trim_step_corners) | 1 to 5% | 2.63 to 4.17% | every corner |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.25%, and 30 samples trim to 9.68 to 10.28 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.585). The untrimmed current at code 8 has a mismatch sigma of 1.01% of 10 uA over 30 samples, 9.77 to 10.34 uA (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.26%, and 30 samples trim to 9.72 to 10.31 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.90% of its mean over 30 samples, 9.79 to 10.22 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
-The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 4.88 pA/rtHz white with a 28 kHz 1/f corner, and 5.32 nA rms from 1 kHz to 1 MHz at typical (4.31 to 6.80 nA over the corners). No row limits it. The datasheet (`doc/datasheet.rst`) gives the characteristics, the trim table, the error budget of the trimmed current (3.80% worst case against 5%), the untrimmed spread and the drift before trim.
+The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.72 nA rms from 1 kHz to 1 MHz at typical (4.55 to 7.34 nA over the corners). The model fits it with a white term of 2.46 pA/rtHz, a 1/f term with its corner at 84 kHz and a filtered term of 11.6 pA/rtHz behind its own pole at 119 kHz, within 0.25 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (4.30% worst case against 5%), the untrimmed spread and the drift before trim.
 
-The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`: Magic and KLayout DRC clean, LVS matched, 3714 um2, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`). The whole-circuit figures above come from the run before the filter was added.
+The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`, run by the same `make test`: Magic and KLayout DRC clean, LVS matched, 115.76 by 29.13 um (3372.1 um2), and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
 ![core layout](doc/core_layout.png)
 
@@ -81,7 +89,7 @@ The core alone, with the res_high_po filter between vbias and the output gates' 
 
 The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
 
-With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current, and every output is back within 2.9 us. A code written while en is low takes effect at wake-up.
+With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current through the supply filter, and every output is back within 7 us. A code written while en is low takes effect at wake-up.
 
 ## Using the project
 
@@ -94,7 +102,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
-| `make datasheet` | runs the model, start-up, compliance and low-supply benches for the datasheet and draws its plots into `doc/` (needs matplotlib, outside CI) |
+| `make datasheet` | runs the model, start-up, compliance, low-supply and supply-rejection benches for the datasheet, the last also with the loads on the driven vdd, and draws its plots into `doc/` (needs matplotlib, outside CI) |
 | `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
 | `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 7`, which judges every row at the 15 crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
@@ -108,13 +116,13 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 |---|---|
 | `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
 | `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
-| `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white and 1/f noise terms |
+| `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white, 1/f and filtered noise terms |
 | `benches/model.py`, `benches/model/` | the model bench: its block and whole-circuit decks, run through signoff's header and netlist |
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core from the kit's device generators), and `render.py`, which renders every drawn cell's image into `doc/` |
-| `benches/` | one ngspice deck for each row, the shared standard load and the trim and enable drives, the start cases that the four start-up benches share (`startup_cases.spice`), and the crossings' corners (`crossings.toml`) |
+| `benches/` | the ngspice decks behind the rows, among them `psr.sp` for the supply rejection and `powerdown_slow.sp` for the slow en edges, the shared standard load and the trim and enable drives (`fixture.spice`), the start cases that the four start-up benches share (`startup_cases.spice`), and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
@@ -131,14 +139,17 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 ## Release
 
-Both configurations were run with `--release` on 2026-12-25, with `signoff/pending` empty, on the circuits and benches of revision `d24fa9b`. The four planted faults of `signoff/gaibias.toml` and the one of `signoff/gaibias_core.toml` each failed their row or check.
+A release is signed off by two commands, run from the repository root:
+
+- `signoff run signoff/gaibias.toml --release` runs every row of the specification and of the project at its corners, with the core extracted and the other blocks schematic, and applies the four planted faults of that configuration, each of which must fail its row.
+- `signoff run signoff/gaibias_core.toml --release` runs DRC, LVS and extraction of the drawn core, its copy-error row at the three corners and the core_strap fault, which LVS must catch.
+
+`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release holds the core drawn and extracted. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are still schematic netlists with estimated wire loads. `make crossings` met every row at the 15 crossings of `benches/crossings.toml` on revision `accb2d5`, whose circuits and benches are those of the present design (`doc/crossings.rst`).
+
+The release verdicts of the present revision are recorded in the table that follows.
 
 | command | verdict |
 |---|---|
-| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 30 of 30 items, faults 4 of 4) |
-| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, area 3076.4 um2 |
-
-The release holds the core drawn and extracted. The start-up, reference and trim mirror are still schematic netlists with estimated wire loads. `make crossings` met every row at the 14 crossings of `benches/crossings.toml` on the same revision (`doc/crossings.rst`).
 
 ## Open items
 
