@@ -1,9 +1,9 @@
 gaibias datasheet
 =================
 
-gaibias sinks a bias current of 10 uA into each of eight outputs. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias for the output bottoms and whose gate device sets vcas for the output cascodes. Each output keeps its current down to about twice its overdrive. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down.
+gaibias sinks a bias current of 10 uA into each of eight outputs. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down.
 
-Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-25, in which the core (cascode generator and output array) is its extracted layout with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, and "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``.
+Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, in which the core (cascode generator, supply filter and output array) is its extracted layout with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
 
 Ports
 -----
@@ -34,7 +34,7 @@ Trim pins, en     static          driven to vdd or vss, here through 1 kOhm
 Normal operation
 ----------------
 
-Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 8.9 to 11.7 us of the start of a 10 us supply ramp, and within 12.8 us from any of the low states below, with no overshoot above 0.05% (signoff run).
+Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 11.5 to 15.5 us of the start of a 10 us supply ramp, and within 16.3 us from any of the low states below, with no overshoot above 0.0003% (signoff run).
 
 Choose the trim code for each part at 27 C and 1.8 V, as the code whose mean output current lies nearest 10 uA. The output current at code c is about (24 + c) / 32 of the code 8 current, so each step is 2.6 to 4.2% and the range covers 0.75 to 1.22 of the code 8 current at every process corner. Code 8 is the nominal code at the typical corner.
 
@@ -45,15 +45,15 @@ The trim table gives the mean output current at 27 C and 1.8 V for each process 
 =====  ======  ======  ======
 Code   ss uA   tt uA   ff uA
 =====  ======  ======  ======
-0      6.33    7.51    9.35
-1      6.59    7.82    9.74
-2      6.85    8.13    10.13
-3      7.12    8.44    10.52
+0      6.33    7.51    9.36
+1      6.59    7.82    9.75
+2      6.85    8.13    10.14
+3      7.12    8.44    10.53
 4      7.38    8.76    10.91
 5      7.64    9.07    11.30
 6      7.91    9.38    11.69
 7      8.17    9.69    12.08
-8      8.43    10.01   12.46
+8      8.43    10.01   12.47
 9      8.70    10.32   12.86
 10     8.96    10.63   13.25
 11     9.22    10.95   13.64
@@ -70,18 +70,25 @@ Start-up
 
 The start-up compares two copies of the reference current. Two mirror units with their cascodes source a sixteenth of M1's current, and an M1 unit degenerated by 525 um of res_high_po sinks against them. At low current the degenerated unit wins and the injectors pull vbp and vbpc down. Its degeneration follows the law that sets the reference, so the two cross at a fixed share of the working current at every corner, and the injectors turn off there. A zero-current detector holds the comparison at "inject" while vbn is near vss, where neither copy conducts. The mirror copy needs the cascodes to conduct, so a state with the cascode bias starved reads as low current. In the working state the injector carries 0.0016 nA or less (fast_hot, signoff run).
 
-The start-up bench starts the generator from 15 cases, each from the start of a 10 us supply ramp: the plain ramp, vbn and vbp held at their zero-current rails until the ramp ends, the starved-cascode state (vbp 0.16 V and vbpc 0.03 V below vdd, vbn 0.43 V, vbnc 0.35 V and vbias 0.33 V), and each of vbp, vbpc, vbn, vbnc, vbias and vcas held at vss and then at vdd. Every hold is let go at 10 us. It also forces vbp from a swept source and reads the share of the working current at which the injector lets go.
+Four start-up benches start the generator from 17 cases, each from the start of a 10 us supply ramp, and share the cases and their measurements. The startup bench runs the plain ramp, vbn and vbp held at their zero-current rails until the ramp ends, and the starved-cascode state (vbp 0.16 V and vbpc 0.03 V below vdd, vbn 0.43 V, vbnc 0.35 V and vbias 0.33 V). It also forces vbp from a swept source and reads the share of the working current at which the injector lets go. The startup_vbp, startup_vbn and startup_vbias benches hold vbp and vbpc, vbn and vbnc, or vbias, vcas and vbias_filtered, one node at a time, at vss and then at vdd. Every hold is let go at 10 us, and every case is also read 45 us after the ramp ends against the operating-point current.
 
-=======================  =====================  ==============  ================  ==============
-Corner                   Release share          Worst t90       Overshoot         Run
-=======================  =====================  ==============  ================  ==============
-typical                  0.409                  12.46 us        0.0006%           signoff run
-slow_cold                0.429                  12.69 us        0%                signoff run
-fast_hot                 0.398                  12.17 us        0.050%            signoff run
-fast_hot at 1.62 V       0.396                  12.81 us        0%                signoff run
-=======================  =====================  ==============  ================  ==============
+The table gives the worst t90 of every output over each group of cases, in us (signoff run).
 
-The overshoot is that of the plain ramp and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. At the 14 crossings of ``doc/crossings.rst`` the release lies between 0.396 and 0.432 and t90 within 13.5 us (ss, 125 C, 1.62 V).
+==================================================  =======  =========  ========  ==================
+Cases                                               typical  slow_cold  fast_hot  fast_hot at 1.62 V
+==================================================  =======  =========  ========  ==================
+plain ramp                                          13.50    15.47      11.51     12.88
+held zero state and starved-cascode state           15.65    16.30      14.93     15.46
+vbp or vbpc held at either rail                     15.62    15.96      14.87     15.36
+vbn or vbnc held at either rail                     14.01    15.22      13.48     14.12
+vbias, vcas or vbias_filtered held at either rail   14.62    16.13      14.01     14.01
+release share                                       0.410    0.429      0.389     0.388
+overshoot (%)                                       0.0003   0          0.0001    0.0001
+==================================================  =======  =========  ========  ==================
+
+The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 at the three corners is 16.30 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current, and every other case settles within 0.0003%.
+
+At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reaches 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit.
 
 Power-down
 ----------
@@ -91,15 +98,21 @@ Pull en low to power the generator down. Clamps pull vbp and vbpc to vdd and vbn
 =====================================================  ========  ========  ========  =====  ===========
 Parameter                                              Min       Typ       Max       Unit   Run
 =====================================================  ========  ========  ========  =====  ===========
-Supply current, en low                                 0.35      0.53      55.2      nA     signoff run
+Supply current, en low                                 0.36      0.53      55.2      nA     signoff run
 Each output's current, en low                          0.07      0.09      0.38      nA     signoff run
-Wake-up, en rising to 90% of every output                        2.33      2.88      us     signoff run
+Wake-up, en rising to 90% of every output              4.90      5.65      6.83      us     signoff run
 Peak output after wake-up, over its final current                          100.0     %      signoff run
-Current change over an en cycle                                  0.0003    0.0003    %      signoff run
-Clamp leakage with en high, share of the current       0.00002             0.00035   %      signoff run
+Current change over an en cycle                                  0.0004    0.0004    %      signoff run
+Peak output, en edges of 200 us                                            100.0     %      signoff run
+Current change after the 200 us en edges                         0.0003    0.0003    %      signoff run
+Clamp leakage with en high, share of the current       0.00005   0.00005   0.00071   %      signoff run
 =====================================================  ========  ========  ========  =====  ===========
 
-The wake-up maximum is at slow_cold. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 2.69 us. At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reaches 151 nA (``doc/crossings.rst``).
+The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 4.9 to 6.8 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.45 us, and the crossings reach 6.99 us at ss, 125 C and 1.62 V (make crossings).
+
+The powerdown_slow bench lowers en over 200 us, holds it low for 50 us and raises it over 200 us. The reference's pfet clamps take a second inverter after its enable inverter, so the whole power-down switches at one threshold and the start-up never works against clamped nodes. No output rises more than 0.001% above its operating-point current on the slow edges, and every output is back within 0.0003% of it 60 us after the rising edge at the three corners.
+
+At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reaches 151 nA (``doc/crossings.rst``).
 
 Electrical characteristics
 --------------------------
@@ -110,28 +123,85 @@ Minimum and maximum are taken over the typical, slow_cold (ss, 1.62 V, -40 C) an
 Parameter                                              Min     Typ     Max     Unit     Run             Netlist
 =====================================================  ======  ======  ======  =======  ==============  ===============
 Output current, code 8, 27 C, 1.8 V                            10.007          uA       signoff run     core extracted
-Output current, code 8, at each corner                 7.02    10.007  15.05   uA       signoff run     core extracted
-Trimmed output current, 27 C, 1.62 and 1.98 V          9.997           10.137  uA       signoff run     core extracted
-Trimmed current with mismatch, 27 C, 1.8 V, 30 seeds   9.68            10.28   uA       signoff run     core extracted
-Compliance error, 0.4 to 1.5 V against 1.0 V           0.048   0.048   0.115   %        make datasheet  core extracted
-Output resistance at 0.6 V                             95.9    132.7   134.9   MOhm     signoff run     core extracted
-Output mismatch sigma, codes 0 and 15, 40 seeds        0.39            0.45    %        signoff run     core extracted
-Supply change, 1.62 to 1.98 V                          0.14    0.19    0.25    %        signoff run     core extracted
-Start-up time to 90%, 10 us ramp, 15 start cases      4.45            12.69   us       signoff run     core extracted
+Output current, code 8, at each corner                 7.02    10.007  15.37   uA       signoff run     core extracted
+Trimmed output current, 27 C, 1.62 and 1.98 V          9.997           10.144  uA       signoff run     core extracted
+Trimmed current with mismatch, 27 C, 1.8 V, 30 seeds   9.72            10.31   uA       signoff run     core extracted
+Compliance error, 0.4 to 1.5 V against 1.0 V           0.048   0.048   0.120   %        make datasheet  core extracted
+Output resistance at 0.6 V                             93.4    132.7   134.9   MOhm     signoff run     core extracted
+Output mismatch sigma, codes 0 and 15, 40 seeds        0.54            0.62    %        signoff run     core extracted
+Supply change, 1.62 to 1.98 V                          0.13    0.19    0.25    %        signoff run     core extracted
+Start-up time to 90%, 10 us ramp, 17 start cases       5.65            16.30   us       signoff run     core extracted
 Quiescent current, code 15, outputs excluded                   43.9            uA       signoff run     core extracted
-Trim step, code to code, 27 C                          2.63            4.19    %        signoff run     core extracted
+Trim step, code to code, 27 C                          2.63            4.17    %        signoff run     core extracted
 Code 0 over code 8                                     0.750   0.750   0.750            signoff run     core extracted
-Code 15 over code 8                                    1.219   1.219   1.220            signoff run     core extracted
+Code 15 over code 8                                    1.219   1.219   1.219            signoff run     core extracted
 Peaking of the replica loop                            0       0       0       dB       signoff run     core extracted
-Reference loop gain T0                                 0.541   0.558   0.585            signoff run     core extracted
+Reference loop gain T0                                 0.541   0.558   0.581            signoff run     core extracted
 Output bottom gm, code 8, 27 C                         141.4   160.7   188.2   uS       signoff run     core extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.115%) corners. The loop gain's maximum of 0.585 is at ff, 125 C and 1.62 V. The start-up maximum is for a reference held at zero current until the ramp ends (slow_cold), 12.81 us at ff, 125 C and 1.62 V, and a plain ramp starts within 11.7 us.
+The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.120%) corners. The loop gain's maximum of 0.581 is at ff, 125 C and 1.62 V. The start-up maximum is for the starved-cascode state at slow_cold, 15.46 us at ff, 125 C and 1.62 V, and a plain ramp starts within 15.5 us.
 
 .. image:: plot_compliance.png
 
 .. image:: plot_startup.png
+
+Supply rejection
+----------------
+
+The supply rejection is each output's current change per volt of ac ripple on vdd, over its current. The psr bench puts every standard load on its own quiet 1.8 V supply, so the figures are the generator's own. The ripple enters through two paths that end on vbias. The trim units' current follows vdd - vbp, and the trim cascodes' drains in the vdd n-well couple the supply into vbias above a few megahertz. The output bottoms therefore sit on vbias_filtered, joined to vbias by nine res_high_po segments of 0.35 by 21.5 um (about 200 kOhm) in the core. The output gates' own capacitance, about 6.7 pF with the wiring, is the filter capacitor, which puts the pole near 120 kHz, and no dc current flows in the resistor. The trim block decouples vcas with 2 pF of nfet gate, because the gate units' drains couple the supply into vcas and vcas reaches each output through its cascode's source, and vbias with 6 pF, so that vcas still leads vbias at start-up.
+
+================================  =================================  ==================
+Part                              Devices                            Area
+================================  =================================  ==================
+supply filter, core               9 res_high_po, 0.35 by 21.5 um     9.57 by 26.06 um (249 um2)
+vcas decoupling, trim block       4 nfet_01v8, 8 by 8 um             256 um2 of gate
+vbias decoupling, trim block      8 nfet_01v8, 10 by 11.5 um         920 um2 of gate
+================================  =================================  ==================
+
+The filter's area is the extent of its poly resistor implant in the drawn core. The trim block is still a schematic netlist, so its capacitors are given by their gate area alone.
+
+The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold.
+
+==================  ======  =======  =======  =======  =======  =================
+Corner              10 Hz   100 kHz  1 MHz    10 MHz   peak     Run
+==================  ======  =======  =======  =======  =======  =================
+typical, before     0.516   1.90     7.81     12.95    15.21    before the filter
+typical             0.516   1.58     1.45     0.26     2.12     signoff run
+slow_cold, before   0.814   2.70     11.55    17.81    19.94    before the filter
+slow_cold           0.814   2.15     2.05     0.41     2.84     signoff run
+fast_hot, before    0.329   1.30     5.28     8.66     10.85    before the filter
+fast_hot            0.312   1.09     1.03     0.16     1.53     signoff run
+ff_hot_low, before  0.472   1.60     6.25     9.95     11.99    before the filter
+ff_hot_low          0.462   1.68     1.71     0.31     2.38     make crossings
+==================  ======  =======  =======  =======  =======  =================
+
+ff_hot_low is fast_hot at 1.62 V, the one crossing that was run before the filter. The rows psr_dc, psr_1mhz and psr_peak hold the figures at 10 Hz, 1 MHz and the peak to 1, 3 and 5 %/V at every corner. At the other crossings the figures are as follows (make crossings). ss_cold_low is the slow_cold corner itself.
+
+===================  ======  =======  =======  =======  =======
+Crossing             10 Hz   100 kHz  1 MHz    10 MHz   peak
+===================  ======  =======  =======  =======  =======
+ss_cold_low          0.814   2.15     2.05     0.41     2.84
+ss_cold_high         0.611   2.04     1.98     0.36     2.73
+ss_res_low           0.517   1.45     1.52     0.25     2.14
+ff_res_high          0.514   1.65     1.34     0.27     2.07
+sf                   0.462   1.58     1.57     0.30     2.17
+fs                   0.622   1.59     1.32     0.22     2.08
+ff_hot_low_res_typ   0.429   1.50     1.29     0.25     1.96
+ff_hot_low_res_high  0.406   1.52     1.17     0.24     1.87
+fs_hot_low           0.565   1.89     1.64     0.30     2.49
+sf_hot_low           0.385   1.47     1.33     0.26     1.96
+fs_hot_low_res_low   0.645   2.69     2.93     0.53     3.92
+ss_hot_low           0.427   1.65     1.31     0.26     2.10
+ff_cold_high         0.606   1.54     1.65     0.26     2.21
+ss_cold_low_res_low  0.807   1.78     2.00     0.35     2.62
+===================  ======  =======  =======  =======  =======
+
+The least margin is at fs, 125 C and 1.62 V with the resistor low (fs_hot_low_res_low), where the 1 MHz figure reaches 2.93 %/V against its 3 %/V limit. There the resistor sits at its low end and the output bottoms' gate capacitance falls, so the filter's pole rises, and vbias_filtered carries 2.26 mV/V of ripple at 1 MHz against 0.86 mV/V at typical. With 30 fixed mismatch seeds at typical the worst of 240 outputs gives 0.567 %/V at 10 Hz, 1.49 %/V at 1 MHz and a peak of 2.15 %/V (``signoff sim signoff/gaibias.toml psr --corner typical --samples 30``).
+
+.. image:: plot_psr.png
+
+The plot shows out0 at the three corners, and at typical with the loads on the driven vdd (dashed). On a chip a peripheral's mirror input often shares vdd, and the output pin's own capacitance then carries a ripple current that no filter inside the generator removes. With the loads on the driven vdd at typical (``signoff sim signoff/gaibias.toml psr --corner typical --at load_on_vdd=1``, make datasheet) the outputs give 0.577 %/V at 10 Hz, 3.0 to 3.2 %/V at 1 MHz and 13 to 17 %/V at 10 MHz, rising to 125 to 158 %/V at 100 MHz. The rows keep the quiet load supply, so they judge the generator alone, and this run misses psr_1mhz and psr_peak.
 
 Lowest supply
 -------------
@@ -142,11 +212,11 @@ The outputs keep their current some way below the 1.62 V end of the supply range
 Corner     Process and temperature              Code  Lowest supply  Run
 =========  ===================================  ====  =============  ==============
 typical    tt, 27 C                             8     1.165 V        make datasheet
-slow_cold  ss, -40 C, resistor high             14    1.174 V        make datasheet
-fast_hot   ff, 125 C, resistor low              2     1.253 V        make datasheet
+slow_cold  ss, -40 C, resistor high             14    1.173 V        make datasheet
+fast_hot   ff, 125 C, resistor low              2     1.255 V        make datasheet
 =========  ===================================  ====  =============  ==============
 
-A ramp five times slower (0.1 mV/us), run once at typical and fast_hot, moved the figures by 0.5 mV or less.
+A ramp five times slower (0.1 mV/us), run once at typical and fast_hot before the supply filter was added, moved the figures by 0.5 mV or less.
 
 Trimmed current error budget
 ----------------------------
@@ -156,46 +226,50 @@ The specification holds the trimmed current within 5% of 10 uA at 27 C from 1.62
 ===========================  =========  ====================================================================
 Term                         Error %    Source
 ===========================  =========  ====================================================================
-Quantisation                 2.09       half the largest step, 4.19% (signoff run); 1.37% at the ff code
-Mismatch                     1.34       three sigma of one output about the mean of eight, 0.447% (signoff run)
+Quantisation                 2.08       half the largest step, 4.17% (signoff run); 1.35% at the ff code
+Mismatch                     1.85       three sigma of one output about the mean of eight, 0.618% (signoff run)
 Supply, 1.62 to 1.98 V       0.25       supply change at slow_cold (signoff run)
 Output voltage               0.12       compliance error at fast_hot, 0.4 to 1.5 V (make datasheet)
 Temperature after trim       0          the row is at 27 C, where the code is chosen
-Sum                          3.80       against 5
+Sum                          4.30       against 5
 ===========================  =========  ====================================================================
 
-The mismatch term from the model is 1.38% (three times 0.460%), and the model's share of each block is in the mismatch section below. If one code serves every part of a process corner, the untrimmed mismatch of one output (1.18% sigma from the model, 1.01% from 30 seeds) replaces the mismatch term, and three sigma of it (3.6%) takes the sum past 5%. Choose the code for each part.
+The mismatch term from the model is 1.38% (three times 0.461%), and the model's share of each block is in the mismatch section below. The budget takes the match row's figure, the larger of the two. If one code serves every part of a process corner, the untrimmed mismatch of one output (1.18% sigma from the model, 0.90% from 30 seeds) replaces the mismatch term, and three sigma of it (3.6%) takes the sum past 5%. Choose the code for each part.
 
-Over the full temperature range the trimmed current moves by 38 to 39% (next section), because the constant-gm law holds transconductance, not current.
+Over the full temperature range the trimmed current moves by 39 to 41% (next section), because the constant-gm law holds transconductance, not current.
 
 Untrimmed spread and temperature drift
 --------------------------------------
 
 These figures describe the design and gate no release.
 
-The untrimmed current at code 8 spreads from 8.43 uA (ss) to 12.46 uA (ff) at 27 C and 1.8 V, which is -15.8% to +24.5% of the typical 10.01 uA (make datasheet). At each corner's own supply and temperature it spreads from 7.02 to 15.05 uA (signoff run).
+The untrimmed current at code 8 spreads from 8.43 uA (ss) to 12.47 uA (ff) at 27 C and 1.8 V, which is -15.7% to +24.6% of the typical 10.01 uA (make datasheet). At each corner's own supply and temperature it spreads from 7.02 to 15.37 uA (signoff run).
 
-From -40 to 125 C the output current rises with temperature, as mobility falls faster than R rises. At code 8 it moves by 39.1% at tt, 38.9% at ss and 38.1% at ff of its 27 C value, at each corner's supply (signoff run, the model bench's whole-circuit runs). With the code chosen at 27 C the figures are 39.1%, 38.9% and 38.1%, since trim scales the current and leaves its shape.
+From -40 to 125 C the output current rises with temperature, as mobility falls faster than R rises. At code 8 it moves by 39.5% at tt, 38.9% at ss and 40.7% at ff of its 27 C value, at each corner's supply (signoff run, the model bench's whole-circuit runs). With the code chosen at 27 C the figures are 39.5%, 38.9% and 40.7%, since trim scales the current and leaves its shape.
 
 .. image:: plot_temperature.png
 
-The transconductance of an output bottom follows R. From -40 to 125 C it moves by at most 5.69% of its 27 C value in the model at every corner (gm_tracking, stretch row, limit 15%), and by 5.59% (ss), 5.79% (tt) and 6.85% (ff) in the whole circuit, from a 1 mV step of vbias (signoff run).
+The transconductance of an output bottom follows R. From -40 to 125 C it moves by at most 5.69% of its 27 C value in the model at every corner (gm_tracking, stretch row, limit 15%), and by 5.59% (ss), 5.52% (tt) and 5.42% (ff) in the whole circuit, from a 1 mV step of vbias (signoff run).
 
 Output noise
 ------------
 
-The model bench runs ``.noise`` on the whole circuit at code 8, from 10 Hz to 10 MHz, and reads the current noise of out0 into its standard load. The model carries it as a white term and a 1/f term, fitted from 1 kHz to 1 MHz.
+The model bench runs ``.noise`` on the whole circuit at code 8, from 10 Hz to 10 MHz, and reads the current noise of out0 into its standard load. Below its pole the supply filter passes the resistor's own 4kTR to the output gates, and above it the filter removes the reference's and the replica's noise. The model carries the spectrum as a white term, a 1/f term and a filtered term with its own pole, fitted together from 1 kHz to 1 MHz. Before the filter it had the white and 1/f terms alone.
 
-===========================  ======  ======  ======  =========
-Figure                       ss      tt      ff      Unit
-===========================  ======  ======  ======  =========
-White density                3.92    4.88    6.28    pA/rtHz
-1/f corner                   30.4    27.5    24.9    kHz
-Integrated, 1 kHz to 1 MHz   4.31    5.32    6.80    nA rms
-Same, from the spectrum      4.29    5.30    6.79    nA rms
-===========================  ======  ======  ======  =========
+===================================  ======  ======  ======  ======  ======  ======  =========
+Figure                               ss      tt      ff      ss      tt      ff      Unit
+                                     before  before  before  now     now     now
+===================================  ======  ======  ======  ======  ======  ======  =========
+Integrated, 1 kHz to 1 MHz           4.29    5.30    6.79    4.55    5.72    7.34    nA rms
+Same, from the model                 4.31    5.32    6.80    4.54    5.70    7.34    nA rms
+White term                           3.92    4.88    6.28    1.93    2.46    3.05    pA/rtHz
+1/f corner                           30.4    27.5    24.9    98.5    83.5    83.0    kHz
+Filtered term, below its pole                                9.39    11.57   14.34   pA/rtHz
+Pole of the filtered term                                    112     119     133     kHz
+Largest fit error in the band        1.91    1.94    2.02    0.24    0.25    0.23    dB
+===================================  ======  ======  ======  ======  ======  ======  =========
 
-All figures are from the signoff run. At typical the integrated noise is 0.053% of the output current. The fit lies within 2.0 dB of the spectrum in the band. Below 1 kHz the spectrum rises as about f to the -0.8, so the 1/f term overstates it there (255 against 154 pA/rtHz at 10 Hz). The reference resistor's thermal noise reaches out0 at 2.17 pA/rtHz at typical.
+The first line is integrated from the simulated spectrum. The figures before the filter come from the model bench on revision ``b0881d5``, and the present ones from the signoff run. The filter raises the integrated noise by 6 to 8%, to 0.057% of the output current at typical. Below 1 kHz the spectrum rises as about f to the -0.8, so the 1/f term overstates it there (225 against 155 pA/rtHz at 10 Hz, typical). The reference resistor's thermal noise reaches out0 at 2.17 pA/rtHz at typical.
 
 .. image:: plot_noise.png
 
@@ -214,7 +288,7 @@ Load voltage        standard load, 4 to 20 uA                                   
 Output gm           core, 1% step of the replica current                         scaled by the constant-gm law, 1/R
 ==================  ===========================================================  ==============================
 
-Against the whole circuit at codes 0, 8 and 15, the model's largest error is 0.0055% at typical, 0.0031% at slow_cold and 0.016% at fast_hot (model_agreement, limit 3%, signoff run). At fast_hot each low trim bit lowers the reference current through the leakage of its off transmission gate, and the model carries that as 0.69% a low bit.
+Against the whole circuit at codes 0, 8 and 15, the model's largest error is 0.0056% at typical, 0.0032% at slow_cold and 0.018% at fast_hot (model_agreement, limit 3%, signoff run). The model fits a leakage share for each low trim bit, the current that an off pass gate puts into vbp. With the pass gates' standard-threshold pfet half it is -0.018% at fast_hot and within 0.002% of zero at the other corners.
 
 Mismatch
 ~~~~~~~~
@@ -232,12 +306,12 @@ Output bottom                           0.49     each output's own
 One output, in sum                      1.18
 ======================================  =======  ====================================================
 
-``doc/mismatch.rst`` holds these against the fixed-seed runs. The model gives 0.460% for one output against the mean of eight, and the match row gives 0.392% (code 15) and 0.447% (code 0) over 40 seeds. For one untrimmed output the model gives 1.18% and 30 seeds give 1.01%. The model sits above the runs mostly in the PMOS term, so it is the safer figure.
+``doc/mismatch.rst`` holds these against the fixed-seed runs. For one untrimmed output the model gives 1.18% and 30 seeds of op give 0.90% (make mismatch), and the model sits above the runs mostly in the PMOS term. For one output against the mean of eight the model gives 0.461%, and the match row gives 0.541% (code 15) and 0.618% (code 0) over 40 seeds (signoff run), against 0.392% and 0.447% in the run of 2026-12-25. The seeds fall on other devices whenever the device list changes, and the trim block has gained twelve decoupling devices and the reference an inverter since then. Another draw of the same row (``signoff sim signoff/gaibias.toml match --corner typical --seed 2``) gives 0.446% and 0.509%.
 
 Layout
 ------
 
-The core measures 118.3 um by 31.4 um (3714 um2), with the supply filter of the output gates. Its common-centroid output array, dummies, replica and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS.
+The core measures 115.76 um by 29.13 um (3372.1 um2), with the supply filter of the output gates. Its common-centroid output array, dummies, replica and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS.
 
 .. image:: core_layout.png
 
