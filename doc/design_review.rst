@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (gaibias architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with the case that breaks it. A second reading of the plan added T1 and T2. The last column gives the result of the present design at the typical corner, or at the corner named, from ``signoff run signoff/gaibias.toml`` of 2026-12-25, with the core (cascode generator and output array) extracted from its layout and the other blocks on their schematic netlists. A figure from another run names that run.
+The plan (gaibias architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with the case that breaks it. A second reading of the plan added T1 and T2. The last column gives the result of the present design at the typical corner, or at the corner named, from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``), with the core (cascode generator, supply filter and output array) extracted from its layout and the other blocks on their schematic netlists. A figure from another run names that run.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - high
      - The gate device has the cascode's length (1.2 um), runs at about 20 times the cascode's current density, and sits on a triode copy of the bottom device gated by vbias.
      - the margins bench (``make margins``, on the core's schematic, since extraction renumbers its devices) prints Vds - Vdsat of the replica and every bottom device at codes 0, 8 and 15; rout at every corner; compliance at slow_cold
-     - bottom margin 138, 153 and 165 mV at codes 0, 8 and 15 (120 mV worst, slow_cold code 0, ``doc/margins.rst``); Rout 95.9 MOhm worst (fast_hot); compliance 0.053% (slow_cold)
+     - bottom margin 138, 153 and 165 mV at codes 0, 8 and 15 (120 mV worst, slow_cold code 0, ``doc/margins.rst``); Rout 93.4 MOhm worst (fast_hot); compliance 0.053% (slow_cold)
    * - R2
      - A vbpc diode fed by a sink on vbn forms a second self-biased loop that the start-up cannot reach, so escape takes 0.2 ms at typical and tens of ms at slow_cold.
      - high
      - Both cascode-bias branches are fed from vbp by lvt sources, so pulling vbp low starts every branch. The start-up senses M1's current.
      - startup, from a plain ramp and from vbn and vbp held at their zero-current levels until the ramp ends, vbpc free
-     - t90 10.1 us from the ramp and 12.5 us from the held state (released at 10 us) at typical; 12.69 us worst over the 15 start cases (slow_cold)
+     - t90 13.50 us from the ramp and 15.65 us from the held state (released at 10 us) at typical; 16.30 us worst over the 17 start cases (slow_cold)
    * - R3
      - In a stuck state every ratio, resistance and time measured against the run's own final value passes.
      - high
      - Every bench proves each output between 5 and 20 uA and the injector below 100 nA before it prints a figure. Start-up is measured against the corner's operating-point current, and a case that ends outside the working state reports the run's length.
      - known-answer tests with a dead output and with the injector on; planted fault no_injector
-     - the tests pass; no_injector fails startup_time, as it must
+     - the tests pass; no_injector fails startup_vbp_time with 60 us, as it must
    * - R4
      - At slow_cold a pfet_01v8 diode takes 1.31 V of 1.62 V, leaving M2's branch 30 mV and the trim units 65 mV of slack.
      - medium
      - Mirror, trim units and their cascodes are pfet_01v8_lvt in weak inversion, and low-voltage cascodes give M3, M4 and the units one drain voltage.
      - op prints Vds - Vdsat of M2, M3, M4, their cascodes and one trim unit
-     - the mirror is now in moderate inversion (see S1): slow_cold M3 and M4 about 80, switched unit 83, M4 cascode 576 mV; fast_hot M4 cascode 63 mV, the least margin of the reference (``signoff sim signoff/gaibias.toml op``)
+     - the mirror is now in moderate inversion (see S1): slow_cold M3 and M4 83, switched unit 83, M4 cascode 576 mV; fast_hot M4 cascode 63 mV, the least margin of the reference (op bench)
    * - R5
      - A sense threshold tied to Vthn leaves the injector partly on at slow_cold, where 50 nA moves the current by 2.7%.
      - medium
      - The sense device is an M1 unit. The pull-up's gate sits on vbn, so it nearly turns off in the working state.
      - op prints the injector current and the ratio of M1's current to the pull-up's
-     - injector 1e-5 nA (typical), 0.0016 nA (fast_hot), held to 10 nA by the project row injector_off; ratio 49 at typical and 16 at slow_cold. The sense device and pull-up now only hold the discriminator node low at zero current, and the release is set by the discriminator (T1)
+     - injector 1e-5 nA (typical), 0.0016 nA (fast_hot), held to 10 nA by the project row injector_off; ratio 50 at typical, 17 at fast_hot and 1297 at slow_cold. The sense device and pull-up now only hold the discriminator node low at zero current, and the release is set by the discriminator (T1)
    * - R6
      - At fast_hot the current and Vov rise and the knee moves to 0.41 to 0.52 V.
      - low
@@ -54,25 +54,25 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - low
      - See T2, which replaces this fix.
      - op prints the output voltage
-     - 0.786 V (typical), 0.669 V (slow_cold), 0.947 V (fast_hot)
+     - 0.786 V (typical), 0.669 V (slow_cold), 0.945 V (fast_hot)
    * - R8
      - The trim range analysis took the MOS corners as mobility corners.
      - low
      - The spread is the resistor's, and M1 runs near an inversion coefficient of 5.
      - trim at the three process corners
-     - codes 14, 8 and 2 for slow, typical and fast; 9.997 to 10.137 uA
+     - codes 14, 8 and 2 for slow, typical and fast; 9.997 to 10.144 uA
    * - R9
      - The mismatch budget used 5 mV um instead of the kit's 3.36 mV um, at the wrong code.
      - low
      - Bottom devices are 30 um by 4 um, each its own instance.
      - match at codes 0 and 15, 40 seeds
-     - sigma 0.39 to 0.45% at codes 0 and 15
+     - sigma 0.54 to 0.62% at codes 15 and 0
    * - T1
      - No bench checks the trim code's direction, weights or step, so bits that act active low pass every row and a slow part trimmed to code 14 gives 6.6 uA.
      - medium
      - The steps bench steps all 16 codes at each process corner at 27 C. Rows require each step from 1 to 5%, code 0 at 0.8 or less and code 15 at 1.18 or more of code 8.
      - steps; planted fault reversed_trim
-     - steps 2.63 to 4.19%, code 0 at 0.750 and code 15 at 1.219; reversed_trim fails trim_step, as it must
+     - steps 2.63 to 4.17%, code 0 at 0.750 and code 15 at 1.219; reversed_trim fails trim_step, as it must
    * - T2
      - A load on vdd sits near 0.32 V at slow_cold, below the 0.4 V compliance, and supply_change then measures the load's headroom.
      - medium
@@ -80,12 +80,12 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - op prints the output voltage at every corner
      - 0.669 V at slow_cold, above 0.45 V
 
-The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 43.9 uA at code 15 (the first cut drew 35.2 uA), and the start-up bench settles within 0.0005% of the operating-point current by 55 us at every corner.
+The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 43.9 uA at code 15 (the first cut drew 35.2 uA), and every start case settles within 0.0084% of the operating-point current 45 us after the ramp ends at every corner.
 
 Second review
 -------------
 
-The first cut was then run with fixed-seed mismatch and at crossings of the specification's ranges, and reviewed again (gaibias plan review, section "Second review, after the first cut"). The last column gives the result of the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-25 (core extracted) unless it names another run.
+The first cut was then run with fixed-seed mismatch and at crossings of the specification's ranges, and reviewed again (gaibias plan review, section "Second review, after the first cut"). The last column gives the result of the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core extracted) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -102,13 +102,13 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - high
      - Mirror and trim units of 1.2 um by 12 um pfet_01v8_lvt (about 1.6% a unit), 32 per side; M1 four and M2 sixteen 6 um by 6 um nmos units.
      - project row trimmed_mismatch, 30 seeds at slow_cold and fast_hot, 27 C, 1.8 V
-     - untrimmed sigma 1.01% at code 8 (``make mismatch``, 30 samples of op at typical, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.77 to 10.18 uA at slow_cold and 9.68 to 10.28 uA at fast_hot
+     - untrimmed sigma 0.90% at code 8 (``make mismatch``, 30 samples of op at typical, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.82 to 10.17 uA at slow_cold and 9.72 to 10.31 uA at fast_hot
    * - S2
      - 5 of 30 samples with a step above 5% (5.64%).
      - high
      - The same units; every step is one group of whole units.
      - project row trim_step_mismatch, 40 seeds at typical
-     - worst step 4.25% over 40 samples
+     - worst step 4.26% over 40 samples
    * - S3
      - Drain switches leave the switched cascodes 14 mV at slow_cold and -143 mV at ff, 125 C, 1.62 V.
      - high
@@ -126,7 +126,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - medium
      - Locked row reference_loop_gain from 1% of M1's current added at vbn.
      - stability bench at every corner, known-answer tests with a stand-in loop
-     - loop gain 0.541 to 0.584, peaking 0 dB at vbias and vcas at the three corners; the loop-gain run now ramps the added current in a transient (design notes)
+     - loop gain 0.541 to 0.580, peaking 0 dB at vbias and vcas at the three corners; the loop-gain run now ramps the added current in a transient (design notes)
    * - S6
      - Device probes of the core void the rows once it is extracted.
      - medium
@@ -138,7 +138,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - medium
      - A 16 um injector and a full M1 unit as sense device, so the outputs neither overshoot nor start late.
      - startup at every corner
-     - t90 12.69 us worst over the 15 start cases (slow_cold), overshoot 0.050% at most after the ramp and the held state (the start-up now lets go near 0.4 of the working current, see T1)
+     - t90 16.30 us worst over the 17 start cases (slow_cold), overshoot 0.0003% at most after the ramp and the held state (the start-up now lets go near 0.4 of the working current, see T1)
    * - S8
      - M4 and M1 cascodes in triode at fast_hot.
      - low
@@ -150,7 +150,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
 Third review
 ------------
 
-The released design was run outside CI on its extracted core at ten corners, with 60 fixed mismatch draws at each process corner and from forced low states, and the plan was then read again for power-down, the source array and the drawn blocks (gaibias plan review, section "Third review, after the release"). The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-25 (core extracted, every other block schematic) unless it names another run.
+The released design was run outside CI on its extracted core at ten corners, with 60 fixed mismatch draws at each process corner and from forced low states, and the plan was then read again for power-down, the source array and the drawn blocks (gaibias plan review, section "Third review, after the release"). The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core extracted, every other block schematic) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +166,12 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - At ff, 125 C and 1.62 V the reference holds a starved-cascode state at 0.19 uA an output (vbpc within 30 mV of vdd, M3c and M4c cut off), because the start-up lets go at 1.7% of the working current. fs at 125 C and 1.62 V keeps it for 200 us, and ff with the resistor high leaves it after 26 us.
      - high
      - A share discriminator (two cascoded mirror units against an M1 unit degenerated by res_high_po) holds the injector on up to about 0.4 of the working current, and a second injector starts vbpc with vbp.
-     - startup bench with 15 start cases (ramp, held zero state, starved state, each of vbp, vbpc, vbn, vbnc, vbias and vcas held at either rail) at every corner; project rows startup_low_supply (fast_hot at 1.62 V), startup_release and startup_overshoot; planted fault old_release
-     - t90 12.69 us worst at the three corners, 12.81 us at fast_hot and 1.62 V and 13.46 us over the 14 crossings (``doc/crossings.rst``); release at 0.398 to 0.429 of the working current (0.396 at fast_hot and 1.62 V); overshoot 0.050% at most; old_release fails startup_low_supply with 60 us
+     - four start-up benches with 17 start cases (ramp, held zero state, starved state, each of vbp, vbpc, vbn, vbnc, vbias, vcas and vbias_filtered held at either rail) at every corner; project rows startup_low_supply, startup_vbp_low_supply, startup_vbn_low_supply and startup_vbias_low_supply (fast_hot at 1.62 V), startup_release and startup_overshoot; planted fault old_release
+     - t90 16.30 us worst at the three corners, 15.46 us at fast_hot and 1.62 V and 17.02 us over the 15 crossings (ss, 125 C, 1.62 V, ``doc/crossings.rst``); release at 0.389 to 0.429 of the working current (0.388 at fast_hot and 1.62 V); overshoot 0.0003% at most; old_release fails startup_vbn_low_supply with 34.7 us
    * - T2
      - A script of the project ran the crossings, parsed their figures and judged them against the rows.
      - medium
-     - The script and its tests are removed. ``make crossings`` runs ``signoff run benches/crossings.toml --only spec``, whose corners add 14 crossings to the three of the specification, and embeds signoff's own table in ``doc/crossings.rst``.
+     - The script and its tests are removed. ``make crossings`` runs ``signoff run benches/crossings.toml --only spec``, whose corners add 15 crossings to the three of the specification, and embeds signoff's own table in ``doc/crossings.rst``.
      - make crossings
      - see ``doc/crossings.rst``
    * - T3
@@ -191,13 +191,13 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - medium
      - The release window and a measured injector current of 10 nA or less replace the fivefold rule. The pull-up only holds the discriminator node low at zero current, and the wake-up rows run at fast_hot with vdd 1.62 V as well.
      - project rows injector_off, startup_release, wakeup_time and wakeup_low_supply
-     - injector 0.0016 nA at fast_hot; wake-up 2.88 us at the three corners (slow_cold) and 2.69 us at fast_hot and 1.62 V
+     - injector 0.0016 nA at fast_hot; wake-up 6.83 us at the three corners (slow_cold) and 5.45 us at fast_hot and 1.62 V
    * - T6
      - The vbias and vcas clamps need en and vdd, which the drawn core does not have.
      - medium
      - The vbias and vcas clamps sit in the trim block with its own en inverter, and the reference's clamps in the reference. The core keeps its ports and layout.
      - LVS of the core (``signoff run signoff/gaibias_core.toml``); powerdown bench
-     - core LVS matched; supply current with en low 55 nA worst at the three corners (fast_hot) and 151 nA at fs, 125 C, 1.62 V, every output 0.38 nA or less; clamp leakage 0.00035% of the current at fast_hot
+     - core LVS matched; supply current with en low 55 nA worst at the three corners (fast_hot) and 151 nA at fs, 125 C, 1.62 V, every output 0.38 nA or less at the three corners; clamp leakage of all six clamps 0.00071% of the current at fast_hot
    * - T7
      - With the sources drawing their current from vdd, a quiescent bench that loads them reads about 146 uA against the 60 uA row.
      - medium
