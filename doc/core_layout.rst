@@ -27,11 +27,11 @@ The output bottoms' gates are on vbias_filtered, while the replica's and the tri
 Supply filter
 -------------
 
-The filter is a chain of twelve res_high_po segments, each 0.35 um wide and 25 um long, left of the array. The segments stand at the generator's own pitch of 0.83 um, with a dummy segment at each end whose heads are tied to the substrate ring. Metal1 joins the heads of neighbouring segments, at the top and the bottom in turn, so that the twelve segments are in series. The chain starts at vbias on the segment next to the array and ends at vbias_filtered on the outermost segment.
+The filter is a chain of nine res_high_po segments, each 0.35 um wide and 21.5 um long, left of the array, about 200 kOhm in all. The segments stand at the generator's own pitch of 0.83 um, with a dummy segment at each end whose heads are tied to the substrate ring. Metal1 joins the heads of neighbouring segments, at the top and the bottom in turn, so that the nine segments are in series. The chain starts at vbias at the bottom of the segment next to the array and ends at vbias_filtered at the top of the outermost segment.
 
 vbias leaves the chain in metal3 along the bottom tie strip. It rises over the left dummies to the replica strap of row 2 and to the vbias track, and over the right end of the copies to the replica strap of row 1 and to both copy straps. The link runs over the tie strip and not over row 1, because over the output gates it would couple vbias past the filter. vbias_filtered runs in metal2 from the chain's far end to the left edge and to row 1's output strap, and a metal2 link between two drains of unit 1 joins row 2's output strap to it.
 
-The block is 12.1 um by 29.6 um (356 um2, the extent of its poly resistor implant). Its segments are longer than the array is high, so the cell is 2.3 um taller than the array alone.
+The block is 9.57 um by 26.06 um (249 um2, the extent of its poly resistor implant). It fits within the array's height, so the array sets the height of the cell, which measures 115.76 um by 29.13 um (3372.1 um2).
 
 Ports
 -----
@@ -49,14 +49,14 @@ out0 to out7    met3   right edge, one track each over the cascode row
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_core.toml -j 2`` of 2026-12-25, on the extracted netlist with wiring capacitance (425 fF in all). ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs. ``doc/margins.rst`` gives the core devices' margins on the schematic.
+The figures come from ``signoff run signoff/gaibias_core.toml`` of 2026-12-26, run by ``make test``, on the extracted netlist with wiring capacitance (423.5 fF in all). ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs. ``doc/margins.rst`` gives the core devices' margins on the schematic.
 
 ==========================================  ===========  ===========================================
 check                                       limit        result
 ==========================================  ===========  ===========================================
-size                                                     118.3 um by 31.4 um (3714 um2)
+size                                                     115.76 um by 29.13 um (3372.1 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
-LVS against the schematic                   match        32 devices and 12 ports match
+LVS against the schematic                   match        29 devices and 12 ports match
 copy error, 0.4 to 1.5 V, typical           1%           0.047%
 copy error, slow_cold                       1%           0.049%
 copy error, fast_hot                        1%           0.052%
@@ -70,20 +70,20 @@ The wiring capacitance of the filter's nets is read from the extracted netlist o
 ==============  ===========  ==================  ===============================================
 net             to vss       to every net        largest coupling
 ==============  ===========  ==================  ===============================================
-vbias_filtered  76 fF        129 fF              the output bottoms' drains (45 fF together)
+vbias_filtered  77 fF        130 fF              the output bottoms' drains (45 fF together)
 vbias           35 fF        58 fF               the replica's drain and the copy's (9 fF)
 ==============  ===========  ==================  ===============================================
 
-The filter's pole is set by its resistance and the capacitance on vbias_filtered. The output bottoms' gates, which the device models carry, hold about 7 pF of it, so the 129 fF of wiring lowers the pole by about 2%. vbias and vbias_filtered couple directly by 3.8 fF, which passes supply ripple around the filter only far above the pole.
+The filter's pole is set by its resistance and the capacitance on vbias_filtered. The output bottoms' gates, which the device models carry, hold about 6.6 pF of it, so the 130 fF of wiring lowers the pole by about 2%, to near 120 kHz. vbias and vbias_filtered couple directly by 3.8 fF, which passes supply ripple around the filter only far above the pole.
 
 Rebuilding
 ----------
 
-``make layout`` runs the Magic script and renders the image. ``signoff extract signoff/gaibias_core.toml gaibias_core`` matches the layout in seconds and writes ``build/extracted/gaibias_core.spice``. That netlist holds the twelve segments as sky130_fd_pr__res_high_po_0p35 with l = 25, the kit's fixed-width form of the schematic's res_high_po with w = 0.35, and the two dummies with every terminal on vss. The configuration also plants ``tests/faults/core_strap.patch``, a vcas strap that misses one cascode unit, which LVS must catch.
+``make layout`` runs the Magic script and renders the image. ``signoff extract signoff/gaibias_core.toml gaibias_core`` matches the layout in seconds and writes ``build/extracted/gaibias_core.spice``. That netlist holds the nine segments as sky130_fd_pr__res_high_po_0p35 with l = 21.5, the kit's fixed-width form of the schematic's res_high_po with w = 0.35, and the two dummies with every terminal on vss. The configuration also plants ``tests/faults/core_strap.patch``, a vcas strap that misses one cascode unit, which LVS must catch.
 
 Changing the filter
 -------------------
 
 The variables ``filter_segments`` and ``filter_length`` at the top of ``layout/gaibias_core.tcl`` set the segment count and length. When you change them, change the xfilter lines of ``netlist/gaibias_core.spice`` to match, because signoff's LVS merges series resistors and does not compare resistor bodies, so it will not catch a mismatch. The schematic needs one line for each segment, xfilter0 from vbias to nfilter1 up to the last one from the highest nfilter node to vbias_filtered, each with w = 0.35 and l equal to ``filter_length``.
 
-A segment 25 um long is about 24 kOhm, so a value from 150 to 450 kOhm takes 6 to 19 segments. Change the count rather than the length where you can, since each segment widens the block by only 0.83 um. A longer segment makes the whole cell taller, because the block already reaches above the array at 25 um. Segments of 22.7 um or less fit the array's height. The script draws an odd count as well as an even one, with vbias_filtered then taken from the top of the outermost segment.
+A segment 21.5 um long is about 22 kOhm, so a value from 150 to 450 kOhm takes 7 to 20 segments. Change the count rather than the length where you can, since each segment widens the block by only 0.83 um. Segments of 22.7 um or less fit the array's height, and a longer one makes the whole cell taller. The script draws an even count as well as an odd one. With an odd count, as now, vbias_filtered is taken from the top of the outermost segment, and with an even count from its bottom.
