@@ -158,7 +158,7 @@ Overshoot of the plain ramp
 Start-up bench split
    The start-up bench ran its 15 cases and the release sweep in one deck. The cases now run as four benches side by side (startup with the plain ramp, the held zero-current state, the starved-cascode state and the release sweep, then startup_vbp, startup_vbn and startup_vbias with vbp and vbpc, vbn and vbnc, or vbias and vcas held at either rail). ``benches/startup_cases.spice`` defines the cases and the measurements once, and each bench names its cases in a control variable. The locked row startup_time still reads the startup bench, and each of the other three has its own rows for t90 at every corner and at fast_hot with 1.62 V and for the settled current.
 
-   Most of the old run time was the release sweep. Nearly every point of the 1 mV DC sweep needed dynamic gmin stepping (330 of 381 points at fast_hot and 1.62 V), and the sweep alone took 100 s there, while each start case takes about 1 s of transient. A larger ``itl2`` or ``rshunt`` did not help. The sweep now runs in 10 mV steps over the same range and then in 1 mV steps 12 mV either side of the crossing. It reads the release at 0.4097, 0.4290, 0.3977 and 0.3963 at typical, slow_cold, fast_hot and fast_hot with 1.62 V. The 1 mV sweep gave 0.409, 0.429 and 0.398 at the three corners in the release run and 0.3964 at fast_hot with 1.62 V. With other jobs on the machine, the longest single run is now 44 s (startup at fast_hot), and the held-node benches take 8 to 14 s at every corner.
+   Most of the old run time was the release sweep. Nearly every point of the 1 mV DC sweep needed dynamic gmin stepping (330 of 381 points at fast_hot and 1.62 V), and the sweep alone took 100 s there, while each start case takes about 1 s of transient. A larger ``itl2`` or ``rshunt`` did not help. The sweep now runs in 10 mV steps over the same range and then in 1 mV steps 12 mV either side of the crossing. Before the supply filter and the trim pass-gate change it read the release at 0.4097, 0.4290, 0.3977 and 0.3963 at typical, slow_cold, fast_hot and fast_hot with 1.62 V, and on the present design it reads 0.4096, 0.4290 and 0.3892 at the three corners (signoff run of 2026-12-26) and 0.3879 at fast_hot with 1.62 V (``signoff sim signoff/gaibias.toml startup --corner fast_hot --at vdd=1.62``). The fast corners moved because their working current at code 8 rose by 2% once the low trim bits stopped leaking into vbp, while the release current stayed. The 1 mV sweep gave 0.409, 0.429 and 0.398 at the three corners in the release run and 0.3964 at fast_hot with 1.62 V. With other jobs on the machine, the longest single run is now 44 s (startup at fast_hot), and the held-node benches take 8 to 14 s at every corner.
 
    Each planted start-up fault is aimed at the shortest bench whose row it fails, because a fault reruns its row at every corner. no_injector fails startup_vbp_time at every corner (the cases that hold vbp at vdd or vbpc at either rail end with every output 99.8% below its current, and at fast_hot with 1.62 V the operating point itself is the zero-current state). old_release fails startup_vbn_low_supply, because with vbn held at vdd the first start-up ends at fast_hot and 1.62 V with every output 99.8% below its current, and the plain ramp, the held zero-current state and the starved-cascode state all start with it. Both were run with ``signoff sim`` of that bench on a patched copy of the tree.
 

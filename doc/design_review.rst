@@ -283,7 +283,7 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
      - high
      - No capacitor on vbp. The filter is about 200 kOhm, not the 300 kOhm of the plan, see W3.
      - every start-up row at every corner and at fast_hot with vdd 1.62 V; make crossings
-     - t90 16.30 us worst (slow_cold, plain ramp and held cases alike) and 15.46 us at fast_hot, 1.62 V
+     - t90 16.30 us worst (slow_cold, starved-cascode state) and 15.46 us at fast_hot, 1.62 V
    * - V3
      - Capacitors alone cannot reach the target, because the trim cascode drains in the vdd n-well couple the supply straight into the replica node and vdd - vbp moves irep below that.
      - high

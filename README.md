@@ -146,10 +146,12 @@ A release is signed off by two commands, run from the repository root:
 
 `--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release holds the core drawn and extracted. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are still schematic netlists with estimated wire loads. `make crossings` met every row at the 15 crossings of `benches/crossings.toml` on revision `accb2d5`, whose circuits and benches are those of the present design (`doc/crossings.rst`).
 
-The release verdicts of the present revision are recorded in the table that follows.
+Both commands were run with `--release` on 2026-12-26, with `signoff/pending` empty, on revision `a624169`. The commits after it change only documents and one netlist comment.
 
 | command | verdict |
 |---|---|
+| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 46 of 46 items, faults 4 of 4) |
+| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, area 3372.1 um2 |
 
 ## Open items
 
