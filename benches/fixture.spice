@@ -41,3 +41,8 @@ vt1 p1 0 pwl(0 {high * (floor(before / 2) - 2 * floor(before / 4))} {change} {hi
 vt2 p2 0 pwl(0 {high * (floor(before / 4) - 2 * floor(before / 8))} {change} {high * (floor(before / 4) - 2 * floor(before / 8))} {change + 10n} {high * (floor(after / 4) - 2 * floor(after / 8))})
 vt3 p3 0 pwl(0 {high * (floor(before / 8) - 2 * floor(before / 16))} {change} {high * (floor(before / 8) - 2 * floor(before / 16))} {change + 10n} {high * (floor(after / 8) - 2 * floor(after / 16))})
 .ends
+
+* standard source load, a peripheral's nfet mirror input on its own 0 V
+.subckt source_load src vsink
+xload src src vsink vsink sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

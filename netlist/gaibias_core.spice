@@ -1,6 +1,6 @@
 * gaibias core
 
-.subckt gaibias_core vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias_core vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 feed feed_gate
 * Bottoms are 30 by 4 um in 4 fingers, for an overdrive of 0.1 V at 10 uA and
 * 120 um2 of gate against mismatch. Cascodes are 27 by 1.2 um in 4 fingers,
 * three times the bottom's W/L. Each device is its own instance so that each
@@ -63,4 +63,14 @@ xc6 out6 vcas nb6 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 
 * output 7
 xb7 nb7 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc7 out7 vcas nb7 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
+* feed to the source generator's replica, two fingers of an output at half
+* its current. Only whole fingers ratio exactly in this kit: two fingers in
+* series carried 4 to 7% less than half a finger, and one finger twice as
+* long and wide 14 to 22% more, at the corners and at 27 C.
+xfb nfb vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xfc feed vcas nfb vss sky130_fd_pr__nfet_01v8 w=13.5 l=1.2 nf=2 ad=1.9575 as=1.9575 pd=14.04 ps=14.04
+
+* gate branch of the source generator, one finger of an output
+xgb ngb vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xgc feed_gate vcas ngb vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.2 nf=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 .ends
