@@ -100,20 +100,36 @@ def block_parameters(env, corner_temp):
     currents, load_voltages = read_table(folder / "load_voltage.txt", 1)
     fit = model.fit_copy_gain(voltages, gains)
     gm = model.step_gm(*steps)
+    feed_gain = need(core, "feed_gain", 1)[0]
+    gate_feed_gain = need(core, "gate_feed_gain", 1)[0]
     core = {"gain": fit["gain"], "slope": fit["slope"], "gm": gm,
-            "gm_id": gm / (0.5 * (steps[0][1] + steps[1][1]))}
+            "gm_id": gm / (0.5 * (steps[0][1] + steps[1][1])), "feed_gain": feed_gain}
     load = {"current": currents, "voltage": load_voltages}
+
+    # source array fed by the core's two feeds at code 8
+    source = simulate(env, "source", {"ifeed": replica * feed_gain,
+                                      "igate": replica * gate_feed_gain})
+    steps = list(zip(need(source, "gm_vbiasp", 2), need(source, "gm_isrc", 2)))
+    voltages, gains = read_table(folder / "source_gain.txt", 1)
+    top = float(env["SIGNOFF_VDD"]) - 0.4
+    fit = model.fit_copy_gain(voltages, gains, low=0.0, high=top, at=model.SOURCE_GAIN_VOLTAGE)
+    gm = abs(model.step_gm(*steps))
+    source = dict(fit, gm_id=gm / (0.5 * (steps[0][1] + steps[1][1])))
+    currents, load_voltages = read_table(folder / "source_load.txt", 1)
+    source_load = {"current": currents, "voltage": load_voltages}
     return {"reference": reference, "trim": trim, "core": core, "load": load,
-            "corner_temp": corner_temp}
+            "source": source, "source_load": source_load, "corner_temp": corner_temp}
 
 
 def circuit_figures(env):
     """Simulate the whole circuit at the corner, over temperature and over codes."""
     circuit = simulate(env, "circuit")
     outputs = need(circuit, "corner_iout", 8 * len(CODES))
+    sources = need(circuit, "corner_isrc", 8 * len(CODES))
     result = {
         "codes": [int(code) for code in need(circuit, "corner_code", len(CODES))],
         "iout": [outputs[8 * k:8 * k + 8] for k in range(len(CODES))],
+        "isrc": [sources[8 * k:8 * k + 8] for k in range(len(CODES))],
         "drift_temp": need(circuit, "drift_temp", 8),
         "drift_iout": need(circuit, "drift_iout", 8),
         "drift_vbias": need(circuit, "drift_vbias", 8),
@@ -165,15 +181,22 @@ def main():
     circuit = circuit_figures(env)
     noise = noise_figures(env)
 
-    # model against the whole circuit at codes 0, 8 and 15
+    # model against the whole circuit at codes 0, 8 and 15, sinks and sources
     predicted = [model.output_current(params, code, corner_temp) for code in CODES]
     pairs = [(prediction, current) for prediction, outputs in zip(predicted, circuit["iout"])
              for current in outputs]
-    error = model.error_pct([p for p, _ in pairs], [c for _, c in pairs])
+    sink_error = model.error_pct([p for p, _ in pairs], [c for _, c in pairs])
+    source_predicted = [model.source_current(params, code, corner_temp) for code in CODES]
+    source_pairs = [(prediction, current)
+                    for prediction, sources in zip(source_predicted, circuit["isrc"])
+                    for current in sources]
+    source_error = model.error_pct([p for p, _ in source_pairs], [c for _, c in source_pairs])
+    error = max(sink_error, source_error)
 
     # replica gm from the constant-gm law
     model_gm = {temp: model.replica_gm(params, temp) for temp in GM_TEMPS}
     terms = model.mismatch_terms(params, 8, corner_temp)
+    source_terms = model.source_terms(params, 8, corner_temp)
 
     # check that the reference resistor makes thermal noise
     resistor_noise = model.interpolate(list(zip(noise["frequencies"], noise["resistor"])), 1e3)
@@ -182,6 +205,8 @@ def main():
 
     figures = {
         "error_pct": error,
+        "sink_error_pct": sink_error,
+        "source_error_pct": source_error,
         "gm_drift_pct": model.gm_drift_pct(model_gm),
         "circuit_gm_drift_pct": model.gm_drift_pct(circuit["gm"]),
         "replica_gm_us": model_gm[27] * 1e6,
@@ -190,12 +215,16 @@ def main():
         "mirror_gain": params["trim"]["mirror_gain"],
         "trim_leakage_pct": params["trim"]["leakage"] * 100,
         "copy_gain": params["core"]["gain"],
+        "feed_gain": params["core"]["feed_gain"],
+        "source_gain": params["source"]["gain"],
         "trim_code": circuit["trim_code"],
         "untrimmed_drift_pct": drift_pct(circuit["drift_temp"], circuit["drift_iout"]),
         "trimmed_drift_pct": drift_pct(circuit["trimmed_temp"], circuit["trimmed_iout"]),
         "model_match_sigma_pct": model.output_match_sigma_pct(params),
         "model_untrimmed_sigma_pct": model.untrimmed_sigma_pct(terms),
         "model_common_sigma_pct": model.common_sigma_pct(terms),
+        "model_source_untrimmed_sigma_pct": model.untrimmed_sigma_pct(source_terms),
+        "model_source_common_sigma_pct": model.source_common_sigma_pct(source_terms),
         "noise_white_pa": noise["fit"]["white"] ** 0.5 * 1e12,
         "noise_corner_hz": noise["fit"]["flicker"] / noise["fit"]["white"],
         "noise_filtered_pa": noise["fit"]["filtered"] ** 0.5 * 1e12,
@@ -208,8 +237,13 @@ def main():
     for code, prediction, outputs in zip(CODES, predicted, circuit["iout"]):
         figures[f"model_iout_code{code}_ua"] = prediction * 1e6
         figures[f"circuit_iout_code{code}_ua"] = sum(outputs) / len(outputs) * 1e6
+    for code, prediction, sources in zip(CODES, source_predicted, circuit["isrc"]):
+        figures[f"model_isrc_code{code}_ua"] = prediction * 1e6
+        figures[f"circuit_isrc_code{code}_ua"] = sum(sources) / len(sources) * 1e6
     for name, value in terms.items():
         figures[f"sigma_{name}_pct"] = value
+    for name in ("feed", "source_replica", "source"):
+        figures[f"sigma_{name}_pct"] = source_terms[name]
 
     # keep the curves for the datasheet
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": figures,

@@ -7,17 +7,22 @@ K = 4
 REFERENCE_UNITS = 32
 FIXED_UNITS = 24
 COPY_GAIN_VOLTAGE = 1.0
+SOURCE_GAIN_VOLTAGE = 0.6
 
 # device areas in um2
 M1_AREA = 4 * 6 * 6
 M2_AREA = 16 * 6 * 6
 MIRROR_UNIT_AREA = 1.2 * 12
 OUTPUT_BOTTOM_AREA = 30 * 4
+FEED_BOTTOM_AREA = 15 * 4
+SOURCE_BOTTOM_AREA = 72 * 3
+SOURCE_REPLICA_AREA = 36 * 3
 RESISTOR_AREA = 2.85 * 59.6
 OUTPUTS = 8
 
 # kit threshold mismatch of one device, mV um
 AVT_NFET = 3.36
+AVT_PFET = 5.86
 AVT_PFET_LVT = 10.89
 
 # kit res_high_po matching, % um
@@ -100,23 +105,23 @@ def trim_ratio(trim, code):
 
 # core
 
-def fit_copy_gain(voltages, gains, low=0.4, high=1.5):
+def fit_copy_gain(voltages, gains, low=0.4, high=1.5, at=COPY_GAIN_VOLTAGE):
     """Straight line through the copy gain from low to high output voltage."""
     points = [(v, g) for v, g in zip(voltages, gains) if low <= v <= high]
     if len(points) < 2:
-        raise ValueError("the copy gain needs points from 0.4 to 1.5 V")
+        raise ValueError(f"the copy gain needs points from {low} to {high} V")
     count = len(points)
     mean_v = sum(v for v, _ in points) / count
     mean_g = sum(g for _, g in points) / count
     slope = (sum((v - mean_v) * (g - mean_g) for v, g in points)
              / sum((v - mean_v) ** 2 for v, _ in points))
-    gain = mean_g + slope * (COPY_GAIN_VOLTAGE - mean_v)
-    return {"gain": gain, "slope": slope / gain}
+    gain = mean_g + slope * (at - mean_v)
+    return {"gain": gain, "slope": slope / gain, "at": at}
 
 
 def copy_gain(core, vout):
     """Output current over replica current at an output voltage."""
-    return core["gain"] * (1 + core["slope"] * (vout - COPY_GAIN_VOLTAGE))
+    return core["gain"] * (1 + core["slope"] * (vout - core.get("at", COPY_GAIN_VOLTAGE)))
 
 
 def load_voltage(load, current):
@@ -137,6 +142,21 @@ def output_current(params, code, temp):
             return updated
         current = updated
     raise ArithmeticError("output current did not converge")
+
+
+def source_current(params, code, temp):
+    """Replica current times the feed's ratio times the source array's copy gain."""
+    feed = (reference_current(params["reference"], temp) * trim_ratio(params["trim"], code)
+            * params["core"]["feed_gain"])
+    source = params["source"]
+    current = feed * source["gain"]
+    for _ in range(50):
+        vsrc = load_voltage(params["source_load"], current)
+        updated = feed * copy_gain(source, vsrc)
+        if abs(updated - current) < 1e-6 * current:
+            return updated
+        current = updated
+    raise ArithmeticError("source current did not converge")
 
 
 def error_pct(model, circuit):
@@ -228,6 +248,29 @@ def untrimmed_sigma_pct(terms):
 def common_sigma_pct(terms):
     """Sigma of the part that all eight outputs share, in percent."""
     return math.sqrt(sum(value ** 2 for name, value in terms.items() if name != "output"))
+
+
+def source_terms(params, code, temp):
+    """Sigma of the untrimmed source current from each block, in percent.
+
+    The sources carry the sinks' common error, then the feed's bottom and the
+    source replica's bottom, which all eight share, and each its own bottom."""
+    terms = mismatch_terms(params, code, temp)
+    source_gm_id = params["source"]["gm_id"]
+    return {
+        "reference_pair": terms["reference_pair"],
+        "resistor": terms["resistor"],
+        "pmos_mirrors": terms["pmos_mirrors"],
+        "replica": terms["replica"],
+        "feed": params["core"]["gm_id"] * threshold_sigma(AVT_NFET, FEED_BOTTOM_AREA) * 100,
+        "source_replica": source_gm_id * threshold_sigma(AVT_PFET, SOURCE_REPLICA_AREA) * 100,
+        "source": source_gm_id * threshold_sigma(AVT_PFET, SOURCE_BOTTOM_AREA) * 100,
+    }
+
+
+def source_common_sigma_pct(terms):
+    """Sigma of the part that all eight sources share, in percent."""
+    return math.sqrt(sum(value ** 2 for name, value in terms.items() if name != "source"))
 
 
 def output_match_sigma_pct(params):

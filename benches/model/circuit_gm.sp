@@ -21,7 +21,7 @@ rbit1 bit1 trim1 1k
 rbit2 bit2 trim2 1k
 rbit3 bit3 trim3 1k
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 vs0 load0 out0 0
 vs1 load1 out1 0
 vs2 load2 out2 0
@@ -38,6 +38,25 @@ xl4 load4 vload standard_load
 xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
+
+* sources into standard source loads through 0 V sources
+vsink vsink 0 0
+vr0 src0 sload0 0
+xsl0 sload0 vsink source_load
+vr1 src1 sload1 0
+xsl1 sload1 vsink source_load
+vr2 src2 sload2 0
+xsl2 sload2 vsink source_load
+vr3 src3 sload3 0
+xsl3 sload3 vsink source_load
+vr4 src4 sload4 0
+xsl4 sload4 vsink source_load
+vr5 src5 sload5 0
+xsl5 sload5 vsink source_load
+vr6 src6 sload6 0
+xsl6 sload6 vsink source_load
+vr7 src7 sload7 0
+xsl7 sload7 vsink source_load
 
 * forces the core's vbias net in steps of 1 mV about its free value
 vforce xdut.vbias 0 0.63

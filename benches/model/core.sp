@@ -14,7 +14,11 @@ vrep rep_node vbias 0
 igate_source vdd gate_node {irep * gate_ratio}
 rgate_source vdd gate_node 50meg
 vgate gate_node vcas 0
-xcore 0 vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 gaibias_core
+xcore 0 vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 feed feed_gate gaibias_core
+
+* source array feeds held near their working voltage
+vfeed feed 0 0.7
+vfeed_gate feed_gate 0 0.7
 
 * outputs driven together, output 0 read through its own 0 V source
 vdrive drive 0 1.0
@@ -42,6 +46,12 @@ if output lt 2e-6
   echo "core output off"
   quit 1
 end
+
+* feed currents over the replica current
+let feed_gain = -i(vfeed) / i(vrep)
+let gate_feed_gain = -i(vfeed_gate) / i(vrep)
+echo "feed_gain = $&feed_gain"
+echo "gate_feed_gain = $&gate_feed_gain"
 
 * copy gain against output voltage
 dc vdrive 0.3 1.6 0.01

@@ -20,7 +20,7 @@ xreference vdd 0 en vbn vbp vbpc gaibias_reference
 xtrim vdd 0 en vbp vbpc trim0 trim1 trim2 trim3 trim_vbias trim_vcas gaibias_trim
 vrep trim_vbias vbias 0
 vgate trim_vcas vcas 0
-xcore 0 vbias vbias_filtered vcas out out out out out out out out gaibias_core
+xcore 0 vbias vbias_filtered vcas out out out out out out out out out out gaibias_core
 vout out 0 1.0
 
 .control
