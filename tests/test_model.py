@@ -22,8 +22,11 @@ def flat_params(iref=10e-6, mirror_gain=1.0, gain=1.0, slope=0.0):
                  "m1_gm": [1 / 7000.0] * 3, "m2_gm": [2 / 7000.0] * 3, "m2_gmb": [0.0] * 3}
     return {"reference": reference,
             "trim": {"mirror_gain": mirror_gain, "leakage": 0.0, "unit_gm_id": 5.0},
-            "core": {"gain": gain, "slope": slope, "gm": 1.6e-4, "gm_id": 16.0},
+            "core": {"gain": gain, "slope": slope, "gm": 1.6e-4, "gm_id": 16.0,
+                     "feed_gain": 0.5},
             "load": {"current": [1e-6, 30e-6], "voltage": [0.9, 0.6]},
+            "source": {"gain": 2.0, "slope": 0.0, "at": 0.6, "gm_id": 12.0},
+            "source_load": {"current": [1e-6, 30e-6], "voltage": [0.7, 1.0]},
             "corner_temp": 27.0}
 
 
@@ -49,6 +52,24 @@ def test_copy_gain_follows_the_load_voltage():
     assert current == pytest.approx(expected, rel=1e-5)
     assert current < 10e-6
     assert model.output_current(flat_params(slope=-0.01), 8, 27) > 10e-6
+
+
+def test_source_current_is_the_product_of_its_factors():
+    params = flat_params()
+    assert model.source_current(params, 8, 27) == pytest.approx(10e-6)
+    assert model.source_current(params, 0, 27) == pytest.approx(7.5e-6)
+    params["core"]["feed_gain"] = 0.51
+    assert model.source_current(params, 8, 27) == pytest.approx(10.2e-6)
+
+
+def test_source_gain_follows_the_source_load_voltage():
+    # the load gives 0.7 + 0.3 * (I - 1 uA) / 29 uA, so 10 uA sits near 0.79 V
+    params = flat_params()
+    params["source"]["slope"] = -0.02
+    vsrc = 0.7 + 0.3 * (10e-6 - 1e-6) / 29e-6
+    expected = 10e-6 * (1 - 0.02 * (vsrc - 0.6))
+    assert model.source_current(params, 8, 27) == pytest.approx(expected, rel=1e-5)
+    assert model.source_current(params, 8, 27) < 10e-6
 
 
 def test_fits_recover_known_lines():
@@ -124,6 +145,24 @@ def test_mismatch_of_a_square_law_beta_multiplier():
         16.0 * 3.36 / math.sqrt(120) * 1e-3 * math.sqrt(7 / 8) * 100)
 
 
+def test_source_mismatch_adds_the_feed_and_the_source_replica():
+    params = flat_params()
+    sinks = model.mismatch_terms(params, 8, 27)
+    terms = model.source_terms(params, 8, 27)
+    feed = 16.0 * 3.36 / math.sqrt(60) * 1e-3 * 100
+    replica = 12.0 * 5.86 / math.sqrt(108) * 1e-3 * 100
+    source = 12.0 * 5.86 / math.sqrt(216) * 1e-3 * 100
+    assert terms["feed"] == pytest.approx(feed)
+    assert terms["source_replica"] == pytest.approx(replica)
+    assert terms["source"] == pytest.approx(source)
+    assert terms["replica"] == pytest.approx(sinks["replica"])
+    assert "output" not in terms
+    assert model.source_common_sigma_pct(terms) ** 2 == pytest.approx(
+        model.common_sigma_pct(sinks) ** 2 + feed ** 2 + replica ** 2)
+    assert model.untrimmed_sigma_pct(terms) ** 2 == pytest.approx(
+        model.source_common_sigma_pct(terms) ** 2 + source ** 2)
+
+
 def test_noise_fit_recovers_white_and_flicker():
     frequencies = [10 ** (1 + k / 10) for k in range(61)]
     densities = [4e-24 + 1e-19 / f for f in frequencies]
@@ -163,6 +202,12 @@ def test_missing_inputs_fail():
         model.fit_noise([10.0, 100.0], [1e-24, 0.0])
     with pytest.raises(ValueError):
         model.error_pct([], [])
+    params = flat_params()
+    del params["core"]["feed_gain"]
+    with pytest.raises(KeyError):
+        model.source_current(params, 8, 27)
+    with pytest.raises(ValueError):
+        model.fit_copy_gain([0.0, 0.1], [2.0, 2.0], low=0.5, high=1.4)
     with pytest.raises(ValueError):
         model.gm_drift_pct({-40: 1.0, 125: 1.0})
 
