@@ -11,9 +11,11 @@ file mkdir $outdir
 cd $outdir
 
 # Rows from the bottom are the bottoms (row 1), the bottoms in mirrored order
-# (row 2) and the cascodes (row 3). Devices 0 to 7 are the outputs, 8 the replica.
+# (row 2) and the cascodes (row 3). Devices 0 to 7 are the outputs, 8 the
+# replica, f the feed and g the gate branch.
 set gap 0.5
 set bottom_pitch 9.37
+set finger_pitch 5.08
 set cascode_pitch 4.685
 set slot0 5.08
 set row1_y 0.0
@@ -21,11 +23,15 @@ set row2_y 9.51
 set row3_y 19.52
 set array_left -1.0
 set array_top 27.88
-set right_edge 104.36
 set bottom_edge -1.0
 set track_pitch 0.8
+set out_pitch 0.7
 set nb_track0 9.9
 set out_track0 19.9
+
+# Nine two-finger units and two one-finger units, then the copy and a dummy
+set copy_x [expr {$slot0 + 9 * $bottom_pitch + 2 * $finger_pitch}]
+set right_edge [expr {$copy_x + 8.87 + $gap + 4.58 + 1.0}]
 
 # Filter block left of the array, segments 0.35 um wide at the generator's
 # own pitch, a dummy at each end, heads 2.08 um long
@@ -149,25 +155,28 @@ proc resistor {name x y l} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
 }
 
-# List the devices along each row
-set row1_order {0 1 2 3 4 5 6 7 8}
-set row2_order {8 7 6 5 4 3 2 1 0}
-set row3_order {0 1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1 0}
-set names {0 1 2 3 4 5 6 7 r}
+# List the units along each row. The feed has one finger in each bottom
+# row, mirrored about the centre, and the gate branch's finger faces a dummy
+# (d) at the mirrored place of row 2. The triode copy (c) ends both rows.
+set row1_order {0 1 2 3 f g 4 5 6 7 8 c}
+set row2_order {8 7 6 5 4 d f 3 2 1 0 c}
+set row3_order {0 1 2 3 4 5 6 7 8 f 8 7 6 5 4 3 2 1 0 g}
+set devices {0 1 2 3 4 5 6 7 8 f g}
+array set names {0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 r f f g g}
 
-# Split each bottom row's gate strap by slot (9 is the triode copy). The
-# outputs take vbias_filtered, the replica and the copy vbias.
-set row1_straps {{0 7} {8 9}}
-set row2_straps {{0 0} {1 8} {9 9}}
+# Split each bottom row's gate strap by place in the row. The outputs, feed
+# and gate branch take vbias_filtered, the replica and the copy vbias. Row
+# 2's output strap stops at the dummy, which is tied to vss.
+set row1_straps {{0 9} {10 11}}
+set row2_straps {{0 0} {1 4} {6 10} {11 11}}
 
 # Place the nb tracks over row 2 (ncopy on top), outputs and vbias over row 3
-for {set d 0} {$d < 9} {incr d} {
-    set nb_track($d) [expr {$nb_track0 + $d * $track_pitch}]
-    set out_track($d) [expr {$out_track0 + $d * $track_pitch}]
+foreach d $devices k {0 1 2 3 4 5 6 7 8 9 10} {
+    set nb_track($d) [expr {$nb_track0 + $k * $track_pitch}]
+    set out_track($d) [expr {$out_track0 + $k * $out_pitch}]
 }
-set ncopy_track [expr {$nb_track0 + 9 * $track_pitch}]
+set ncopy_track [expr {$nb_track0 + 11 * $track_pitch}]
 set vbias_track $out_track(8)
-set copy_x [expr {$slot0 + 9 * $bottom_pitch}]
 
 # Draw both bottom rows: dummies, bottoms, triode copy, gate straps
 foreach row {1 2} order [list $row1_order $row2_order] {
@@ -177,16 +186,44 @@ foreach row {1 2} order [list $row1_order $row2_order] {
     dummy xdb${row}l 0.0 $y 7.5 4 $tap_y
     dummy xdb${row}r [expr {$copy_x + 8.87 + $gap}] $y 7.5 4 $tap_y
 
-    foreach d $order k {0 1 2 3 4 5 6 7 8} {
-        set x [expr {$slot0 + $k * $bottom_pitch}]
-        set name [lindex $names $d]
-        device xb${name}_$row $x $y 7.5 4 2
-        foreach c {0 2} {
-            set cx [column $x 4 $c]
+    set x $slot0
+    set starts {}
+    set ends {}
+    foreach d [lrange $order 0 end-1] {
+        lappend starts $x
+        if {$d eq "d"} {
+            dummy xdb${row}m $x $y 7.5 4 $tap_y
+            set x [expr {$x + $finger_pitch}]
+            lappend ends [expr {$x - $gap}]
+            continue
+        }
+
+        # Mirror the one-finger units between the rows, source on the left
+        # in row 1 and on the right in row 2
+        set name $names($d)
+        if {$d in {f g}} {
+            device xb${name}_$row $x $y 7.5 4 1
+            set sources [expr {$row == 1 ? 0 : 1}]
+            set drain [expr {1 - $sources}]
+            set x [expr {$x + $finger_pitch}]
+        } else {
+            device xb${name}_$row $x $y 7.5 4 2
+            set sources {0 2}
+            set drain 1
+            set x [expr {$x + $bottom_pitch}]
+        }
+        lappend ends [expr {$x - $gap}]
+        foreach c $sources {
+            set cx [column [lindex $starts end] 4 $c]
             rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$y + 0.2}]
         }
-        lappend drains($d) [list $row $x]
+        lappend drains($d) [list $row [lindex $starts end] $drain]
     }
+    if {abs($x - $copy_x) > 0.001} {
+        error "row $row ends at $x, not at the copy ($copy_x)"
+    }
+    lappend starts $copy_x
+    lappend ends [expr {$copy_x + 8.87}]
 
     # Align the shorter copy to the row's gate strap
     set copy_y [expr {$y + 1.5}]
@@ -199,19 +236,20 @@ foreach row {1 2} order [list $row1_order $row2_order] {
     # Draw the gate straps
     foreach piece [set row${row}_straps] {
         lassign $piece first last
-        set x1 [expr {$slot0 + $first * $bottom_pitch + 0.03}]
-        set x2 [expr {$slot0 + $last * $bottom_pitch + 8.84}]
+        set x1 [expr {[lindex $starts $first] + 0.03}]
+        set x2 [expr {[lindex $ends $last] - 0.03}]
         rect m1 $x1 [expr {$y + 7.79}] $x2 [expr {$y + 8.21}]
     }
+    set row_starts($row) $starts
 }
 
 # Route each bottom drain to its nb track. Row 1 jogs onto its left finger
 # so that it passes row 2 beside row 2's own drain.
 puts "routing bottom drains"
-foreach d {0 1 2 3 4 5 6 7 8} {
+foreach d $devices {
     foreach entry $drains($d) {
-        lassign $entry row x
-        set cx [column $x 4 1]
+        lassign $entry row x drain
+        set cx [column $x 4 $drain]
         if {$row == 1} {
             set vy [expr {$row1_y + 1.0}]
             via1 $cx $vy
@@ -258,35 +296,65 @@ set tap_y [expr {$y - 1.4}]
 set first_cascode [expr {$slot0 + 0.46}]
 set cascode_gap [expr {$cascode_pitch - 3.27}]
 dummy xdc_l [expr {$first_cascode - $cascode_gap - 1.78}] $y 6.75 1.2 $tap_y
-set last_end [expr {$first_cascode + 17 * $cascode_pitch + 3.27}]
+
+# The right half moves with the bottom rows' two inserted fingers, which
+# keeps every cascode over the same bottom columns as before. The feed's
+# unit stands at the centre of the gap.
+set shift [expr {2 * $finger_pitch}]
+for {set j 0} {$j < 18} {incr j} {
+    set x [expr {$first_cascode + $j * $cascode_pitch}]
+    if {$j >= 9} {
+        set x [expr {$x + $shift}]
+    }
+    lappend cascode_x $x
+}
+set feed_x [expr {([lindex $cascode_x 8] + [lindex $cascode_x 9]) / 2.0}]
+set cascode_x [linsert $cascode_x 9 $feed_x]
+set gate_cascode_x [expr {[lindex $cascode_x end] + 3.27 + $cascode_gap}]
+lappend cascode_x $gate_cascode_x
+set last_end [expr {$gate_cascode_x + 1.78}]
 set right_dummy [expr {$last_end + $cascode_gap}]
 dummy xdc_r $right_dummy $y 6.75 1.2 $tap_y
 
-foreach d $row3_order j {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
-    set x [expr {$first_cascode + $j * $cascode_pitch}]
-    set name [lindex $names $d]
-    set half [expr {$j < 9 ? "a" : "b"}]
-    device xc${name}_$half $x $y 6.75 1.2 2
-
-    # Join the outer columns (source) and drop to the nb track
-    set left [column $x 1.2 0]
-    set middle [column $x 1.2 1]
-    set right [column $x 1.2 2]
-    rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$left + 0.115}] [expr {$y + 0.2}]
-    rect m1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y + 0.2}]
-    rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y - 0.1}]
+set count 0
+foreach d $row3_order x $cascode_x {
+    set name $names($d)
+    incr count
     set sy [expr {$y - 0.25}]
-    via1 $middle $sy
-    vline $middle $sy $nb_track($d)
-    via2 $middle $nb_track($d)
-    lappend nb_x($d) $middle
-
-    # Take the middle column (drain) up to its output track or vbias
     set dy [expr {$y + 1.0}]
-    via1 $middle $dy
-    vline $middle $dy $out_track($d)
-    via2 $middle $out_track($d)
-    lappend out_x($d) $middle
+
+    # Give the gate branch's single finger its drain on the left, away from
+    # the vcas link at the row's right end
+    if {$d eq "g"} {
+        device xc$name $x $y 6.75 1.2 1
+        set source [column $x 1.2 1]
+        set drain [column $x 1.2 0]
+        rect m1 [expr {$source - 0.115}] [expr {$y - 0.4}] [expr {$source + 0.115}] [expr {$y + 0.2}]
+    } else {
+        set half [expr {$d eq "f" ? "" : ($count <= 9 ? "_a" : "_b")}]
+        device xc${name}$half $x $y 6.75 1.2 2
+
+        # Join the outer columns (source) below the unit
+        set left [column $x 1.2 0]
+        set source [column $x 1.2 1]
+        set drain $source
+        set right [column $x 1.2 2]
+        rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$left + 0.115}] [expr {$y + 0.2}]
+        rect m1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y + 0.2}]
+        rect m1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$right + 0.115}] [expr {$y - 0.1}]
+    }
+
+    # Drop the source to the nb track
+    via1 $source $sy
+    vline $source $sy $nb_track($d)
+    via2 $source $nb_track($d)
+    lappend nb_x($d) $source
+
+    # Take the drain up to its output track or vbias
+    via1 $drain $dy
+    vline $drain $dy $out_track($d)
+    via2 $drain $out_track($d)
+    lappend out_x($d) $drain
 }
 
 # Draw the vcas gate strap
@@ -369,7 +437,8 @@ via1 $copy_strap_x $row2_strap_y
 track $vbias_link_y [expr {$start_x - 0.2}] [expr {$copy_strap_x + 0.2}]
 
 # Take vbias_filtered from the chain's far end to row 1's output strap and
-# the left edge, and join row 2's output strap to it between two drains
+# the left edge, and join both pieces of row 2's output strap to it, each
+# between two drains of units that stand over each other in both rows
 set end_x $filter_x(1)
 if {$filter_segments % 2 == 0} {
     set end_y [expr {$filter_y + 1.0}]
@@ -381,19 +450,24 @@ vline $end_x $end_y $row1_strap_y
 rect m2 $left_edge [expr {$row1_strap_y - 0.21}] $replica_x [expr {$row1_strap_y + 0.21}]
 via1 $replica_x $row1_strap_y
 
-set filtered_x [expr {$slot0 + $bottom_pitch + 5.55}]
-via1 $filtered_x $row1_strap_y
-via1 $filtered_x $row2_strap_y
-vline $filtered_x $row1_strap_y $row2_strap_y
+foreach k {1 7} {
+    set filtered_x [expr {[lindex $row_starts(2) $k] + 5.55}]
+    if {abs([lindex $row_starts(1) $k] - [lindex $row_starts(2) $k]) > 0.001} {
+        error "the units at place $k of rows 1 and 2 do not line up"
+    }
+    via1 $filtered_x $row1_strap_y
+    via1 $filtered_x $row2_strap_y
+    vline $filtered_x $row1_strap_y $row2_strap_y
+}
 
 # Draw every track between its end vias
-for {set d 0} {$d < 9} {incr d} {
+foreach d $devices {
     set xs [lsort -real $nb_x($d)]
     track $nb_track($d) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
 }
 set xs [lsort -real $ncopy_x]
 track $ncopy_track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
-for {set d 0} {$d < 8} {incr d} {
+foreach d {0 1 2 3 4 5 6 7 f g} {
     set xs [lsort -real $out_x($d)]
     track $out_track($d) [expr {[lindex $xs 0] - 0.2}] $right_edge
 }
@@ -409,6 +483,8 @@ pin vcas m2 [expr {$right_edge - 0.4}] [expr {$strap_y - 0.21}] $right_edge [exp
 for {set d 0} {$d < 8} {incr d} {
     pin out$d m3 [expr {$right_edge - 0.4}] [expr {$out_track($d) - 0.2}] $right_edge [expr {$out_track($d) + 0.2}] [expr {$d + 5}]
 }
+pin feed m3 [expr {$right_edge - 0.4}] [expr {$out_track(f) - 0.2}] $right_edge [expr {$out_track(f) + 0.2}] 13
+pin feed_gate m3 [expr {$right_edge - 0.4}] [expr {$out_track(g) - 0.2}] $right_edge [expr {$out_track(g) + 0.2}] 14
 
 # Write the cell, then check it. The GDS must be written before the full
 # DRC runs, because after it Magic writes no RPM implant over the resistors.
