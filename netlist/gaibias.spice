@@ -12,6 +12,10 @@ xsource vdd vss en vbiasp vcasp src0 src1 src2 src3 src4 src5 src6 src7 gaibias_
 cvbn vbn vss 10f
 cvbp vbp vss 30f
 cvbpc vbpc vss 30f
-cvbiasp vbiasp vss 30f
-cvcasp vcasp vss 30f
+
+* The source array sits beside the core's feed pins, so each feed net is
+* about 50 um of metal. vbiasp's capacitance to vss carries supply ripple
+* straight out of the replica's current, so keep this wire short.
+cvbiasp vbiasp vss 5f
+cvcasp vcasp vss 5f
 .ends

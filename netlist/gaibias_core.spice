@@ -17,9 +17,9 @@ xgate vcas vcas ncopy vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.2 nf=1 ad=0.203 as=0
 xcopy ncopy vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * supply filter between the replica and the output gates
-* About 200 kOhm of res_high_po against the output gates' own 7 pF puts a
-* pole near 120 kHz, well below 1 MHz, where the trim units pass the supply
-* ripple into vbias. No dc current flows in it. A larger resistor filters
+* About 200 kOhm of res_high_po against the output and feed gates' own
+* 7.5 pF puts a pole near 110 kHz, well below 1 MHz, where the trim units
+* pass the supply ripple into vbias. No dc current flows in it. A larger resistor filters
 * more but slows the start-up, which waits on the output gates. Nine equal
 * segments, as drawn.
 xfilter0 vbias nfilter1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
