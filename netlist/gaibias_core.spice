@@ -64,9 +64,9 @@ xc6 out6 vcas nb6 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 
 xb7 nb7 vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=4 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xc7 out7 vcas nb7 vss sky130_fd_pr__nfet_01v8 w=27 l=1.2 nf=4 ad=3.915 as=3.915 pd=28.08 ps=28.08
 * feed to the source generator's replica, two fingers of an output at half
-* its current. Only whole fingers ratio exactly in this kit: two fingers in
-* series carried 4 to 7% less than half a finger, and one finger twice as
-* long and wide 14 to 22% more, at the corners and at 27 C.
+* its current. Only whole fingers ratio exactly in this kit: two units of
+* two fingers in series carried 4 to 7% less than one finger, and a finger
+* twice as long and wide 14 to 22% more, at the corners and at 27 C.
 xfb nfb vbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xfc feed vcas nfb vss sky130_fd_pr__nfet_01v8 w=13.5 l=1.2 nf=2 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 
