@@ -20,10 +20,13 @@ netlist:
 
 # Magic exits 0 after a script error, so a missing GDS is the failure
 layout:
-	rm -f build/layout/gaibias_core.gds
+	rm -f build/layout/gaibias_core.gds build/layout/gaibias_source.gds
 	$(MAGIC) layout/gaibias_core.tcl </dev/null
 	test -f build/layout/gaibias_core.gds
-	$(PYTHON_EXE) layout/render.py
+	$(MAGIC) layout/gaibias_source.tcl </dev/null
+	test -f build/layout/gaibias_source.gds
+	$(PYTHON_EXE) layout/render.py gaibias_core doc/core_layout.png
+	$(PYTHON_EXE) layout/render.py gaibias_source doc/source_layout.png
 
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.
