@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all op netlist layout test benches-test signoff signoff-core crossings margins model datasheet mismatch clean
+.PHONY: all op netlist layout test benches-test signoff signoff-core signoff-source crossings margins model datasheet mismatch clean
 
 all: op
 
@@ -37,6 +37,7 @@ test:
 	$(MAKE) --no-print-directory layout || status=1; \
 	{ $(MAKE) --no-print-directory benches-test > build/benches-test.log 2>&1; echo $$? > build/benches-test.status; } & \
 	$(MAKE) --no-print-directory signoff-core || status=1; \
+	$(MAKE) --no-print-directory signoff-source || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait; \
 	cat build/benches-test.log; \
@@ -45,7 +46,7 @@ test:
 
 benches-test:
 	mkdir -p build
-	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_model.py
+	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_source_copy.py test_model.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -80,6 +81,9 @@ crossings: layout
 
 signoff-core:
 	$(SIGNOFF) run signoff/gaibias_core.toml
+
+signoff-source:
+	$(SIGNOFF) run signoff/gaibias_source.toml
 
 # device margins of the drawn core, on its schematic, outside CI
 margins:

@@ -9,7 +9,8 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CASES = ROOT / "tests" / "cases"
-NETLISTS = ("$ROOT/netlist/gaibias.spice", "$ROOT/netlist/gaibias_core.spice")
+NETLISTS = ("$ROOT/netlist/gaibias.spice", "$ROOT/netlist/gaibias_core.spice",
+            "$ROOT/netlist/gaibias_source.spice")
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eE]+)\s*$")
 
 
