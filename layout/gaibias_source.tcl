@@ -20,8 +20,8 @@ set track_pitch 0.8
 set nb_track0 29.0
 set src_track0 42.0
 
-# Outline of the n-well ring. The enable logic's nfets sit in the notch at
-# the top right, outside the well.
+# Outline the n-well ring. The enable logic's nfets sit in the notch at the
+# top right, outside the well.
 set left_edge -1.0
 set bottom_edge -1.0
 set right_edge 76.14
@@ -367,7 +367,8 @@ vline ncopy $gate_source $gy $nb_track(copy)
 via2 ncopy $gate_source $nb_track(copy)
 lappend nb_x(copy) $gate_source
 
-# Join both bottom straps to the vbiasp track right of the gate device
+# Join both bottom straps to the vbiasp track, between the gate device and
+# the clamps
 set vbiasp_x 47.4
 via1 vbiasp $vbiasp_x $strap_y(1)
 via1 vbiasp $vbiasp_x $strap_y(2)
@@ -415,10 +416,10 @@ proc logic_nfet {name x} {
 set gate_via_y [expr {$logic_y + 0.84 + 0.85}]
 set nfet_gate_y [expr {$nfet_y + 0.42 + 0.62}]
 
-# Clamps, gates on the enbuf bus, drains up to vbiasp and vcasp
-set clamp_x {48.5 51.5}
-foreach name {xclampvbiasp xclampvcasp} x $clamp_x net {vbiasp vcasp} {
+# Draw the clamps, gates on the enbuf bus, drains up to vbiasp and vcasp
+foreach name {xclampvbiasp xclampvcasp} x {48.5 51.5} net {vbiasp vcasp} {
     lassign [logic_pfet $name $x 0.42 1] gate line_x stub_y
+    lappend clamp_gates $gate
     rect m1 [expr {$gate - 0.15}] [expr {$gate_via_y - 0.3}] [expr {$gate + 0.15}] [expr {$enbuf_y + 0.15}]
     via1 $net $line_x $stub_y
     if {$net eq "vbiasp"} {
@@ -429,9 +430,8 @@ foreach name {xclampvbiasp xclampvcasp} x $clamp_x net {vbiasp vcasp} {
         vline $net $line_x $stub_y $vcasp_y
     }
 }
-set enbuf_start [expr {[lindex $clamp_x 0] + 0.97 - 0.15}]
 
-# Inverters, second (enb to enbuf) left of the first (en to enb)
+# Draw the inverters, the second (enb to enbuf) left of the first (en to enb)
 foreach name {enbuf en} x {57.0 60.5} in {enb en} out {enbuf enb} {
     lassign [logic_pfet x${name}p $x 0.84 0.5] gate line_x stub_y
     logic_nfet x${name}n [expr {$x + 0.18}]
@@ -445,7 +445,6 @@ foreach name {enbuf en} x {57.0 60.5} in {enb en} out {enbuf enb} {
     if {$in eq "en"} {
         vline $in $gate $gate_via_y $en_y
         hline en $en_y $gate [expr {$right_edge - 0.18}]
-        set en_x $gate
         via1 enb $line_x $enb_y
         set enb_end $line_x
     } else {
@@ -458,7 +457,7 @@ foreach name {enbuf en} x {57.0 60.5} in {enb en} out {enbuf enb} {
 }
 
 # Draw the logic's metal1 buses
-rect m1 $enbuf_start [expr {$enbuf_y - 0.15}] [expr {$enbuf_end + 0.18}] [expr {$enbuf_y + 0.15}]
+rect m1 [expr {[lindex $clamp_gates 0] - 0.15}] [expr {$enbuf_y - 0.15}] [expr {$enbuf_end + 0.18}] [expr {$enbuf_y + 0.15}]
 rect m1 [expr {$enb_start - 0.18}] [expr {$enb_y - 0.15}] [expr {$enb_end + 0.18}] [expr {$enb_y + 0.15}]
 
 # Take vcasp to the right edge
