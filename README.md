@@ -77,6 +77,10 @@ The core alone, with the res_high_po filter between vbias and the output gates' 
 
 ![core layout](doc/core_layout.png)
 
+The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 52.46 um (4065.7 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`).
+
+![source array layout](doc/source_layout.png)
+
 ## Ports
 
 | port | direction | description |
@@ -98,8 +102,8 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | command | what it does |
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
-| `make layout` | draws the core in Magic into `build/layout/` and renders `doc/core_layout.png` |
-| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml` and on `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
+| `make layout` | draws the core and the source array in Magic into `build/layout/` and renders `doc/core_layout.png` and `doc/source_layout.png` |
+| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml`, `signoff/gaibias_source.toml` and `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance, low-supply and supply-rejection benches for the datasheet, the last also with the loads on the driven vdd, and draws its plots into `doc/` (needs matplotlib, outside CI) |
@@ -121,11 +125,11 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
-| `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core from the kit's device generators), and `render.py`, which renders every drawn cell's image into `doc/` |
+| `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core and `gaibias_source.tcl` the source array, both from the kit's device generators), and `render.py`, which renders every drawn cell's image into `doc/` |
 | `benches/` | the ngspice decks behind the rows, among them `psr.sp` for the supply rejection and `powerdown_slow.sp` for the slow en edges, the shared standard load and the trim and enable drives (`fixture.spice`), the start cases that the four start-up benches share (`startup_cases.spice`), and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plots, the design review table, the design notes, the core layout, and the generated crossings, core-margins and mismatch tables |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the core and source array layouts, and the generated crossings, core-margins and mismatch tables |
 
 ## Planted faults
 
