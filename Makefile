@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all op netlist layout test benches-test signoff signoff-core crossings margins model datasheet mismatch clean
+.PHONY: all op netlist layout test benches-test signoff signoff-core signoff-source crossings margins model datasheet mismatch clean
 
 all: op
 
@@ -20,10 +20,13 @@ netlist:
 
 # Magic exits 0 after a script error, so a missing GDS is the failure
 layout:
-	rm -f build/layout/gaibias_core.gds
+	rm -f build/layout/gaibias_core.gds build/layout/gaibias_source.gds
 	$(MAGIC) layout/gaibias_core.tcl </dev/null
 	test -f build/layout/gaibias_core.gds
-	$(PYTHON_EXE) layout/render.py
+	$(MAGIC) layout/gaibias_source.tcl </dev/null
+	test -f build/layout/gaibias_source.gds
+	$(PYTHON_EXE) layout/render.py gaibias_core doc/core_layout.png
+	$(PYTHON_EXE) layout/render.py gaibias_source doc/source_layout.png
 
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.
@@ -34,6 +37,7 @@ test:
 	$(MAKE) --no-print-directory layout || status=1; \
 	{ $(MAKE) --no-print-directory benches-test > build/benches-test.log 2>&1; echo $$? > build/benches-test.status; } & \
 	$(MAKE) --no-print-directory signoff-core || status=1; \
+	$(MAKE) --no-print-directory signoff-source || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait; \
 	cat build/benches-test.log; \
@@ -42,7 +46,7 @@ test:
 
 benches-test:
 	mkdir -p build
-	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_core_feed.py test_model.py
+	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_core_feed.py test_source_copy.py test_model.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -77,6 +81,9 @@ crossings: layout
 
 signoff-core:
 	$(SIGNOFF) run signoff/gaibias_core.toml
+
+signoff-source:
+	$(SIGNOFF) run signoff/gaibias_source.toml
 
 # device margins of the drawn core, on its schematic, outside CI
 margins:
