@@ -8,7 +8,7 @@
 vsupply vdd 0 dc {vdd} ac 1
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 
 * The loads' own supply is quiet, unless load_on_vdd puts the supply's
 * ripple on it as well, as on a chip whose peripherals share vdd.
@@ -29,6 +29,23 @@ xl4 load4 vload standard_load
 xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
+vsink vsink 0 0
+vsrc0 src0 sload0 0
+vsrc1 src1 sload1 0
+vsrc2 src2 sload2 0
+vsrc3 src3 sload3 0
+vsrc4 src4 sload4 0
+vsrc5 src5 sload5 0
+vsrc6 src6 sload6 0
+vsrc7 src7 sload7 0
+xsl0 sload0 vsink source_load
+xsl1 sload1 vsink source_load
+xsl2 sload2 vsink source_load
+xsl3 sload3 vsink source_load
+xsl4 sload4 vsink source_load
+xsl5 sload5 vsink source_load
+xsl6 sload6 vsink source_load
+xsl7 sload7 vsink source_load
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 btemp ntemp 0 v=temper
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 vdrive drive 0 1.0
 vs0 drive out0 0
 vs1 drive out1 0
@@ -18,6 +18,15 @@ vs4 drive out4 0
 vs5 drive out5 0
 vs6 drive out6 0
 vs7 drive out7 0
+vsrcdrive sdrive 0 0.6
+vsrc0 src0 sdrive 0
+vsrc1 src1 sdrive 0
+vsrc2 src2 sdrive 0
+vsrc3 src3 sdrive 0
+vsrc4 src4 sdrive 0
+vsrc5 src5 sdrive 0
+vsrc6 src6 sdrive 0
+vsrc7 src7 sdrive 0
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 vload vload 0 1.8
 vs0 load0 out0 0
 vs1 load1 out1 0
@@ -29,6 +29,23 @@ xl4 load4 vload standard_load
 xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
+vsink vsink 0 0
+vsrc0 src0 sload0 0
+vsrc1 src1 sload1 0
+vsrc2 src2 sload2 0
+vsrc3 src3 sload3 0
+vsrc4 src4 sload4 0
+vsrc5 src5 sload5 0
+vsrc6 src6 sload6 0
+vsrc7 src7 sload7 0
+xsl0 sload0 vsink source_load
+xsl1 sload1 vsink source_load
+xsl2 sload2 vsink source_load
+xsl3 sload3 vsink source_load
+xsl4 sload4 vsink source_load
+xsl5 sload5 vsink source_load
+xsl6 sload6 vsink source_load
+xsl7 sload7 vsink source_load
 
 * Start cases. Case 0 is the plain ramp. Every other case holds some bias
 * nodes through the ramp and lets them go at 10 us:

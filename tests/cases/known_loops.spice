@@ -31,7 +31,7 @@ cshunt output vss 25.330296p
 .ends
 
 * each output sinks a trimmed 10 uA scaled by the reference's share
-.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss known_startup
 xreference vdd vss vbn share known_reference
 xvbias vbias vss known_node q={known_q_vbias}

@@ -24,7 +24,7 @@ rvbnc vbnc vss 100k
 
 * each output sinks a trimmed base current plus a known voltage term, and
 * out0 and out1 fall by 100% a volt below their knees
-.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss vbp known_startup
 xreference vdd vss known_reference
 rvbpc vbpc vdd 100k

@@ -53,7 +53,7 @@ bcharge vss state i=1p * (v(target) - v(state)) / (v(target) > v(state) ? {tau} 
 cstate state vss 1p
 .ends
 
-.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss known_startup
 xreference vss known_reference
 xtrim vss known_trim

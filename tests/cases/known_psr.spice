@@ -12,7 +12,7 @@ xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 * Output 0 follows a first-order low-pass copy of the supply and output 1 a
 * first-order high-pass copy, each with a known gain and pole. The other
 * outputs move by a known flat share of the supply.
-.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7
+.subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss known_startup
 * vbias at half and vbias_filtered at a quarter of the supply
 rvbiastop vdd vbias 100k
