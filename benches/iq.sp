@@ -49,7 +49,7 @@ set num_threads=1
 * Use gear integration, because the trapezoidal rule rings on the output
 * currents for hundreds of microseconds after a fast edge.
 option method=gear
-save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
 tran 20n 60u
 
 * prove the working state at the end of the run
@@ -62,15 +62,38 @@ foreach k 0 1 2 3 4 5 6 7
   if current_ua lt 5 or current_ua gt 20
     let working = 0
   end
+  let current = i(vsrc$k)
+  let current_ua = current[last] * 1e6
+  if current_ua lt 5 or current_ua gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
   quit 1
 end
 
-* average the supply current after start-up
+* The sources draw their current from vdd, so subtract each one's reading
+* over the same window. Each reading is preset to 1 A, which no branch here
+* carries, because a failed meas leaves its vector as it was.
+let supply_current = 1
 meas tran supply_current avg i(vsupply) from=40u to=60u
-let idd = -supply_current * 1e6
+if supply_current eq 1
+  echo "no supply reading: no figures"
+  quit 1
+end
+let sources = 0
+foreach k 0 1 2 3 4 5 6 7
+  let source_current$k = 1
+  meas tran source_current$k avg i(vsrc$k) from=40u to=60u
+  let reading = source_current{$k}
+  if reading eq 1
+    echo "no reading of src$k: no figures"
+    quit 1
+  end
+  let sources = sources + reading
+end
+let idd = (-supply_current - sources) * 1e6
 echo "idd_ua = $&idd"
 .endc
 .end

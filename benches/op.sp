@@ -55,6 +55,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -67,6 +71,14 @@ foreach k 0 1 2 3 4 5 6 7
   let voltage = v(out$k)
   echo "iout_ua = $&current"
   echo "vout_v = $&voltage"
+end
+
+* print source currents and voltages
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k) * 1e6
+  let voltage = v(src$k)
+  echo "isrc_ua = $&current"
+  echo "vsrc_v = $&voltage"
 end
 let injector_na = abs(injector) * 1e9
 echo "injector_na = $&injector_na"
@@ -88,7 +100,7 @@ foreach code 8 0 15
   let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   let working = abs(injector) lt 1e-7
   foreach k 0 1 2 3 4 5 6 7
-    if i(vs$k) lt 2.5e-6
+    if i(vs$k) lt 2.5e-6 or i(vsrc$k) lt 2.5e-6
       let working = 0
     end
   end

@@ -83,6 +83,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -92,6 +96,12 @@ end
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
   echo "iout_ua = $&current"
+end
+
+* the sources follow the sinks' code
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k) * 1e6
+  echo "isrc_ua = $&current"
 end
 .endc
 .end

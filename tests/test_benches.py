@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from benchsim import CASES, simulate
+from benchsim import CASES, ROOT, simulate
 
 STAND_IN = "known_outputs.spice"
 
@@ -102,16 +102,56 @@ def test_steps_follow_binary_weights():
 
 @pytest.mark.parametrize("gain, trimmed", [(0.85, 14), (1.2, 3)])
 def test_trim_search_picks_the_nearest_code(gain, trimmed):
-    code, figures = simulate("trim", STAND_IN, {"known_gain": gain})
+    # the sources carry 1.1 times the base current at the sinks' code
+    code, figures = simulate("trim", STAND_IN, {"known_gain": gain, "known_src_gain": 1.1})
     assert code == 0
     assert figures["trim_code"] == [trimmed]
     assert figures["iout_ua"] == pytest.approx([10 * gain * (24 + trimmed) / 32] * 8, rel=1e-4)
+    assert figures["isrc_ua"] == pytest.approx([11 * (24 + trimmed) / 32] * 8, rel=1e-4)
+
+
+def test_op_reads_each_source():
+    # the run goes on to the reference's margins, which the stand-in lacks, so
+    # it ends in an error after these figures
+    _, figures = simulate("op", STAND_IN, {"known_src_extra0": "2u", "known_src_extra1": "-2u"})
+    assert figures["iout_ua"] == pytest.approx([10.0] * 8, rel=1e-4)
+    assert figures["isrc_ua"] == pytest.approx([12.0, 8.0] + [10.0] * 6, rel=1e-4)
+    # each source load is a diode to 0 V, so its voltage rises with the current
+    voltages = figures["vsrc_v"]
+    assert len(voltages) == 8
+    assert all(0.6 < voltage < 1.1 for voltage in voltages)
+    assert voltages[0] > voltages[2] > voltages[1]
+    assert voltages[2:] == pytest.approx([voltages[2]] * 6, abs=1e-6)
+
+
+def test_op_needs_every_source_working():
+    code, figures = simulate("op", STAND_IN, {"known_src_dead0": 1})
+    assert code != 0
+    assert "isrc_ua" not in figures and "iout_ua" not in figures
 
 
 def test_quiescent_current_from_the_supply():
+    # the eight sources draw 97.5 uA from vdd at code 15, which idd leaves out
     code, figures = simulate("iq", STAND_IN, {"code": 15})
     assert code == 0
     assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("extra0, extra1", [("-4u", "6u"), ("6u", "-4u")])
+def test_quiescent_current_less_unequal_sources(extra0, extra1):
+    params = {"code": 15, "known_src_extra0": extra0, "known_src_extra1": extra1}
+    code, figures = simulate("iq", STAND_IN, params)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
+
+
+def test_quiescent_current_fails_without_a_source_reading(tmp_path):
+    deck = (ROOT / "benches" / "iq.sp").read_text()
+    assert deck.count("vsrc3 src3 sload3 0") == 1
+    (tmp_path / "iq.sp").write_text(deck.replace("vsrc3 src3 sload3 0", "vread3 src3 sload3 0"))
+    code, figures = simulate(tmp_path / "iq", STAND_IN, {"code": 15})
+    assert code != 0
+    assert "idd_ua" not in figures
 
 
 START_CASES = 3

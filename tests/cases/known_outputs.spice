@@ -6,6 +6,7 @@
 .param known_dip=0 known_peak=0 known_peak_start=20u known_peak_stop=21u known_ramp_top=1.8
 .param known_release_offset=1 known_release_slope=2 known_settle0=0 known_late_injector=0
 .param known_knee0=0 known_knee1=0
+.param known_src_gain=1 known_src_supply_slope=0 known_src_extra0=0 known_src_extra1=0 known_src_dead0=0
 
 * injector from vbp, off unless known_injector is set or vbp is forced more
 * than known_release_offset above vdd, where it turns on over 2 mV; from
@@ -47,5 +48,17 @@ bo4 out4 vss i=v(scale) + (v(out4) - 1) / {known_r4}
 bo5 out5 vss i=v(scale) + (v(out5) - 1) / {known_r5}
 bo6 out6 vss i=v(scale) + (v(out6) - 1) / {known_r6}
 bo7 out7 vss i=v(scale) + (v(out7) - 1) / {known_r7}
+
+* each source carries the trimmed base current from vdd, times
+* known_src_gain and with a supply slope of its own
+bsource source vss v={known_base * known_src_gain} * (24 + v(code)) / 32 * (1 + {known_src_supply_slope} * (v(vdd) - 1.8)) * v(ramp) * v(shape)
+bq0 vdd src0 i=(1 - {known_src_dead0}) * v(source) + {known_src_extra0}
+bq1 vdd src1 i=v(source) + {known_src_extra1}
+bq2 vdd src2 i=v(source)
+bq3 vdd src3 i=v(source)
+bq4 vdd src4 i=v(source)
+bq5 vdd src5 i=v(source)
+bq6 vdd src6 i=v(source)
+bq7 vdd src7 i=v(source)
 bidle vdd vss i={known_idle} * v(vdd) / 1.8
 .ends
