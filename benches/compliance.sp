@@ -33,6 +33,8 @@ set num_threads=1
 op
 let run_temp = v(ntemp)
 set run_temp_text = "$&run_temp"
+let source_stop = v(vdd) - 0.4
+set source_stop_text = "$&source_stop"
 
 * search the code at 27 C and 1.8 V
 set best_code = -1
@@ -68,6 +70,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -83,6 +89,16 @@ foreach k 0 1 2 3 4 5 6 7
   let reference = current[reference_index]
   let deviation = vecmax(abs(current - reference)) / reference * 100
   echo "dev_pct = $&deviation"
+end
+
+* sweep every source from 0 V to 0.4 V below vdd against its 0.6 V value
+dc vsrcdrive 0 $source_stop_text 0.01
+let reference_index = 60
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k)
+  let reference = current[reference_index]
+  let deviation = vecmax(abs(current - reference)) / reference * 100
+  echo "src_dev_pct = $&deviation"
 end
 .endc
 .end

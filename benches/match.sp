@@ -55,6 +55,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -65,5 +69,10 @@ end
 let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
 let deviation = (i(vs0) - mean) / mean * 100
 echo "dev_pct = $&deviation"
+
+* compare src0 with the mean of the eight sources
+let mean = (i(vsrc0) + i(vsrc1) + i(vsrc2) + i(vsrc3) + i(vsrc4) + i(vsrc5) + i(vsrc6) + i(vsrc7)) / 8
+let deviation = (i(vsrc0) - mean) / mean * 100
+echo "src_dev_pct = $&deviation"
 .endc
 .end

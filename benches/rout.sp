@@ -33,6 +33,10 @@ set num_threads=1
 op
 let run_temp = v(ntemp)
 set run_temp_text = "$&run_temp"
+let source_low = v(vdd) - 0.61
+let source_high = v(vdd) - 0.59
+set source_low_text = "$&source_low"
+set source_high_text = "$&source_high"
 
 * search the code at 27 C and 1.8 V
 set best_code = -1
@@ -68,6 +72,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -80,6 +88,24 @@ foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
   let resistance = 0.02 / (current[1] - current[0]) / 1e6
   echo "rout_mohm = $&resistance"
+end
+
+* take each source's slope over 0.61 to 0.59 V below vdd, where its
+* current falls as the voltage rises
+dc vsrcdrive $source_low_text $source_high_text 0.02
+set resistances = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k)
+  let fall = current[0] - current[1]
+  if fall le 0
+    echo "src$k does not fall with its voltage: no figures"
+    quit 1
+  end
+  let resistance = 0.02 / fall / 1e6
+  set resistances = ( $resistances "$&resistance" )
+end
+foreach resistance $resistances
+  echo "src_rout_mohm = $resistance"
 end
 .endc
 .end

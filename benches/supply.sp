@@ -83,6 +83,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -95,6 +99,11 @@ foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
   let change = (vecmax(current) - vecmin(current)) / mean(current) * 100
   echo "change_pct = $&change"
+end
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k)
+  let change = (vecmax(current) - vecmin(current)) / mean(current) * 100
+  echo "src_change_pct = $&change"
 end
 .endc
 .end

@@ -9,16 +9,42 @@ from benchsim import CASES, ROOT, simulate
 STAND_IN = "known_outputs.spice"
 
 
+SOURCE_RESISTANCES = {f"known_src_r{k}": f"{95 - 10 * k}e6" for k in range(8)}
+
+
 def test_rout_reads_each_output_slope():
     resistances = {f"known_r{k}": f"{20 + 10 * k}e6" for k in range(8)}
-    code, figures = simulate("rout", STAND_IN, resistances)
+    code, figures = simulate("rout", STAND_IN, {**resistances, **SOURCE_RESISTANCES})
     assert code == 0
     assert figures["rout_mohm"] == pytest.approx([20 + 10 * k for k in range(8)], rel=1e-3)
+    assert figures["src_rout_mohm"] == pytest.approx([95 - 10 * k for k in range(8)], rel=1e-3)
 
 
 def test_rout_fails_on_a_flat_output():
-    code, _ = simulate("rout", STAND_IN, {"known_r0": "20e6"})
+    code, _ = simulate("rout", STAND_IN, {"known_r0": "20e6", **SOURCE_RESISTANCES})
     assert code != 0
+
+
+def test_rout_fails_on_a_flat_source():
+    resistances = {f"known_r{k}": "50e6" for k in range(8)}
+    code, figures = simulate("rout", STAND_IN, {**resistances, **SOURCE_RESISTANCES, "known_src_r3": "1e30"})
+    assert code != 0
+    assert "src_rout_mohm" not in figures
+
+
+# The sources sweep from 0 to 1.22 V against 0.6 V, so a term of 40 nA/V
+# below and 30 nA/V above moves a 10 uA source by 0.24% at 0 V and 0.186%
+# at 1.22 V, and the terms swapped by 0.18% and 0.248%.
+@pytest.mark.parametrize("first, second", [((40e-9, 30e-9), (30e-9, 40e-9)), ((30e-9, 40e-9), (40e-9, 30e-9))])
+def test_compliance_takes_the_worse_end_of_each_source(first, second):
+    params = {"known_src_low0": first[0], "known_src_high0": first[1],
+              "known_src_low1": second[0], "known_src_high1": second[1]}
+    code, figures = simulate("compliance", STAND_IN, params, vdd=1.62, temp=-40)
+    assert code == 0
+    expected = [max(low * 0.6, high * 0.62) / 10e-6 * 100 for low, high in (first, second)]
+    assert figures["src_dev_pct"][:2] == pytest.approx(expected, rel=1e-3)
+    assert figures["src_dev_pct"][2:] == pytest.approx([0.0] * 6, abs=1e-6)
+    assert figures["dev_pct"] == pytest.approx([0.0] * 8, abs=1e-6)
 
 
 @pytest.mark.parametrize("low, high, expected", [
@@ -33,9 +59,10 @@ def test_compliance_takes_the_worse_end(low, high, expected):
 
 
 def test_supply_change_over_the_range():
-    code, figures = simulate("supply", STAND_IN, {"known_supply_slope": "0.02"})
+    code, figures = simulate("supply", STAND_IN, {"known_supply_slope": "0.02", "known_src_supply_slope": "-0.04"})
     assert code == 0
     assert figures["change_pct"] == pytest.approx([0.72] * 8, rel=1e-3)
+    assert figures["src_change_pct"] == pytest.approx([1.44] * 8, rel=1e-3)
 
 
 
@@ -86,10 +113,13 @@ def test_low_supply_needs_a_start_at_1v8():
     assert "vdd_min_v" not in figures
 
 def test_match_sign_and_size():
-    for extra, expected in (("0.4u", 100 * 0.35 / 10.05), ("-0.4u", -100 * 0.35 / 9.95)):
-        code, figures = simulate("match", STAND_IN, {"known_extra0": extra})
+    # src0 moves the other way, so that a sink read in its place shows
+    high, low = 100 * 0.35 / 10.05, -100 * 0.35 / 9.95
+    for extra, other, sink, source in (("0.4u", "-0.4u", high, low), ("-0.4u", "0.4u", low, high)):
+        code, figures = simulate("match", STAND_IN, {"known_extra0": extra, "known_src_extra0": other})
         assert code == 0
-        assert figures["dev_pct"] == pytest.approx([expected], rel=1e-3)
+        assert figures["dev_pct"] == pytest.approx([sink], rel=1e-3)
+        assert figures["src_dev_pct"] == pytest.approx([source], rel=1e-3)
 
 
 def test_steps_follow_binary_weights():
