@@ -59,6 +59,14 @@ foreach k 0 1 2 3 4 5 6 7
   end
   set finals8 = ( $finals8 "$&final" )
 end
+set source_finals8 = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vsrc$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set source_finals8 = ( $source_finals8 "$&final" )
+end
 if working eq 0
   echo "working state not reached at code 8: no figures"
   quit 1
@@ -93,6 +101,14 @@ foreach k 0 1 2 3 4 5 6 7
   end
   set finals7 = ( $finals7 "$&final" )
 end
+set source_finals7 = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vsrc$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set source_finals7 = ( $source_finals7 "$&final" )
+end
 if working eq 0
   echo "working state not reached at code 7: no figures"
   quit 1
@@ -108,16 +124,18 @@ foreach run 0 1
   if $run eq 0
     alterparam changed=8
     set finals = ( $finals8 )
+    set source_finals = ( $source_finals8 )
   else
     alterparam changed=7
     set finals = ( $finals7 )
+    set source_finals = ( $source_finals7 )
   end
   reset
 
   * Use gear integration, because the trapezoidal rule rings on the output
   * currents for hundreds of microseconds after a fast edge.
   option method=gear
-  save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   tran 20n 120u
 
   * average the supply and output currents over the last 20 us with en low
@@ -130,6 +148,20 @@ foreach run 0 1
     echo "off_iout_na = $&off_current"
   end
 
+  * Average each source over the same window. Each reading is preset to
+  * 1 A, which no source carries, because a failed meas leaves its vector
+  * as it was.
+  foreach k 0 1 2 3 4 5 6 7
+    let source_off = 1
+    meas tran source_off avg i(vsrc$k) from=40u to=60u
+    if source_off eq 1
+      echo "no reading of src$k with en low: no figures"
+      quit 1
+    end
+    let off_current = abs(source_off) * 1e9
+    echo "off_isrc_na = $&off_current"
+  end
+
   * Prove the working state at the end of the run. A run that ends outside
   * it reports the wake-up window's length for every output, a lower bound
   * of the wake-up time, and no peak.
@@ -138,6 +170,11 @@ foreach run 0 1
   let working = abs(injector[last]) lt 1e-8
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vs$k)
+    let current_ua = current[last] * 1e6
+    if current_ua lt 5 or current_ua gt 20
+      let working = 0
+    end
+    let current = i(vsrc$k)
     let current_ua = current[last] * 1e6
     if current_ua lt 5 or current_ua gt 20
       let working = 0
@@ -172,6 +209,27 @@ foreach run 0 1
       echo "cycle_change_pct = $&change"
     else
       echo "code_change_pct = $&change"
+    end
+  end
+
+  * measure each source's wake-up time in the same way
+  foreach slot 1 2 3 4 5 6 7 8
+    let output = $slot - 1
+    set k = "$&output"
+    let final = $source_finals[$slot]
+    let threshold = 0.9 * final
+    let current = i(vsrc$k)
+    if working eq 0 or vecmax(current * asleep) ge threshold or vecmax(current * awake) lt threshold
+      echo "src_wake_us = 60"
+    else
+      let source_wake = -1
+      meas tran source_wake when i(vsrc$k)=threshold rise=1 td=60u
+      if source_wake eq -1
+        echo "no wake-up of src$k in run $run: no figures"
+        quit 1
+      end
+      let wake = (source_wake - 60e-6) * 1e6
+      echo "src_wake_us = $&wake"
     end
   end
 end

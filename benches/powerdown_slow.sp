@@ -58,6 +58,14 @@ foreach k 0 1 2 3 4 5 6 7
   end
   set finals = ( $finals "$&final" )
 end
+set source_finals = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vsrc$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set source_finals = ( $source_finals "$&final" )
+end
 if working eq 0
   echo "working state not reached: no figures"
   quit 1
@@ -65,7 +73,7 @@ end
 
 * en falls from 10 to 210 us and rises from 260 to 460 us
 option method=gear
-save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
 tran 50n 520u
 
 * Prove the working state at the end. A run that ends outside it prints
@@ -76,6 +84,11 @@ let last = length(injector) - 1
 let working = abs(injector[last]) lt 1e-8
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
+  let current_ua = current[last] * 1e6
+  if current_ua lt 5 or current_ua gt 20
+    let working = 0
+  end
+  let current = i(vsrc$k)
   let current_ua = current[last] * 1e6
   if current_ua lt 5 or current_ua gt 20
     let working = 0
@@ -96,6 +109,16 @@ foreach slot 1 2 3 4 5 6 7 8
   if working ne 0
     let peak = vecmax(current) / final * 100
     echo "peak_pct = $&peak"
+  end
+end
+if working ne 0
+  foreach slot 1 2 3 4 5 6 7 8
+    let output = $slot - 1
+    set k = "$&output"
+    let final = $source_finals[$slot]
+    let current = i(vsrc$k)
+    let peak = vecmax(current) / final * 100
+    echo "src_peak_pct = $&peak"
   end
 end
 .endc

@@ -125,6 +125,14 @@ foreach k 0 1 2 3 4 5 6 7
   end
   set finals = ( $finals "$&final" )
 end
+set source_finals = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vsrc$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set source_finals = ( $source_finals "$&final" )
+end
 * A working start-up leaves the working state as the only operating point.
 * One found outside it means the start-up fails: every output of every case
 * reports the run's length, a lower bound of t90, and the row fails.
@@ -133,6 +141,9 @@ if working eq 0
   foreach case $cases
     foreach k 0 1 2 3 4 5 6 7
       echo "t90_us = 60"
+    end
+    foreach k 0 1 2 3 4 5 6 7
+      echo "src_t90_us = 60"
     end
   end
   quit 0
@@ -146,7 +157,7 @@ foreach case $cases
   * currents for hundreds of microseconds after a fast edge. A 100 ns step
   * bound moves t90 by 0.05 us at most against 20 ns, in half the time.
   option method=gear
-  save v(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  save v(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   tran 100n 60u
   if $case lt 2
     wrdata startup_case{$case}.txt v(vdd) i(vs0)
@@ -160,6 +171,11 @@ foreach case $cases
   let working = abs(injector[last]) lt 1e-8
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vs$k)
+    let current_ua = current[last] * 1e6
+    if current_ua lt 5 or current_ua gt 20
+      let working = 0
+    end
+    let current = i(vsrc$k)
     let current_ua = current[last] * 1e6
     if current_ua lt 5 or current_ua gt 20
       let working = 0
@@ -220,6 +236,37 @@ foreach case $cases
     meas tran late_case{$case}_out$k find i(vs$k) at=55u
     let settle = abs(late_case{$case}_out$k / final - 1) * 100
     echo "settle_pct = $&settle"
+  end
+
+  * Read the sources in the same way. Each reading is preset to -1 (s or A),
+  * which none can take, because a failed meas leaves its vector as it was,
+  * and a missing one voids the run.
+  foreach slot 1 2 3 4 5 6 7 8
+    let output = $slot - 1
+    set k = "$&output"
+    let final = $source_finals[$slot]
+    let threshold = 0.9 * final
+    let current = i(vsrc$k)
+    if working eq 0 or current[last] lt threshold or vecmin(current) ge threshold
+      echo "src_t90_us = 60"
+    else
+      let source_t90 = -1
+      meas tran source_t90 when i(vsrc$k)=threshold rise=last
+      if source_t90 eq -1
+        echo "no t90 of src$k in case $case: no figures"
+        quit 1
+      end
+      let t90 = source_t90 * 1e6
+      echo "src_t90_us = $&t90"
+    end
+    let source_late = -1
+    meas tran source_late find i(vsrc$k) at=55u
+    if source_late eq -1
+      echo "no late current of src$k in case $case: no figures"
+      quit 1
+    end
+    let settle = abs(source_late / final - 1) * 100
+    echo "src_settle_pct = $&settle"
   end
 end
 

@@ -195,21 +195,26 @@ def test_startup_time_from_the_ramp_start(bench, cases):
     assert code == 0
     assert figures["t90_us"] == pytest.approx([9.0] * 8 * cases, rel=2e-3)
     assert figures["settle_pct"] == pytest.approx([0.0] * 8 * cases, abs=1e-4)
+    assert figures["src_t90_us"] == pytest.approx([9.0] * 8 * cases, rel=2e-3)
+    assert figures["src_settle_pct"] == pytest.approx([0.0] * 8 * cases, abs=1e-4)
 
 
 @pytest.mark.parametrize("bench, cases", START_BENCHES.items())
 def test_startup_takes_the_last_rise_through_90_percent(bench, cases):
-    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_dip": 1})
+    # the sources dip until 14 us, the outputs until 12 us
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_dip": 1, "known_src_dip": 1})
     assert code == 0
     # the bench bounds its step at 100 ns, which places a sharp edge within 0.1 us
     assert figures["t90_us"] == pytest.approx([12.0] * 8 * cases, abs=0.1)
+    assert figures["src_t90_us"] == pytest.approx([14.0] * 8 * cases, abs=0.1)
 
 
 @pytest.mark.parametrize("bench, cases", START_BENCHES.items())
 def test_settled_current_of_every_case(bench, cases):
-    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_settle0": 0.002})
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_settle0": 0.002, "known_src_settle0": -0.003})
     assert code == 0
     assert figures["settle_pct"] == pytest.approx(([0.2] + [0.0] * 7) * cases, abs=1e-4)
+    assert figures["src_settle_pct"] == pytest.approx(([0.3] + [0.0] * 7) * cases, abs=1e-4)
 
 
 def test_startup_overshoot_of_the_natural_starts():
@@ -258,6 +263,8 @@ def test_startup_that_never_arrives_reports_the_run_length(bench, cases):
     assert code == 0
     assert figures["t90_us"] == [60.0] * 8 * cases
     assert figures["settle_pct"] == pytest.approx([100.0] * 8 * cases, rel=1e-6)
+    assert figures["src_t90_us"] == [60.0] * 8 * cases
+    assert figures["src_settle_pct"] == pytest.approx([100.0] * 8 * cases, rel=1e-6)
     assert "overshoot_pct" not in figures and "held_overshoot_pct" not in figures
 
 
@@ -279,8 +286,18 @@ def test_startup_fails_from_an_operating_point_outside_the_working_state(fault, 
     code, figures = simulate(bench, STAND_IN, {fault: 1})
     assert code == 0
     assert figures["t90_us"] == [60.0] * 8 * cases
+    assert figures["src_t90_us"] == [60.0] * 8 * cases
     assert "overshoot_pct" not in figures
     assert "release_share" not in figures
+
+
+def test_startup_fails_with_a_dead_source():
+    # the four benches share their cases, so one stands for all
+    code, figures = simulate("startup_vbp", STAND_IN, {"known_ramp": 1, "known_src_dead0": 1})
+    assert code == 0
+    assert figures["t90_us"] == [60.0] * 8 * 4
+    assert figures["src_t90_us"] == [60.0] * 8 * 4
+    assert "src_settle_pct" not in figures
 
 
 @pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
@@ -370,10 +387,14 @@ def wake_us(tau):
 
 @pytest.mark.parametrize("tau0, tau1", [(2e-6, 4e-6), (4e-6, 2e-6)])
 def test_wake_up_time_of_each_output(tau0, tau1):
-    code, figures = simulate("powerdown", POWERDOWN, {"known_tau0": tau0, "known_tau1": tau1})
+    # the sources take the time constants the other way round
+    params = {"known_tau0": tau0, "known_tau1": tau1, "known_src_tau0": tau1, "known_src_tau1": tau0}
+    code, figures = simulate("powerdown", POWERDOWN, params)
     assert code == 0
     expected = [wake_us(tau0), wake_us(tau1)] + [wake_us(2e-6)] * 6
     assert figures["wake_us"] == pytest.approx(expected * 2, rel=2e-3)
+    expected = [wake_us(tau1), wake_us(tau0)] + [wake_us(2e-6)] * 6
+    assert figures["src_wake_us"] == pytest.approx(expected * 2, rel=2e-3)
     assert figures["wake_peak_pct"] == pytest.approx([100.0] * 16, rel=1e-4)
 
 
@@ -385,6 +406,24 @@ def test_currents_with_en_low(off0, off1):
     assert figures["off_idd_na"] == pytest.approx([300.0, 300.0], rel=1e-3)
     expected = [float(off0[:-1]), float(off1[:-1])] + [0.0] * 6
     assert figures["off_iout_na"] == pytest.approx(expected * 2, abs=1e-3)
+
+
+def test_source_currents_with_en_low():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_src_off0": "7n", "known_src_off1": "2n"})
+    assert code == 0
+    assert figures["off_isrc_na"] == pytest.approx(([7.0, 2.0] + [0.0] * 6) * 2, abs=1e-3)
+    assert figures["off_iout_na"] == pytest.approx([0.0] * 16, abs=1e-3)
+    # the sources draw from vdd, so their current counts in the supply's, beside
+    # the stand-in's few pA of junction current
+    assert figures["off_idd_na"] == pytest.approx([9.0, 9.0], abs=0.01)
+
+
+def test_sources_that_never_turn_off():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_src_ignore_en": 1})
+    assert code == 0
+    assert figures["off_isrc_na"] == pytest.approx([10000.0] * 8 + [31 / 32 * 10000.0] * 8, rel=1e-3)
+    assert figures["src_wake_us"] == [60.0] * 16
+    assert figures["wake_us"] == pytest.approx([wake_us(2e-6)] * 16, rel=2e-3)
 
 
 def test_wake_up_peak():
@@ -442,7 +481,7 @@ def test_outputs_that_never_turn_off_fail():
     assert figures["wake_us"] == [60.0] * 16
 
 
-@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector", "known_src_dead0"])
 def test_powerdown_needs_the_working_state(fault):
     code, figures = simulate("powerdown", POWERDOWN, {fault: 1})
     assert code != 0
@@ -505,9 +544,11 @@ def test_psr_needs_the_working_state():
 
 
 def test_slow_edges_peak():
-    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_bump1": 0.5})
+    # a bump of b peaks at (1 + 4 b)^2 / (16 b) of the current, for b above 1/4
+    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_bump1": 0.5, "known_src_bump0": 0.75})
     assert code == 0
     assert figures["peak_pct"] == pytest.approx([100.0, 112.5] + [100.0] * 6, rel=1e-3)
+    assert figures["src_peak_pct"] == pytest.approx([400 / 3] + [100.0] * 7, rel=1e-3)
     assert figures["change_pct"] == pytest.approx([0.0] * 8, abs=1e-4)
 
 

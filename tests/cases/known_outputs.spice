@@ -9,6 +9,7 @@
 .param known_src_gain=1 known_src_supply_slope=0 known_src_extra0=0 known_src_extra1=0 known_src_dead0=0
 .param known_src_r0=1e30 known_src_r1=1e30 known_src_r2=1e30 known_src_r3=1e30 known_src_r4=1e30 known_src_r5=1e30 known_src_r6=1e30 known_src_r7=1e30
 .param known_src_high0=0 known_src_high1=0 known_src_low0=0 known_src_low1=0
+.param known_src_dip=0 known_src_settle0=0
 
 * injector from vbp, off unless known_injector is set or vbp is forced more
 * than known_release_offset above vdd, where it turns on over 2 mV; from
@@ -53,9 +54,9 @@ bo7 out7 vss i=v(scale) + (v(out7) - 1) / {known_r7}
 
 * Each source carries the trimmed base current from vdd, times
 * known_src_gain and with a supply slope of its own, less a known term
-* above and below 0.6 V.
-bsource source vss v={known_base * known_src_gain} * (24 + v(code)) / 32 * (1 + {known_src_supply_slope} * (v(vdd) - 1.8)) * v(ramp) * v(shape)
-bq0 vdd src0 i=(1 - {known_src_dead0}) * v(source) + {known_src_extra0} - (v(src0) - 0.6) / {known_src_r0} - {known_src_high0} * max(v(src0) - 0.6, 0) - {known_src_low0} * min(v(src0) - 0.6, 0)
+* above and below 0.6 V. The sources also dip from 10 to 14 us.
+bsource source vss v={known_base * known_src_gain} * (24 + v(code)) / 32 * (1 + {known_src_supply_slope} * (v(vdd) - 1.8)) * v(ramp) * v(shape) * (1 - 0.5 * {known_src_dip} * (time > 10u) * (time < 14u))
+bq0 vdd src0 i=(1 - {known_src_dead0}) * (1 + {known_src_settle0} * (time > 30u)) * v(source) + {known_src_extra0} - (v(src0) - 0.6) / {known_src_r0} - {known_src_high0} * max(v(src0) - 0.6, 0) - {known_src_low0} * min(v(src0) - 0.6, 0)
 bq1 vdd src1 i=v(source) + {known_src_extra1} - (v(src1) - 0.6) / {known_src_r1} - {known_src_high1} * max(v(src1) - 0.6, 0) - {known_src_low1} * min(v(src1) - 0.6, 0)
 bq2 vdd src2 i=v(source) - (v(src2) - 0.6) / {known_src_r2}
 bq3 vdd src3 i=v(source) - (v(src3) - 0.6) / {known_src_r3}

@@ -3,6 +3,7 @@
 .param known_base=10u known_idle=50u known_off_idle=0 known_injector=0 known_dead0=0
 .param known_tau=2u known_tau0=2u known_tau1=2u known_bump1=0 known_drift0=0
 .param known_off0=0 known_off1=0 known_stuck=0 known_ignore_en=0 known_latch=0
+.param known_src_tau0=2u known_src_tau1=2u known_src_bump0=0 known_src_off0=0 known_src_off1=0 known_src_ignore_en=0 known_src_dead0=0
 .param known_leak_vbp=0 known_leak_vbpc=0 known_leak_vbn=0 known_leak_vbnc=0 known_leak_vbias=0 known_leak_vcas=0
 
 * injector, off unless known_injector is set
@@ -46,9 +47,9 @@ xclampvcas vcas high sourcevcas vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29
 .ends
 
 * state from 0 (off) to 1 (working): follows en up with time constant tau
-* and down within 10 ns
-.subckt known_state vdd vss en state tau=2u
-btarget target vss v=min(max(v(en) / v(vdd), {known_ignore_en}), 1) * (1 - {known_stuck} * (time > 30u))
+* and down within 10 ns, or stays at 1 with ignore set
+.subckt known_state vdd vss en state tau=2u ignore=0
+btarget target vss v=min(max(v(en) / v(vdd), {ignore}), 1) * (1 - {known_stuck} * (time > 30u))
 bcharge vss state i=1p * (v(target) - v(state)) / (v(target) > v(state) ? {tau} : 10n)
 cstate state vss 1p
 .ends
@@ -59,9 +60,14 @@ xreference vss known_reference
 xtrim vss known_trim
 
 * output 0 and output 1 have their own wake-up, the rest share one
-xstate0 vdd vss en state0 known_state tau={known_tau0}
-xstate1 vdd vss en state1 known_state tau={known_tau1}
-xstate vdd vss en state known_state tau={known_tau}
+xstate0 vdd vss en state0 known_state tau={known_tau0} ignore={known_ignore_en}
+xstate1 vdd vss en state1 known_state tau={known_tau1} ignore={known_ignore_en}
+xstate vdd vss en state known_state tau={known_tau} ignore={known_ignore_en}
+
+* the sources have wake-ups of their own, source 0 and source 1 apart
+xsourcestate0 vdd vss en sourcestate0 known_state tau={known_src_tau0} ignore={known_src_ignore_en}
+xsourcestate1 vdd vss en sourcestate1 known_state tau={known_src_tau1} ignore={known_src_ignore_en}
+xsourcestate vdd vss en sourcestate known_state tau={known_tau} ignore={known_src_ignore_en}
 
 * The code is read from the pins. With known_latch set, the outputs keep
 * the code that they had at time zero for about a second.
@@ -78,5 +84,16 @@ bo4 out4 vss i=v(scale) * v(state)
 bo5 out5 vss i=v(scale) * v(state)
 bo6 out6 vss i=v(scale) * v(state)
 bo7 out7 vss i=v(scale) * v(state)
+
+* each source carries its output's current from vdd
+bq0 vdd src0 i=(1 - {known_src_dead0}) * v(scale) * (v(sourcestate0) + 4 * {known_src_bump0} * v(sourcestate0) * (1 - v(sourcestate0))) + {known_src_off0}
+bq1 vdd src1 i=v(scale) * v(sourcestate1) + {known_src_off1}
+bq2 vdd src2 i=v(scale) * v(sourcestate)
+bq3 vdd src3 i=v(scale) * v(sourcestate)
+bq4 vdd src4 i=v(scale) * v(sourcestate)
+bq5 vdd src5 i=v(scale) * v(sourcestate)
+bq6 vdd src6 i=v(scale) * v(sourcestate)
+bq7 vdd src7 i=v(scale) * v(sourcestate)
+
 bidle vdd vss i={known_idle} * v(state) + {known_off_idle}
 .ends
