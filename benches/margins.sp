@@ -43,11 +43,13 @@ xsl5 sload5 vsink source_load
 xsl6 sload6 vsink source_load
 xsl7 sload7 vsink source_load
 
-* The core is drawn and its extracted devices are renumbered, so no row
-* reads this bench. make margins runs it with --schematic at the three
-* corners and prints each core device's drain voltage beyond saturation, in
-* mV, at both ends and the middle of the trim range. The triode copy is
-* meant to sit below its knee and prints its Vds over Vdsat instead.
+* The core is drawn and its extracted devices are renumbered, and the
+* source array is drawn later, so no row reads this bench. make margins
+* runs it with --schematic at the three corners and prints the drain
+* voltage beyond saturation of each device of the core and the source
+* array, in mV, at both ends and the middle of the trim range. The pfets
+* print |Vds| - |Vdsat|. The triode copy is meant to sit below its knee and
+* prints its Vds over Vdsat instead.
 .control
 set num_threads=1
 foreach code 8 0 15
@@ -57,7 +59,7 @@ foreach code 8 0 15
   let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   let working = abs(injector) lt 1e-7
   foreach k 0 1 2 3 4 5 6 7
-    if i(vs$k) lt 2.5e-6
+    if i(vs$k) lt 2.5e-6 or i(vsrc$k) lt 2.5e-6
       let working = 0
     end
   end
@@ -78,6 +80,30 @@ foreach code 8 0 15
     echo "margin_bottom{$k}_code{$code}_mv = $&margin"
     let margin = (@m.xdut.xcore.xc{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xc{$k}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
     echo "margin_cascode{$k}_code{$code}_mv = $&margin"
+  end
+
+  * the core's feed and gate branch for the source array
+  let margin = (@m.xdut.xcore.xfb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xfb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_feed_bottom_code{$code}_mv = $&margin"
+  let margin = (@m.xdut.xcore.xfc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xfc.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_feed_cascode_code{$code}_mv = $&margin"
+  let margin = (@m.xdut.xcore.xgb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_gate_branch_bottom_code{$code}_mv = $&margin"
+  let margin = (@m.xdut.xcore.xgc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgc.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "margin_gate_branch_cascode_code{$code}_mv = $&margin"
+
+  * the source array's replica, gate device, bottoms and cascodes
+  let margin = (abs(@m.xdut.xsource.xrb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource.xrb.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin_source_replica_bottom_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xsource.xrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsource.xrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_source_replica_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xsource.xgate.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsource.xgate.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_source_gate_code{$code}_mv = $&margin"
+  foreach k 0 1 2 3 4 5 6 7
+    let margin = (abs(@m.xdut.xsource.xb{$k}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource.xb{$k}.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+    echo "margin_source_bottom{$k}_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xsource.xc{$k}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsource.xc{$k}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_source_cascode{$k}_code{$code}_mv = $&margin"
   end
 end
 .endc

@@ -62,6 +62,14 @@ foreach k 0 1 2 3 4 5 6 7
   end
   set finals = ( $finals "$&final" )
 end
+set source_finals = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let final = i(vsrc$k)
+  if final lt 5e-6 or final gt 20e-6
+    let working = 0
+  end
+  set source_finals = ( $source_finals "$&final" )
+end
 if working eq 0
   echo "working state not reached: no figures"
   quit 1
@@ -106,6 +114,20 @@ foreach slot 1 2 3 4 5 6 7 8
   if $k eq 0
     let psr_out0 = rejection
   end
+end
+
+* read each source in the same way, with its load on the quiet vsink
+foreach slot 1 2 3 4 5 6 7 8
+  let output = $slot - 1
+  set k = "$&output"
+  let final = $source_finals[$slot]
+  let rejection = mag(i(vsrc$k)) / final * 100
+  let value = rejection[0]
+  echo "src_psr_dc = $&value"
+  let value = rejection[100]
+  echo "src_psr_1mhz = $&value"
+  let value = vecmax(rejection)
+  echo "src_psr_peak = $&value"
 end
 
 echo "vbias_ripple_mv = $&vbias_ripple"

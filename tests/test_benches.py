@@ -521,6 +521,12 @@ def test_psr_reads_a_first_order_response_at_both_ends(pole):
     # the low-pass peaks at the sweep's first point, the high-pass at its last
     peaks = [low_pass(0.02, pole, 10.0), high_pass(0.03, pole, 1e8)] + [1.0] * 6
     assert figures["psr_peak"] == pytest.approx(peaks, rel=2e-3)
+    # the sources take the two responses the other way round
+    for name, frequency in (("src_psr_dc", 10.0), ("src_psr_1mhz", 1e6)):
+        expected = [high_pass(0.03, pole, frequency), low_pass(0.02, pole, frequency)] + [1.0] * 6
+        assert figures[name] == pytest.approx(expected, rel=2e-3, abs=1e-6), name
+    peaks = [high_pass(0.03, pole, 1e8), low_pass(0.02, pole, 10.0)] + [1.0] * 6
+    assert figures["src_psr_peak"] == pytest.approx(peaks, rel=2e-3)
 
 
 def test_psr_reads_both_filtered_nodes():
@@ -537,8 +543,9 @@ def test_psr_fails_on_a_missing_node(tmp_path):
     assert code != 0
 
 
-def test_psr_needs_the_working_state():
-    code, figures = simulate("psr", PSR, {"known_injector": 1})
+@pytest.mark.parametrize("fault", ["known_injector", "known_src_dead0"])
+def test_psr_needs_the_working_state(fault):
+    code, figures = simulate("psr", PSR, {fault: 1})
     assert code != 0
     assert not figures
 

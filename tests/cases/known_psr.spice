@@ -1,7 +1,7 @@
 * known-answer stand-in for the gaibias top in ac
 
 .param known_base=10u known_low_gain=0.02 known_low_pole=1meg known_high_gain=0.03 known_high_pole=1meg
-.param known_flat=0.01 known_injector=0
+.param known_flat=0.01 known_injector=0 known_src_dead0=0
 
 * injector, off unless known_injector is set
 .subckt known_startup vdd vss
@@ -31,4 +31,15 @@ bo4 out4 vss i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
 bo5 out5 vss i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
 bo6 out6 vss i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
 bo7 out7 vss i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+
+* Source 0 follows the high-pass copy and source 1 the low-pass copy, the
+* other way round from the outputs, and the rest move by the flat share.
+bq0 vdd src0 i=(1 - {known_src_dead0}) * {known_base} * (1 + {known_high_gain} * v(high))
+bq1 vdd src1 i={known_base} * (1 + {known_low_gain} * (v(low) - {vdd}))
+bq2 vdd src2 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+bq3 vdd src3 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+bq4 vdd src4 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+bq5 vdd src5 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+bq6 vdd src6 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
+bq7 vdd src7 i={known_base} * (1 + {known_flat} * (v(vdd) - {vdd}))
 .ends
