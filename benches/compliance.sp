@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 btemp ntemp 0 v=temper
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 vdrive drive 0 1.0
 vs0 drive out0 0
 vs1 drive out1 0
@@ -18,12 +18,23 @@ vs4 drive out4 0
 vs5 drive out5 0
 vs6 drive out6 0
 vs7 drive out7 0
+vsrcdrive sdrive 0 0.6
+vsrc0 src0 sdrive 0
+vsrc1 src1 sdrive 0
+vsrc2 src2 sdrive 0
+vsrc3 src3 sdrive 0
+vsrc4 src4 sdrive 0
+vsrc5 src5 sdrive 0
+vsrc6 src6 sdrive 0
+vsrc7 src7 sdrive 0
 
 .control
 set num_threads=1
 op
 let run_temp = v(ntemp)
 set run_temp_text = "$&run_temp"
+let source_stop = v(vdd) - 0.4
+set source_stop_text = "$&source_stop"
 
 * search the code at 27 C and 1.8 V
 set best_code = -1
@@ -59,6 +70,10 @@ foreach k 0 1 2 3 4 5 6 7
   if current lt 5 or current gt 20
     let working = 0
   end
+  let current = i(vsrc$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
 end
 if working eq 0
   echo "working state not reached: no figures"
@@ -74,6 +89,16 @@ foreach k 0 1 2 3 4 5 6 7
   let reference = current[reference_index]
   let deviation = vecmax(abs(current - reference)) / reference * 100
   echo "dev_pct = $&deviation"
+end
+
+* sweep every source from 0 V to 0.4 V below vdd against its 0.6 V value
+dc vsrcdrive 0 $source_stop_text 0.01
+let reference_index = 60
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k)
+  let reference = current[reference_index]
+  let deviation = vecmax(abs(current - reference)) / reference * 100
+  echo "src_dev_pct = $&deviation"
 end
 .endc
 .end

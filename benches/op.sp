@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 vload vload 0 1.8
 xtrim vdd trim0 trim1 trim2 trim3 trim_drive code={code}
 xenable vdd en enable_drive
-xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 gaibias
+xdut vdd 0 en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7 gaibias
 vs0 load0 out0 0
 vs1 load1 out1 0
 vs2 load2 out2 0
@@ -25,6 +25,23 @@ xl4 load4 vload standard_load
 xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
+vsink vsink 0 0
+vsrc0 src0 sload0 0
+vsrc1 src1 sload1 0
+vsrc2 src2 sload2 0
+vsrc3 src3 sload3 0
+vsrc4 src4 sload4 0
+vsrc5 src5 sload5 0
+vsrc6 src6 sload6 0
+vsrc7 src7 sload7 0
+xsl0 sload0 vsink source_load
+xsl1 sload1 vsink source_load
+xsl2 sload2 vsink source_load
+xsl3 sload3 vsink source_load
+xsl4 sload4 vsink source_load
+xsl5 sload5 vsink source_load
+xsl6 sload6 vsink source_load
+xsl7 sload7 vsink source_load
 
 .control
 set num_threads=1
@@ -35,6 +52,10 @@ let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
 let working = abs(injector) lt 1e-7
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
+  if current lt 5 or current gt 20
+    let working = 0
+  end
+  let current = i(vsrc$k) * 1e6
   if current lt 5 or current gt 20
     let working = 0
   end
@@ -50,6 +71,14 @@ foreach k 0 1 2 3 4 5 6 7
   let voltage = v(out$k)
   echo "iout_ua = $&current"
   echo "vout_v = $&voltage"
+end
+
+* print source currents and voltages
+foreach k 0 1 2 3 4 5 6 7
+  let current = i(vsrc$k) * 1e6
+  let voltage = v(src$k)
+  echo "isrc_ua = $&current"
+  echo "vsrc_v = $&voltage"
 end
 let injector_na = abs(injector) * 1e9
 echo "injector_na = $&injector_na"
@@ -71,7 +100,7 @@ foreach code 8 0 15
   let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
   let working = abs(injector) lt 1e-7
   foreach k 0 1 2 3 4 5 6 7
-    if i(vs$k) lt 2.5e-6
+    if i(vs$k) lt 2.5e-6 or i(vsrc$k) lt 2.5e-6
       let working = 0
     end
   end

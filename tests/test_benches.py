@@ -4,21 +4,47 @@ import math
 
 import pytest
 
-from benchsim import CASES, simulate
+from benchsim import CASES, ROOT, simulate
 
 STAND_IN = "known_outputs.spice"
 
 
+SOURCE_RESISTANCES = {f"known_src_r{k}": f"{95 - 10 * k}e6" for k in range(8)}
+
+
 def test_rout_reads_each_output_slope():
     resistances = {f"known_r{k}": f"{20 + 10 * k}e6" for k in range(8)}
-    code, figures = simulate("rout", STAND_IN, resistances)
+    code, figures = simulate("rout", STAND_IN, {**resistances, **SOURCE_RESISTANCES})
     assert code == 0
     assert figures["rout_mohm"] == pytest.approx([20 + 10 * k for k in range(8)], rel=1e-3)
+    assert figures["src_rout_mohm"] == pytest.approx([95 - 10 * k for k in range(8)], rel=1e-3)
 
 
 def test_rout_fails_on_a_flat_output():
-    code, _ = simulate("rout", STAND_IN, {"known_r0": "20e6"})
+    code, _ = simulate("rout", STAND_IN, {"known_r0": "20e6", **SOURCE_RESISTANCES})
     assert code != 0
+
+
+def test_rout_fails_on_a_flat_source():
+    resistances = {f"known_r{k}": "50e6" for k in range(8)}
+    code, figures = simulate("rout", STAND_IN, {**resistances, **SOURCE_RESISTANCES, "known_src_r3": "1e30"})
+    assert code != 0
+    assert "src_rout_mohm" not in figures
+
+
+# The sources sweep from 0 to 1.22 V against 0.6 V, so a term of 40 nA/V
+# below and 30 nA/V above moves a 10 uA source by 0.24% at 0 V and 0.186%
+# at 1.22 V, and the terms swapped by 0.18% and 0.248%.
+@pytest.mark.parametrize("first, second", [((40e-9, 30e-9), (30e-9, 40e-9)), ((30e-9, 40e-9), (40e-9, 30e-9))])
+def test_compliance_takes_the_worse_end_of_each_source(first, second):
+    params = {"known_src_low0": first[0], "known_src_high0": first[1],
+              "known_src_low1": second[0], "known_src_high1": second[1]}
+    code, figures = simulate("compliance", STAND_IN, params, vdd=1.62, temp=-40)
+    assert code == 0
+    expected = [max(low * 0.6, high * 0.62) / 10e-6 * 100 for low, high in (first, second)]
+    assert figures["src_dev_pct"][:2] == pytest.approx(expected, rel=1e-3)
+    assert figures["src_dev_pct"][2:] == pytest.approx([0.0] * 6, abs=1e-6)
+    assert figures["dev_pct"] == pytest.approx([0.0] * 8, abs=1e-6)
 
 
 @pytest.mark.parametrize("low, high, expected", [
@@ -33,9 +59,10 @@ def test_compliance_takes_the_worse_end(low, high, expected):
 
 
 def test_supply_change_over_the_range():
-    code, figures = simulate("supply", STAND_IN, {"known_supply_slope": "0.02"})
+    code, figures = simulate("supply", STAND_IN, {"known_supply_slope": "0.02", "known_src_supply_slope": "-0.04"})
     assert code == 0
     assert figures["change_pct"] == pytest.approx([0.72] * 8, rel=1e-3)
+    assert figures["src_change_pct"] == pytest.approx([1.44] * 8, rel=1e-3)
 
 
 
@@ -86,10 +113,13 @@ def test_low_supply_needs_a_start_at_1v8():
     assert "vdd_min_v" not in figures
 
 def test_match_sign_and_size():
-    for extra, expected in (("0.4u", 100 * 0.35 / 10.05), ("-0.4u", -100 * 0.35 / 9.95)):
-        code, figures = simulate("match", STAND_IN, {"known_extra0": extra})
+    # src0 moves the other way, so that a sink read in its place shows
+    high, low = 100 * 0.35 / 10.05, -100 * 0.35 / 9.95
+    for extra, other, sink, source in (("0.4u", "-0.4u", high, low), ("-0.4u", "0.4u", low, high)):
+        code, figures = simulate("match", STAND_IN, {"known_extra0": extra, "known_src_extra0": other})
         assert code == 0
-        assert figures["dev_pct"] == pytest.approx([expected], rel=1e-3)
+        assert figures["dev_pct"] == pytest.approx([sink], rel=1e-3)
+        assert figures["src_dev_pct"] == pytest.approx([source], rel=1e-3)
 
 
 def test_steps_follow_binary_weights():
@@ -102,16 +132,56 @@ def test_steps_follow_binary_weights():
 
 @pytest.mark.parametrize("gain, trimmed", [(0.85, 14), (1.2, 3)])
 def test_trim_search_picks_the_nearest_code(gain, trimmed):
-    code, figures = simulate("trim", STAND_IN, {"known_gain": gain})
+    # the sources carry 1.1 times the base current at the sinks' code
+    code, figures = simulate("trim", STAND_IN, {"known_gain": gain, "known_src_gain": 1.1})
     assert code == 0
     assert figures["trim_code"] == [trimmed]
     assert figures["iout_ua"] == pytest.approx([10 * gain * (24 + trimmed) / 32] * 8, rel=1e-4)
+    assert figures["isrc_ua"] == pytest.approx([11 * (24 + trimmed) / 32] * 8, rel=1e-4)
+
+
+def test_op_reads_each_source():
+    # the run goes on to the reference's margins, which the stand-in lacks, so
+    # it ends in an error after these figures
+    _, figures = simulate("op", STAND_IN, {"known_src_extra0": "2u", "known_src_extra1": "-2u"})
+    assert figures["iout_ua"] == pytest.approx([10.0] * 8, rel=1e-4)
+    assert figures["isrc_ua"] == pytest.approx([12.0, 8.0] + [10.0] * 6, rel=1e-4)
+    # each source load is a diode to 0 V, so its voltage rises with the current
+    voltages = figures["vsrc_v"]
+    assert len(voltages) == 8
+    assert all(0.6 < voltage < 1.1 for voltage in voltages)
+    assert voltages[0] > voltages[2] > voltages[1]
+    assert voltages[2:] == pytest.approx([voltages[2]] * 6, abs=1e-6)
+
+
+def test_op_needs_every_source_working():
+    code, figures = simulate("op", STAND_IN, {"known_src_dead0": 1})
+    assert code != 0
+    assert "isrc_ua" not in figures and "iout_ua" not in figures
 
 
 def test_quiescent_current_from_the_supply():
+    # the eight sources draw 97.5 uA from vdd at code 15, which idd leaves out
     code, figures = simulate("iq", STAND_IN, {"code": 15})
     assert code == 0
     assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("extra0, extra1", [("-4u", "6u"), ("6u", "-4u")])
+def test_quiescent_current_less_unequal_sources(extra0, extra1):
+    params = {"code": 15, "known_src_extra0": extra0, "known_src_extra1": extra1}
+    code, figures = simulate("iq", STAND_IN, params)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx([50.0], rel=1e-3)
+
+
+def test_quiescent_current_fails_without_a_source_reading(tmp_path):
+    deck = (ROOT / "benches" / "iq.sp").read_text()
+    assert deck.count("vsrc3 src3 sload3 0") == 1
+    (tmp_path / "iq.sp").write_text(deck.replace("vsrc3 src3 sload3 0", "vread3 src3 sload3 0"))
+    code, figures = simulate(tmp_path / "iq", STAND_IN, {"code": 15})
+    assert code != 0
+    assert "idd_ua" not in figures
 
 
 START_CASES = 3
@@ -125,21 +195,26 @@ def test_startup_time_from_the_ramp_start(bench, cases):
     assert code == 0
     assert figures["t90_us"] == pytest.approx([9.0] * 8 * cases, rel=2e-3)
     assert figures["settle_pct"] == pytest.approx([0.0] * 8 * cases, abs=1e-4)
+    assert figures["src_t90_us"] == pytest.approx([9.0] * 8 * cases, rel=2e-3)
+    assert figures["src_settle_pct"] == pytest.approx([0.0] * 8 * cases, abs=1e-4)
 
 
 @pytest.mark.parametrize("bench, cases", START_BENCHES.items())
 def test_startup_takes_the_last_rise_through_90_percent(bench, cases):
-    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_dip": 1})
+    # the sources dip until 14 us, the outputs until 12 us
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_dip": 1, "known_src_dip": 1})
     assert code == 0
     # the bench bounds its step at 100 ns, which places a sharp edge within 0.1 us
     assert figures["t90_us"] == pytest.approx([12.0] * 8 * cases, abs=0.1)
+    assert figures["src_t90_us"] == pytest.approx([14.0] * 8 * cases, abs=0.1)
 
 
 @pytest.mark.parametrize("bench, cases", START_BENCHES.items())
 def test_settled_current_of_every_case(bench, cases):
-    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_settle0": 0.002})
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_settle0": 0.002, "known_src_settle0": -0.003})
     assert code == 0
     assert figures["settle_pct"] == pytest.approx(([0.2] + [0.0] * 7) * cases, abs=1e-4)
+    assert figures["src_settle_pct"] == pytest.approx(([0.3] + [0.0] * 7) * cases, abs=1e-4)
 
 
 def test_startup_overshoot_of_the_natural_starts():
@@ -188,6 +263,8 @@ def test_startup_that_never_arrives_reports_the_run_length(bench, cases):
     assert code == 0
     assert figures["t90_us"] == [60.0] * 8 * cases
     assert figures["settle_pct"] == pytest.approx([100.0] * 8 * cases, rel=1e-6)
+    assert figures["src_t90_us"] == [60.0] * 8 * cases
+    assert figures["src_settle_pct"] == pytest.approx([100.0] * 8 * cases, rel=1e-6)
     assert "overshoot_pct" not in figures and "held_overshoot_pct" not in figures
 
 
@@ -209,8 +286,18 @@ def test_startup_fails_from_an_operating_point_outside_the_working_state(fault, 
     code, figures = simulate(bench, STAND_IN, {fault: 1})
     assert code == 0
     assert figures["t90_us"] == [60.0] * 8 * cases
+    assert figures["src_t90_us"] == [60.0] * 8 * cases
     assert "overshoot_pct" not in figures
     assert "release_share" not in figures
+
+
+def test_startup_fails_with_a_dead_source():
+    # the four benches share their cases, so one stands for all
+    code, figures = simulate("startup_vbp", STAND_IN, {"known_ramp": 1, "known_src_dead0": 1})
+    assert code == 0
+    assert figures["t90_us"] == [60.0] * 8 * 4
+    assert figures["src_t90_us"] == [60.0] * 8 * 4
+    assert "src_settle_pct" not in figures
 
 
 @pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
@@ -300,10 +387,14 @@ def wake_us(tau):
 
 @pytest.mark.parametrize("tau0, tau1", [(2e-6, 4e-6), (4e-6, 2e-6)])
 def test_wake_up_time_of_each_output(tau0, tau1):
-    code, figures = simulate("powerdown", POWERDOWN, {"known_tau0": tau0, "known_tau1": tau1})
+    # the sources take the time constants the other way round
+    params = {"known_tau0": tau0, "known_tau1": tau1, "known_src_tau0": tau1, "known_src_tau1": tau0}
+    code, figures = simulate("powerdown", POWERDOWN, params)
     assert code == 0
     expected = [wake_us(tau0), wake_us(tau1)] + [wake_us(2e-6)] * 6
     assert figures["wake_us"] == pytest.approx(expected * 2, rel=2e-3)
+    expected = [wake_us(tau1), wake_us(tau0)] + [wake_us(2e-6)] * 6
+    assert figures["src_wake_us"] == pytest.approx(expected * 2, rel=2e-3)
     assert figures["wake_peak_pct"] == pytest.approx([100.0] * 16, rel=1e-4)
 
 
@@ -315,6 +406,24 @@ def test_currents_with_en_low(off0, off1):
     assert figures["off_idd_na"] == pytest.approx([300.0, 300.0], rel=1e-3)
     expected = [float(off0[:-1]), float(off1[:-1])] + [0.0] * 6
     assert figures["off_iout_na"] == pytest.approx(expected * 2, abs=1e-3)
+
+
+def test_source_currents_with_en_low():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_src_off0": "7n", "known_src_off1": "2n"})
+    assert code == 0
+    assert figures["off_isrc_na"] == pytest.approx(([7.0, 2.0] + [0.0] * 6) * 2, abs=1e-3)
+    assert figures["off_iout_na"] == pytest.approx([0.0] * 16, abs=1e-3)
+    # the sources draw from vdd, so their current counts in the supply's, beside
+    # the stand-in's few pA of junction current
+    assert figures["off_idd_na"] == pytest.approx([9.0, 9.0], abs=0.01)
+
+
+def test_sources_that_never_turn_off():
+    code, figures = simulate("powerdown", POWERDOWN, {"known_src_ignore_en": 1})
+    assert code == 0
+    assert figures["off_isrc_na"] == pytest.approx([10000.0] * 8 + [31 / 32 * 10000.0] * 8, rel=1e-3)
+    assert figures["src_wake_us"] == [60.0] * 16
+    assert figures["wake_us"] == pytest.approx([wake_us(2e-6)] * 16, rel=2e-3)
 
 
 def test_wake_up_peak():
@@ -372,7 +481,7 @@ def test_outputs_that_never_turn_off_fail():
     assert figures["wake_us"] == [60.0] * 16
 
 
-@pytest.mark.parametrize("fault", ["known_dead0", "known_injector"])
+@pytest.mark.parametrize("fault", ["known_dead0", "known_injector", "known_src_dead0"])
 def test_powerdown_needs_the_working_state(fault):
     code, figures = simulate("powerdown", POWERDOWN, {fault: 1})
     assert code != 0
@@ -412,6 +521,12 @@ def test_psr_reads_a_first_order_response_at_both_ends(pole):
     # the low-pass peaks at the sweep's first point, the high-pass at its last
     peaks = [low_pass(0.02, pole, 10.0), high_pass(0.03, pole, 1e8)] + [1.0] * 6
     assert figures["psr_peak"] == pytest.approx(peaks, rel=2e-3)
+    # the sources take the two responses the other way round
+    for name, frequency in (("src_psr_dc", 10.0), ("src_psr_1mhz", 1e6)):
+        expected = [high_pass(0.03, pole, frequency), low_pass(0.02, pole, frequency)] + [1.0] * 6
+        assert figures[name] == pytest.approx(expected, rel=2e-3, abs=1e-6), name
+    peaks = [high_pass(0.03, pole, 1e8), low_pass(0.02, pole, 10.0)] + [1.0] * 6
+    assert figures["src_psr_peak"] == pytest.approx(peaks, rel=2e-3)
 
 
 def test_psr_reads_both_filtered_nodes():
@@ -428,16 +543,19 @@ def test_psr_fails_on_a_missing_node(tmp_path):
     assert code != 0
 
 
-def test_psr_needs_the_working_state():
-    code, figures = simulate("psr", PSR, {"known_injector": 1})
+@pytest.mark.parametrize("fault", ["known_injector", "known_src_dead0"])
+def test_psr_needs_the_working_state(fault):
+    code, figures = simulate("psr", PSR, {fault: 1})
     assert code != 0
     assert not figures
 
 
 def test_slow_edges_peak():
-    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_bump1": 0.5})
+    # a bump of b peaks at (1 + 4 b)^2 / (16 b) of the current, for b above 1/4
+    code, figures = simulate("powerdown_slow", POWERDOWN, {"known_bump1": 0.5, "known_src_bump0": 0.75})
     assert code == 0
     assert figures["peak_pct"] == pytest.approx([100.0, 112.5] + [100.0] * 6, rel=1e-3)
+    assert figures["src_peak_pct"] == pytest.approx([400 / 3] + [100.0] * 7, rel=1e-3)
     assert figures["change_pct"] == pytest.approx([0.0] * 8, abs=1e-4)
 
 
