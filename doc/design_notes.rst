@@ -106,6 +106,18 @@ Start-up through the filter
 Noise behind the filter
    Below its pole the filter passes the resistor's own 4kTR to the output gates, and above it removes the reference's and the replica's noise. The white and 1/f fit of the output noise then missed the spectrum by 6.3 dB and the integrated noise by 24%. The model now adds a filtered term with its own pole, fitted together with the white and 1/f terms, and meets the spectrum within 0.25 dB.
 
+Source array
+------------
+
+Stacked feed and replica
+   The plan built the core's feed and the PMOS replica from four output-sized units in series, a quarter of the W/L at four times the area, to cut the mismatch that all eight sources share. In a scratch copy of the whole circuit the sources then carried 9.6% less than the sinks at 27 C for each of the tt, ss and ff processes, 4.2% less at slow_cold and 12.7% less at fast_hot. The kit's devices are binned in length and carry their own short-channel terms, so a stack of 4 um devices is not a 16 um device. Against one output finger, two units of two fingers in series carried 3.6 to 7.4% less and a finger twice as long and twice as wide 14 to 22% more, over the same five corners, while a single finger of the output carried within 0.8% of a quarter of it. The feed is therefore two fingers of an output at half its current, and the PMOS replica two fingers of a source, each finger drawn exactly like the outputs' and the sources' fingers. A source then carries 0.999 of a sink at typical, 0.996 at slow_cold and 1.001 at fast_hot (operating points at code 8, schematic). The half feed raises the quiescent current by 2.5 uA at code 8 over the plan's quarter, and its 60 um2 and the replica's 108 um2 keep part of the shared mismatch that the stack was meant to remove.
+
+Source bottoms at their knee
+   With a 0.7 by 0.5 um gate device the source bottoms kept 91 mV beyond their saturation voltage at slow_cold and code 15, below the 0.1 V that a bottom device needs. The gate device is now 0.55 um wide, so vcasp sits lower and the bottoms keep 123 mV there, 111 mV at code 0 and 178 to 222 mV at fast_hot (operating points, schematic, at 1.62 and 1.98 V). The feed's cascode keeps 120 mV at slow_cold and code 15, where vbiasp is 0.39 V, and 93 mV at fast_hot with 1.62 V.
+
+Feed wire and the sources' supply rejection
+   The sources' gate node vbiasp is the feed's drain, and every femtofarad from vbiasp to vss takes supply ripple straight out of the replica's current, because vbiasp must follow vdd. With the top's first estimate of 30 fF on vbiasp the sources moved by 4.5 %/V at 1 MHz at typical and 7.5 %/V at slow_cold, against 1.3 and 1.9 %/V for the sinks (psr bench with the sources printed, schematic). With 1 fF they moved by 1.8 and 3.9 %/V. The source array is to sit beside the core's feed pins, so the top now estimates 5 fF (about 50 um of metal) for each feed net.
+
 Benches
 -------
 
