@@ -18,7 +18,12 @@ vs4 drive out4 0
 vs5 drive out5 0
 vs6 drive out6 0
 vs7 drive out7 0
-vsrcdrive sdrive 0 0.6
+
+* The sources follow the outputs' sweep, from 0 to 0.6 V while the outputs
+* go from 0.4 to 1.0 V, then on to 0.4 V below vdd as the outputs reach
+* 1.5 V, so that both references fall on one point. Every dc point needs
+* gmin stepping, and a sweep of the sources alone took 100 s at typical.
+bsrcdrive sdrive 0 v=min(v(drive) - 0.4, 0.6) + max(v(drive) - 1.0, 0) * ({vdd} - 1.0) / 0.5
 vsrc0 src0 sdrive 0
 vsrc1 src1 sdrive 0
 vsrc2 src2 sdrive 0
@@ -33,8 +38,6 @@ set num_threads=1
 op
 let run_temp = v(ntemp)
 set run_temp_text = "$&run_temp"
-let source_stop = v(vdd) - 0.4
-set source_stop_text = "$&source_stop"
 
 * search the code at 27 C and 1.8 V
 set best_code = -1
@@ -80,7 +83,8 @@ if working eq 0
   quit 1
 end
 
-* sweep every output from 0.4 to 1.5 V against its 1.0 V value
+* sweep every output from 0.4 to 1.5 V against its 1.0 V value, and every
+* source from 0 V to 0.4 V below vdd against its 0.6 V value
 dc vdrive 0.4 1.5 0.01
 wrdata compliance.txt i(vs0)
 let reference_index = 60
@@ -90,10 +94,6 @@ foreach k 0 1 2 3 4 5 6 7
   let deviation = vecmax(abs(current - reference)) / reference * 100
   echo "dev_pct = $&deviation"
 end
-
-* sweep every source from 0 V to 0.4 V below vdd against its 0.6 V value
-dc vsrcdrive 0 $source_stop_text 0.01
-let reference_index = 60
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vsrc$k)
   let reference = current[reference_index]
