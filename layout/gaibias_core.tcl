@@ -173,7 +173,9 @@ set row2_straps {{0 0} {1 4} {6 10} {11 11}}
 # Place the nb tracks over row 2 (ncopy on top), outputs and vbias over row 3
 foreach d $devices k {0 1 2 3 4 5 6 7 8 9 10} {
     set nb_track($d) [expr {$nb_track0 + $k * $track_pitch}]
-    set out_track($d) [expr {$out_track0 + $k * $out_pitch}]
+}
+foreach d {0 1 2 3 4 5 6 7 8} {
+    set out_track($d) [expr {$out_track0 + $d * $out_pitch}]
 }
 set ncopy_track [expr {$nb_track0 + 11 * $track_pitch}]
 set vbias_track $out_track(8)
@@ -350,6 +352,17 @@ foreach d $row3_order x $cascode_x {
     via2 $source $nb_track($d)
     lappend nb_x($d) $source
 
+    # Take the feed drains straight up to the top edge in metal2, clear of
+    # every track. Both follow vdd, and a wire beside an output, vbias or
+    # vcas would pass the supply ripple into it.
+    if {$d in {f g}} {
+        set top_via_y [expr {$y + 6.67}]
+        via1 $drain $top_via_y
+        rect m2 [expr {$drain - 0.18}] [expr {$top_via_y - 0.21}] [expr {$drain + 0.18}] $top_edge
+        set top_port_x($d) $drain
+        continue
+    }
+
     # Take the drain up to its output track or vbias
     via1 $drain $dy
     vline $drain $dy $out_track($d)
@@ -467,7 +480,7 @@ foreach d $devices {
 }
 set xs [lsort -real $ncopy_x]
 track $ncopy_track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
-foreach d {0 1 2 3 4 5 6 7 f g} {
+foreach d {0 1 2 3 4 5 6 7} {
     set xs [lsort -real $out_x($d)]
     track $out_track($d) [expr {[lindex $xs 0] - 0.2}] $right_edge
 }
@@ -483,8 +496,8 @@ pin vcas m2 [expr {$right_edge - 0.4}] [expr {$strap_y - 0.21}] $right_edge [exp
 for {set d 0} {$d < 8} {incr d} {
     pin out$d m3 [expr {$right_edge - 0.4}] [expr {$out_track($d) - 0.2}] $right_edge [expr {$out_track($d) + 0.2}] [expr {$d + 5}]
 }
-pin feed m3 [expr {$right_edge - 0.4}] [expr {$out_track(f) - 0.2}] $right_edge [expr {$out_track(f) + 0.2}] 13
-pin feed_gate m3 [expr {$right_edge - 0.4}] [expr {$out_track(g) - 0.2}] $right_edge [expr {$out_track(g) + 0.2}] 14
+pin feed m2 [expr {$top_port_x(f) - 0.18}] [expr {$top_edge - 0.4}] [expr {$top_port_x(f) + 0.18}] $top_edge 13
+pin feed_gate m2 [expr {$top_port_x(g) - 0.18}] [expr {$top_edge - 0.4}] [expr {$top_port_x(g) + 0.18}] $top_edge 14
 
 # Write the cell, then check it. The GDS must be written before the full
 # DRC runs, because after it Magic writes no RPM implant over the resistors.
