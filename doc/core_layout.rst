@@ -22,7 +22,7 @@ row                        units from left to right
 
 Each bottom device has one unit in each bottom row and each cascode two units in the cascode row, so the outputs and the replica share one centroid in both rows. The feed's two bottom fingers stand in the middle of the bottom rows, mirrored about the array's centre, source on the left in row 1 and on the right in row 2, so the feed shares that centroid too. The gate branch's one bottom finger stands next to the feed's in row 1, and a dummy takes its mirrored place in row 2. The feed's cascode unit sits at the exact centre of the cascode row, and the gate branch's one-finger cascode at its right end. The triode copy (6 by 4 um units) has one unit at the end of each bottom row, in the same orientation, and the gate device sits at the end of the cascode row. Every dummy is one finger with its gate, source and drain on vss, and LVS drops it.
 
-The bottoms of the outputs, the feed and the gate branch have their gates on vbias_filtered, while the replica's and the triode copy's gates stay on vbias. The metal1 gate strap of each bottom row is therefore split. In row 1 the vbias_filtered strap runs from unit 0 to unit 7 and a vbias strap covers the replica and the copy. In row 2 the replica at the left end and the copy at the right end each have their own vbias strap. The vbias_filtered strap between them is broken at the dummy, whose gate is on vss, and each piece has its own metal2 link down to row 1's strap. The vcas strap runs over the cascode gates. The bottom drains and cascode sources meet on metal3 tracks over row 2, one for each output, the replica, the feed and the gate branch. The cascode drains leave on metal3 tracks over row 3, one for each output, vbias, feed and feed_gate, at a pitch of 0.7 um. A substrate tie ring on vss surrounds the cell, with a tie strip under each row and one between the filter and the array.
+The bottoms of the outputs, the feed and the gate branch have their gates on vbias_filtered, while the replica's and the triode copy's gates stay on vbias. The metal1 gate strap of each bottom row is therefore split. In row 1 the vbias_filtered strap runs from unit 0 to unit 7 and a vbias strap covers the replica and the copy. In row 2 the replica at the left end and the copy at the right end each have their own vbias strap. The vbias_filtered strap between them is broken at the dummy, whose gate is on vss, and each piece has its own metal2 link down to row 1's strap. The vcas strap runs over the cascode gates. The bottom drains and cascode sources meet on metal3 tracks over row 2, one for each output, the replica, the feed and the gate branch. The output and replica cascode drains leave on metal3 tracks over row 3, one for each output and vbias, at a pitch of 0.7 um. The feed's and the gate branch's cascode drains each leave on a metal2 stub about 1.7 um long, straight up to the top edge, which crosses only the vcas strap and the top tie strip. Both nets are gates of the PMOS source array and follow vdd. They are kept off the metal3 tracks to avoid passing the full supply ripple into the outputs, vbias and vcas. A substrate tie ring on vss surrounds the cell, with a tie strip under each row and one between the filter and the array.
 
 Supply filter
 -------------
@@ -44,16 +44,16 @@ vbias           met3   left edge, at the top of the cascode row
 vbias_filtered  met2   left edge, level with row 1's gate strap
 vcas            met2   right edge, level with the vcas strap
 out0 to out7    met3   right edge, one track each over the cascode row
-feed            met3   right edge, the track above vbias's
-feed_gate       met3   right edge, the top track
+feed            met2   top edge, above the feed's cascode
+feed_gate       met2   top edge, above the gate branch's cascode
 ==============  =====  ==============================================
 
-The ports are labelled in the schematic's order (vss, vbias, vbias_filtered, vcas, out0 to out7, feed, feed_gate).
+The ports are labelled in the schematic's order (vss, vbias, vbias_filtered, vcas, out0 to out7, feed, feed_gate). When you route feed and feed_gate at the next level, keep them off the output, vbias and vcas wires for the same reason as inside the cell.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_core.toml -j 2`` of 2026-12-26, on the extracted netlist with wiring capacitance (499.1 fF in all). That run ended SIGNOFF PASS. ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs. The core devices' margins on the schematic are given in Core margins.
+The figures come from ``signoff run signoff/gaibias_core.toml -j 2`` of 2026-12-26, on the extracted netlist with wiring capacitance (488.9 fF in all). That run ended SIGNOFF PASS. ``signoff run signoff/gaibias.toml`` simulates the same extracted core inside the whole circuit for every row, with no estimated wire loads on vbias, vcas and the outputs. The core devices' margins on the schematic are given in Core margins.
 
 ==========================================  ===========  ===========================================
 check                                       limit        result
@@ -85,8 +85,29 @@ The wiring capacitance of the filter's nets is read from the extracted netlist o
 net             to vss       to every net        largest coupling
 ==============  ===========  ==================  ===============================================
 vbias_filtered  84 fF        144 fF              the output bottoms' drains (46 fF together)
-vbias           36 fF        62 fF               the replica's drain and the copy's (9 fF)
+vbias           36 fF        61 fF               the replica's drain and the copy's (9 fF)
 ==============  ===========  ==================  ===============================================
+
+The feed nets are read from the same netlist. Their largest couplings are to vcas and to their own cascode's source (nfb, ngb). Most of the vcas coupling lies inside the cascode device, between its drain column and its own gate, as in every output unit, and the rest is where the stub crosses the strap. The gate branch's drain also faces the source of output 0's last cascode unit (nb0) across the gap between the two units.
+
+=========  ======  =============  ===========  ===========  ===================  ============
+net        to vss  to every net   vcas         nb0          each output          vbias
+=========  ======  =============  ===========  ===========  ===================  ============
+feed       0.17    2.04           0.96         none         0.019 to 0.022       0.041
+feed_gate  0.43    1.80           0.56         0.29         0.021 to 0.032       none
+=========  ======  =============  ===========  ===========  ===================  ============
+
+The capacitances are in fF. Neither net couples to vbias_filtered. The supply rejection of the whole circuit with this core was read by ``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2`` on the same date, after ``make layout``.
+
+=========  ===============  ===============  ===================
+corner     psr_1mhz (%/V)   psr_peak (%/V)   src_psr_1mhz (%/V)
+=========  ===============  ===============  ===================
+typical    1.380 to 1.389   2.010 to 2.011   4.11 to 4.37
+slow_cold  2.014 to 2.025   2.713            7.01 to 7.36
+fast_hot   0.970 to 0.976   1.445            2.47 to 2.64
+=========  ===============  ===============  ===================
+
+The ranges cover the eight outputs and the eight sources.
 
 The filter's pole is set by its resistance and the capacitance on vbias_filtered. The output bottoms' gates, which the device models carry, hold about 6.6 pF of it. The feed and the gate branch add three fingers to the 32 of the outputs, about 0.6 pF more by that ratio, and the 144 fF of wiring adds about 2%, so the pole is near 110 kHz. vbias and vbias_filtered couple directly by 4.2 fF, which passes supply ripple around the filter only far above the pole.
 
