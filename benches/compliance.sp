@@ -103,6 +103,7 @@ end
 * source from 0 V to 0.4 V below vdd against its 0.6 V value
 dc vdrive 0.4 1.5 0.01
 wrdata compliance.txt i(vs0)
+wrdata source_compliance.txt v(sdrive) i(vsrc0)
 let reference_index = 60
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)

@@ -59,6 +59,18 @@ def compliance(runs):
     save(fig, "plot_compliance.png")
 
 
+def source_compliance(runs):
+    fig, axes = figure()
+    for corner, label in CORNERS:
+        path = runs / "compliance" / "spec" / "compliance" / corner / "source_compliance.txt"
+        _, voltage, current = read_table(path, 2)
+        axes.plot(voltage, [value * 1e6 for value in current], label=label)
+    axes.set_xlabel("source voltage (V)")
+    axes.set_ylabel("src0 current (uA)")
+    axes.legend(fontsize=7)
+    save(fig, "plot_source_compliance.png")
+
+
 def temperature(runs):
     fig, axes = figure(3.0)
     for number, (corner, _) in enumerate(CORNERS):
@@ -137,6 +149,7 @@ def supply_rejection(runs):
 
 def main():
     compliance(RUNS)
+    source_compliance(RUNS)
     temperature(RUNS)
     trim(RUNS)
     startup(RUNS)
