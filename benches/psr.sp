@@ -126,6 +126,8 @@ foreach slot 1 2 3 4 5 6 7 8
   echo "src_psr_dc = $&value"
   let value = rejection[100]
   echo "src_psr_1mhz = $&value"
+  let value = rejection[120]
+  echo "src_psr_10mhz = $&value"
   let value = vecmax(rejection)
   echo "src_psr_peak = $&value"
 end

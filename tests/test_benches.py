@@ -522,7 +522,7 @@ def test_psr_reads_a_first_order_response_at_both_ends(pole):
     peaks = [low_pass(0.02, pole, 10.0), high_pass(0.03, pole, 1e8)] + [1.0] * 6
     assert figures["psr_peak"] == pytest.approx(peaks, rel=2e-3)
     # the sources take the two responses the other way round
-    for name, frequency in (("src_psr_dc", 10.0), ("src_psr_1mhz", 1e6)):
+    for name, frequency in (("src_psr_dc", 10.0), ("src_psr_1mhz", 1e6), ("src_psr_10mhz", 1e7)):
         expected = [high_pass(0.03, pole, frequency), low_pass(0.02, pole, frequency)] + [1.0] * 6
         assert figures[name] == pytest.approx(expected, rel=2e-3, abs=1e-6), name
     peaks = [high_pass(0.03, pole, 1e8), low_pass(0.02, pole, 10.0)] + [1.0] * 6
