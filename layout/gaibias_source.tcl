@@ -18,16 +18,23 @@ set cascode_w 9
 set cascode_l 0.5
 set track_pitch 0.8
 set nb_track0 29.0
-set src_track0 42.0
 
-# Outline the n-well ring. The enable logic's nfets sit in the notch at the
-# top right, outside the well.
+# Outline the n-well ring. The enable logic's nfets sit in a notch at the
+# right, outside the well, which closes above them up to the vdd strip
+# that covers the cascode row.
 set left_edge -1.0
 set bottom_edge -1.0
 set right_edge 76.14
-set top_edge 51.1
 set notch_x 55.5
 set notch_y 44.3
+set notch_top 47.4
+set cover_y 51.1
+
+# Run the source outputs above the cover strip, outside the well and behind
+# a vss strip. The well and every vdd shield carry the supply ripple just as
+# vbiasp and vcasp do, so the outputs must face quiet vss instead.
+set vss_track [expr {$cover_y + 1.01}]
+set src_track0 [expr {$cover_y + 1.9}]
 
 # Round to the internal grid (5 nm)
 proc grid {value} {
@@ -192,13 +199,15 @@ snap internal
 # Draw the n-well over the array and the logic's pfets, leaving the notch
 puts "drawing n-well and tie rings"
 rect nwell [expr {$left_edge - 0.18}] [expr {$bottom_edge - 0.18}] [expr {$right_edge + 0.18}] [expr {$notch_y + 0.18}]
-rect nwell [expr {$left_edge - 0.18}] [expr {$bottom_edge - 0.18}] [expr {$notch_x + 0.18}] [expr {$top_edge + 0.18}]
+rect nwell [expr {$left_edge - 0.18}] [expr {$bottom_edge - 0.18}] [expr {$notch_x + 0.18}] [expr {$cover_y + 0.18}]
+rect nwell [expr {$notch_x - 0.5}] $notch_top [expr {$right_edge + 0.18}] [expr {$cover_y + 0.18}]
 
-# Draw the vdd ring around the well, and the strips under rows 2 and 3
+# Draw the vdd ring around the well, the cover strip over the notch, and the
+# strips under rows 2 and 3
 tap n $left_edge $bottom_edge $right_edge [expr {$row1_y - 0.5}]
-tap n $left_edge $bottom_edge [expr {$left_edge + 0.5}] $top_edge
-tap n $left_edge [expr {$top_edge - 0.5}] $notch_x $top_edge
-tap n [expr {$notch_x - 0.5}] [expr {$notch_y - 0.5}] $notch_x $top_edge
+tap n $left_edge $bottom_edge [expr {$left_edge + 0.5}] $cover_y
+tap n $left_edge [expr {$cover_y - 0.5}] $right_edge $cover_y
+tap n [expr {$notch_x - 0.5}] [expr {$notch_y - 0.5}] $notch_x $cover_y
 tap n [expr {$notch_x - 0.5}] [expr {$notch_y - 0.5}] $right_edge $notch_y
 tap n [expr {$right_edge - 0.5}] $bottom_edge $right_edge $notch_y
 tap n $left_edge [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
@@ -212,15 +221,14 @@ proc fingers {name} {
     return [expr {$name eq "r" ? 1 : 2}]
 }
 
-# Place the tracks, nb0 to nb7, nrb and ncopy over row 2, src0 to src7 and
-# vbiasp over row 3
+# Place the tracks, nb0 to nb7, nrb and ncopy over row 2, src0 to src7
+# above the cover strip
 foreach name {0 1 2 3 4 5 6 7 r copy} t {0 1 2 3 4 5 6 7 8 9} {
     set nb_track($name) [expr {$nb_track0 + $t * $track_pitch}]
 }
-foreach name {0 1 2 3 4 5 6 7 r} t {0 1 2 3 4 5 6 7 8} {
+foreach name {0 1 2 3 4 5 6 7} t {0 1 2 3 4 5 6 7} {
     set src_track($name) [expr {$src_track0 + $t * $track_pitch}]
 }
-set vbiasp_track $src_track(r)
 
 proc nb_net {name} {
     return [expr {$name eq "r" ? "nrb" : ($name eq "copy" ? "ncopy" : "nb$name")}]
@@ -260,7 +268,8 @@ foreach row {1 2} order [list $row1_order $row2_order] {
 
     # Draw the vbiasp gate strap
     set strap_y($row) [expr {$y + $strap_rise}]
-    rect m1 [expr {$first_x + 0.45}] [expr {$strap_y($row) - 0.21}] [expr {$copy_x + 3.5}] [expr {$strap_y($row) + 0.21}]
+    set bottom_strap_end($row) [expr {$copy_x + 3.5}]
+    rect m1 [expr {$first_x + 0.45}] [expr {$strap_y($row) - 0.21}] $bottom_strap_end($row) [expr {$strap_y($row) + 0.21}]
 }
 
 # Route each bottom drain to its track over row 2. Row 1 jogs onto its left
@@ -329,12 +338,25 @@ foreach name [concat $row1_order $row2_order] half [concat [lrepeat 9 a] [lrepea
     via2 [nb_net $name] $source $nb_track($name)
     lappend nb_x($name) $source
 
-    # Take the drain up to its output track, or to vbiasp for the replica
-    set dy [expr {$y + 1.0}]
-    via1 [src_net $name] $drain $dy
-    vline [src_net $name] $drain $dy $src_track($name)
-    via2 [src_net $name] $drain $src_track($name)
-    lappend src_x($name) $drain
+    # Take the drain up to its output track, jumping over the vcasp strap
+    # on metal3 above a vdd shield on metal2. The replica's drain goes down
+    # to row 2's strap instead, so that vbiasp runs nowhere near the outputs.
+    if {$name eq "r"} {
+        set dy [expr {$y + 1.0}]
+        via1 vbiasp $drain $dy
+        vline vbiasp $drain $dy $strap_y(2)
+        via1 vbiasp $drain $strap_y(2)
+    } else {
+        set dy [expr {$y + $cascode_w - 0.2}]
+        set jump_y [expr {$cover_y + 0.35}]
+        via1 [src_net $name] $drain $dy
+        via2 [src_net $name] $drain $dy
+        rect m3 [expr {$drain - 0.2}] $dy [expr {$drain + 0.2}] $jump_y
+        via2 [src_net $name] $drain $jump_y
+        vline [src_net $name] $drain $jump_y $src_track($name)
+        via2 [src_net $name] $drain $src_track($name)
+        lappend src_x($name) $drain
+    }
 
     set last_cascode $x
     set last_fingers $nf
@@ -345,10 +367,16 @@ set cascode_end [expr {$x + [diffusion_width $cascode_l 1] + 0.18}]
 
 # Draw the vcasp gate strap
 set vcasp_y [expr {$y + $cascode_w + 0.68}]
-set strap_end [expr {[column $last_cascode $cascode_l $last_fingers] - 0.12}]
-rect m1 [expr {$first_cascode + 0.45}] [expr {$vcasp_y - 0.21}] $strap_end [expr {$vcasp_y + 0.21}]
-set strap_via_x [expr {$strap_end - 0.3}]
+set strap_via_x [expr {[column $last_cascode $cascode_l $last_fingers] + 0.12}]
+rect m1 [expr {$first_cascode + 0.45}] [expr {$vcasp_y - 0.21}] [expr {$strap_via_x + 0.18}] [expr {$vcasp_y + 0.21}]
 via1 vcasp $strap_via_x $vcasp_y
+
+# Cover the strap with the vdd shield, tied to the cover strip
+set shield_y [expr {$cover_y - 0.25}]
+m2 vdd $left_edge [expr {$vcasp_y - 0.48}] [expr {$strap_via_x - 0.35}] [expr {$shield_y + 0.21}]
+for {set tie_x [expr {$left_edge + 0.25}]} {$tie_x < $strap_via_x - 1.0} {set tie_x [expr {$tie_x + 8.0}]} {
+    via1 vdd $tie_x $shield_y
+}
 
 # Draw the gate device beyond the right dummy, level with the cascode
 # gates, and tie its drain to its gate
@@ -367,14 +395,15 @@ vline ncopy $gate_source $gy $nb_track(copy)
 via2 ncopy $gate_source $nb_track(copy)
 lappend nb_x(copy) $gate_source
 
-# Join both bottom straps to the vbiasp track, between the gate device and
-# the clamps
+# Join both bottom straps between the gate device and the clamps, and take
+# row 2's strap to the right edge over the dummy
 set vbiasp_x 47.4
 via1 vbiasp $vbiasp_x $strap_y(1)
 via1 vbiasp $vbiasp_x $strap_y(2)
-vline vbiasp $vbiasp_x $strap_y(1) $vbiasp_track
-via2 vbiasp $vbiasp_x $vbiasp_track
-lappend src_x(r) $vbiasp_x
+vline vbiasp $vbiasp_x $strap_y(1) $strap_y(2)
+set vbiasp_port_x [expr {$bottom_strap_end(2) - 0.3}]
+via1 vbiasp $vbiasp_port_x $strap_y(2)
+hline vbiasp $strap_y(2) $vbiasp_port_x [expr {$right_edge - 0.18}]
 
 # Draw the enable logic: the clamps and the inverters' pfets in one row in
 # the well, the inverters' nfets in the notch above each pfet
@@ -383,7 +412,7 @@ set logic_y [expr {$row3_y - 0.2}]
 set nfet_y [expr {$notch_y + 1.6}]
 set enbuf_y [expr {$logic_y + 2.3}]
 set enb_y [expr {$logic_y + 3.0}]
-set en_y 48.5
+set en_y 47.7
 set logic_tap_y [expr {$row3_y - 1.1}]
 set ptap_y [expr {$notch_y + 0.6}]
 tap p [expr {$notch_x + 0.7}] $ptap_y $right_edge [expr {$ptap_y + 0.5}]
@@ -423,11 +452,11 @@ foreach name {xclampvbiasp xclampvcasp} x {48.5 51.5} net {vbiasp vcasp} {
     rect m1 [expr {$gate - 0.15}] [expr {$gate_via_y - 0.3}] [expr {$gate + 0.15}] [expr {$enbuf_y + 0.15}]
     via1 $net $line_x $stub_y
     if {$net eq "vbiasp"} {
-        vline $net $line_x $stub_y $vbiasp_track
-        via2 $net $line_x $vbiasp_track
-        lappend src_x(r) $line_x
+        vline $net $line_x $stub_y $strap_y(2)
+        via1 $net $line_x $strap_y(2)
     } else {
         vline $net $line_x $stub_y $vcasp_y
+        set vcasp_x $line_x
     }
 }
 
@@ -460,8 +489,22 @@ foreach name {enbuf en} x {57.0 60.5} in {enb en} out {enbuf enb} {
 rect m1 [expr {[lindex $clamp_gates 0] - 0.15}] [expr {$enbuf_y - 0.15}] [expr {$enbuf_end + 0.18}] [expr {$enbuf_y + 0.15}]
 rect m1 [expr {$enb_start - 0.18}] [expr {$enb_y - 0.15}] [expr {$enb_end + 0.18}] [expr {$enb_y + 0.15}]
 
-# Take vcasp to the right edge
+# Draw the vss strip above the well and its metal3 shield
+tap p $left_edge [expr {$vss_track - 0.25}] $right_edge [expr {$vss_track + 0.25}]
+rect m3 $left_edge [expr {$vss_track - 0.15}] $right_edge [expr {$vss_track + 0.15}]
+foreach tie_x [list [expr {$left_edge + 0.25}] [expr {$strap_via_x + 1.0}] [expr {$right_edge - 0.5}]] {
+    via1 vss $tie_x $vss_track
+    via2 vss $tie_x $vss_track
+}
+
+# Take vcasp to the right edge under a vdd plate on metal3, tied down to
+# the cover strip
 hline vcasp $vcasp_y $strap_via_x [expr {$right_edge - 0.18}]
+rect m3 [expr {$strap_via_x - 0.38}] [expr {$vcasp_y - 0.33}] $right_edge [expr {$shield_y + 0.35}]
+for {set tie_x [expr {$strap_via_x + 1.0}]} {$tie_x < $right_edge - 0.5} {set tie_x [expr {$tie_x + 4.0}]} {
+    via1 vdd $tie_x $shield_y
+    via2 vdd $tie_x $shield_y
+}
 
 # Draw every track between its end vias
 puts "drawing tracks"
@@ -469,7 +512,7 @@ foreach name {0 1 2 3 4 5 6 7 r copy} {
     set xs [lsort -real $nb_x($name)]
     track $nb_track($name) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
 }
-foreach name {0 1 2 3 4 5 6 7 r} {
+foreach name {0 1 2 3 4 5 6 7} {
     set xs [lsort -real $src_x($name)]
     track $src_track($name) [expr {[lindex $xs 0] - 0.2}] $right_edge
 }
@@ -480,7 +523,7 @@ puts "labelling ports"
 pin vdd m1 $left_edge $bottom_edge [expr {$left_edge + 0.5}] [expr {$row1_y - 0.5}] 1
 pin vss m1 [expr {$right_edge - 0.5}] $ptap_y $right_edge [expr {$ptap_y + 0.5}] 2
 pin en m2 [expr {$right_edge - 0.4}] [expr {$en_y - 0.21}] $right_edge [expr {$en_y + 0.21}] 3
-pin vbiasp m3 [expr {$right_edge - 0.4}] [expr {$vbiasp_track - 0.2}] $right_edge [expr {$vbiasp_track + 0.2}] 4
+pin vbiasp m2 [expr {$right_edge - 0.4}] [expr {$strap_y(2) - 0.21}] $right_edge [expr {$strap_y(2) + 0.21}] 4
 pin vcasp m2 [expr {$right_edge - 0.4}] [expr {$vcasp_y - 0.21}] $right_edge [expr {$vcasp_y + 0.21}] 5
 for {set d 0} {$d < 8} {incr d} {
     pin src$d m3 [expr {$right_edge - 0.4}] [expr {$src_track($d) - 0.2}] $right_edge [expr {$src_track($d) + 0.2}] [expr {$d + 6}]
