@@ -5,7 +5,7 @@ The source array, gaibias_source, holds the eight PMOS cascode current sources, 
 
 .. image:: source_layout.png
 
-The image is made by ``layout/render.py`` from that GDS. The two tall rows at the bottom are the source bottoms, the short row above them holds the cascodes, and the enable logic is at the top right.
+The image is made by ``layout/render.py`` from that GDS. The two tall rows at the bottom are the source bottoms, the short row above them holds the cascodes, the enable logic is at the right of the cascodes, and the output tracks run along the top.
 
 Placement
 ---------
@@ -22,9 +22,20 @@ row                          units from left to right
 
 Each source has one bottom unit in each bottom row, mirrored about the middle of the row, and the replica's two fingers stand in the middle of both rows, so all nine share one centroid. The cascode row repeats both orders side by side. The triode copy (24 um in the schematic) is split into two 12 um fingers, one at the end of each bottom row and aligned to the row's gate strap, and signoff's LVS adds their widths. Every dummy is one finger with its gate, source and drain on vdd, and LVS drops it.
 
-A metal1 strap over each bottom row joins the vbiasp gates of the bottoms, the replica and the copy, and a metal2 line between the gate device and the clamps joins both straps to the vbiasp track. The vcasp strap runs over the cascode gates and continues in metal2 over the right dummy to the gate device and the right edge. The bottom drains and the cascode sources meet on metal3 tracks over row 2 (nb0 to nb7, nrb and ncopy). The cascode drains leave on metal3 tracks over row 3, one for each source, and the replica cascode's drain closes vbiasp on a track of its own. The script checks every metal2 shape against the others and stops without writing the GDS if two nets come closer than the spacing rule.
+Routing
+-------
 
-An n-well covers the array and the logic's pfets, with a vdd tie ring around it and a tie strip under each row. The ring leaves a notch at the top right, where the two nfets of the enable inverters sit on the substrate with their own vss tie strip.
+vbiasp and vcasp follow vdd and carry the full supply ripple, while the outputs are held by their loads, so any capacitance between a gate net and an output injects the ripple straight into that output's current at high frequency. The routing therefore keeps both gate nets over the n-well and away from the output tracks.
+
+A metal1 strap over each bottom row joins the vbiasp gates of the bottoms, the replica and the copy. A metal2 line between the gate device and the clamps joins both straps, and the replica cascodes' drains and the vbiasp clamp drop onto row 2's strap. vbiasp leaves on metal2 over the right dummy, level with that strap, and it never rises above the cascode row.
+
+The vcasp strap runs over the top of the cascode gates and continues in metal2 over the right dummy, the gate device and the clamps to the right edge. A vdd plate on metal3 covers that metal2 run, and a vdd shield on metal2 covers the strap itself.
+
+The bottom drains and the cascode sources meet on metal3 tracks over row 2 (nb0 to nb7, nrb and ncopy). Each cascode drain takes a via at the top of its finger and jumps over the strap and its shield on metal3, then climbs on metal2 to its output track. The eight output tracks run on metal3 to the right edge above a vdd strip that covers the cascode row. They lie outside the n-well, behind a vss tie strip with its own metal3 shield. The well and every vdd shield carry the supply ripple just as the gate nets do, so the outputs must face vss.
+
+The script checks every metal2 shape against the others and stops without writing the GDS if two nets come closer than the spacing rule.
+
+An n-well covers the array and the logic's pfets, with a vdd tie ring around it and a tie strip under each row. The top of the ring is the strip over the cascode row. The ring leaves a notch at the right, where the two nfets of the enable inverters sit on the substrate with their own vss tie strip, and the well closes over the notch above them.
 
 Ports
 -----
@@ -34,21 +45,21 @@ port            metal  place
 ==============  =====  ==================================================
 vdd             met1   the n-well tie ring
 vss             met1   the substrate tie strip in the notch, right edge
-en              met2   right edge, above the logic
-vbiasp          met3   right edge, the track above the source tracks
+en              met2   right edge, in the notch above the logic
+vbiasp          met2   right edge, level with row 2's strap
 vcasp           met2   right edge, level with the vcasp strap
-src0 to src7    met3   right edge, one track each over the cascode row
+src0 to src7    met3   right edge, one track each above the vss strip
 ==============  =====  ==================================================
 
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_source.toml`` on the extracted netlist with wiring capacitance (918.9 fF in all).
+The figures come from ``signoff run signoff/gaibias_source.toml`` on 2026-12-26, on the extracted netlist with wiring capacitance (941.7 fF in all).
 
 ==========================================  ===========  ============================================
 check                                       limit        result
 ==========================================  ===========  ============================================
-size                                                     77.5 um by 52.46 um (4065.7 um2)
+size                                                     77.5 um by 59.99 um (4649.2 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
 LVS against the schematic                   match        26 devices and 13 ports match
 copy error, 0 V to vdd - 0.4 V, typical     1%           0.262%
@@ -57,6 +68,31 @@ copy error, fast_hot                        1%           0.234%
 ==========================================  ===========  ============================================
 
 The copy error is the largest deviation of a source's current from twice the replica's, with every source swept from 0 V to 0.4 V below the supply. ``benches/source_copy.sp`` draws 5 uA out of vbiasp and 2.5 uA out of vcasp, the core's two feeds, each from a current sink with 50 MOhm to ground, and holds en high through 1 kOhm. Before the sweep the bench checks that every source carries 5 to 20 uA at 0.6 V, and it prints no figure otherwise. The error is largest at the top of the sweep, where the sources lose headroom (about 0.26% low at typical), and it is about 0.11% high at 0 V.
+
+Gate net coupling
+-----------------
+
+The capacitances below are read from ``build/extracted/gaibias_source.spice``, written by ``signoff extract signoff/gaibias_source.toml gaibias_source`` on 2026-12-26. Capacitance from vbiasp or vcasp to vdd, the n-well, nb0 to nb7, nrb or ncopy does no harm, because those nets follow vdd as well. Capacitance from vbiasp or vcasp to vss takes ripple out of the replica's current.
+
+=========================  ================  ================
+coupling                   vbiasp            vcasp
+=========================  ================  ================
+to each of src0 to src7    0.009 fF at most  1.43 to 1.46 fF
+to en                      0.009 fF          0.34 fF
+to vss                     1.77 fF           2.23 fF
+=========================  ================  ================
+
+Note that about 1.28 fF of each output's coupling to vcasp belongs to the cascodes themselves. Every drain contact column stands 0.06 um from the gates on both sides (about 0.32 fF per 9 um finger edge, four edges per source), and no routing can remove it. The rest, about 0.17 fF, comes from the vias and jumpers at the tops of the drains. The vss strip adds about 0.5 fF to vcasp's capacitance to vss. It is kept because it shields src0 from the vdd plate, which matters more to the outputs' supply rejection.
+
+The outputs' supply rejection on the whole circuit comes from ``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2`` on 2026-12-26, with the core and the source array extracted. No row reads these figures. The ranges cover src0 to src7, in %/V.
+
+==========  ================  ================  ================
+corner      src_psr_1mhz      src_psr_10mhz     src_psr_peak
+==========  ================  ================  ================
+typical     3.88 to 3.91      16.03 to 16.27    112.0 to 116.0
+slow_cold   6.68 to 6.73      24.92 to 25.27    168.9 to 175.2
+fast_hot    2.31 to 2.33      10.37 to 10.52    71.0 to 73.4
+==========  ================  ================  ================
 
 Rebuilding
 ----------

@@ -77,7 +77,7 @@ The core alone, with the res_high_po filter between vbias and the output gates' 
 
 ![core layout](doc/core_layout.png)
 
-The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 52.46 um (4065.7 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`).
+The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 59.99 um (4649.2 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`).
 
 ![source array layout](doc/source_layout.png)
 
