@@ -7,7 +7,27 @@ import subprocess
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# The kit's typical corner, included file by file because its .lib call
+# costs several seconds a run
+MODELS = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+            "mismatch_factor=1")
 CASES = ROOT / "tests" / "cases"
 NETLISTS = ("$ROOT/netlist/gaibias.spice", "$ROOT/netlist/gaibias_core.spice",
             "$ROOT/netlist/gaibias_source.spice")
@@ -24,7 +44,9 @@ def simulate(bench, stand_in, params=None, vdd=1.8, temp=27):
     title, body = deck.split("\n", 1)
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")
-    header = f"{title}\n.lib {LIBRARY} tt\n.temp {temp}\n.param vdd={vdd}\n"
+    models = "".join(f".param {switch}\n" for switch in SWITCHES)
+    models += "".join(f".include {COMBINED / name}\n" for name in MODELS)
+    header = f"{title}\n{models}.temp {temp}\n.param vdd={vdd}\n"
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "run.sp"
         path.write_text(header + body)
