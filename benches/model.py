@@ -225,6 +225,7 @@ def main():
         "model_common_sigma_pct": model.common_sigma_pct(terms),
         "model_source_untrimmed_sigma_pct": model.untrimmed_sigma_pct(source_terms),
         "model_source_common_sigma_pct": model.source_common_sigma_pct(source_terms),
+        "model_source_match_sigma_pct": model.source_match_sigma_pct(params),
         "noise_white_pa": noise["fit"]["white"] ** 0.5 * 1e12,
         "noise_corner_hz": noise["fit"]["flicker"] / noise["fit"]["white"],
         "noise_filtered_pa": noise["fit"]["filtered"] ** 0.5 * 1e12,

@@ -279,6 +279,12 @@ def output_match_sigma_pct(params):
     return single * math.sqrt(1 - 1 / OUTPUTS) * 100
 
 
+def source_match_sigma_pct(params):
+    """Sigma of one source against the mean of the eight, in percent."""
+    single = params["source"]["gm_id"] * threshold_sigma(AVT_PFET, SOURCE_BOTTOM_AREA)
+    return single * math.sqrt(1 - 1 / OUTPUTS) * 100
+
+
 # noise
 
 def fit_terms(frequencies, densities, pole):

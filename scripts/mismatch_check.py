@@ -10,30 +10,44 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "mismatch"
-FIGURE = re.compile(r"^iout_ua = ([-+0-9.eE]+)\s*$")
 
 
-def sample_currents():
-    """Eight output currents of each op sample."""
+def sample_currents(figure="iout_ua"):
+    """Eight output (or source) currents of each op sample."""
+    pattern = re.compile(rf"^{figure} = ([-+0-9.eE]+)\s*$")
     folders = sorted((RUNS / "op" / "spec" / "op").glob("typical_sample_*"))
     samples = []
     for folder in folders:
         log = (folder / "run.log").read_text()
-        currents = [float(match.group(1)) for match in map(FIGURE.match, log.splitlines()) if match]
+        currents = [float(match.group(1)) for match in map(pattern.match, log.splitlines()) if match]
         if len(currents) != 8:
-            raise SystemExit(f"{folder.name}: {len(currents)} output currents, not 8")
+            raise SystemExit(f"{folder.name}: {len(currents)} figures {figure}, not 8")
         samples.append(currents)
     if len(samples) != 30:
         raise SystemExit(f"{len(samples)} op samples, not 30")
     return samples
 
 
-def match_sigmas():
+def spread_sigmas(samples):
+    """Untrimmed, common and own sigma of one current, in percent of the mean."""
+    every = [current for sample in samples for current in sample]
+    grand = statistics.mean(every)
+    means = [statistics.mean(sample) for sample in samples]
+    spreads = [(current - mean) / mean * 100 for sample, mean in zip(samples, means)
+               for current in sample]
+    return {
+        "untrimmed": statistics.stdev(every) / grand * 100,
+        "common": statistics.stdev(means) / grand * 100,
+        "own": statistics.pstdev(spreads) * (8 / 7) ** 0.5,
+    }
+
+
+def match_sigmas(name="mismatch"):
     path = RUNS / "match" / "spec" / "values.csv"
     with path.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] == "mismatch"]
+        rows = [row for row in csv.DictReader(handle) if row["row"] == name]
     if len(rows) != 2:
-        raise SystemExit(f"{path}: {len(rows)} mismatch rows, not 2")
+        raise SystemExit(f"{path}: {len(rows)} {name} rows, not 2")
     sigmas = {}
     for row in rows:
         code = re.search(r"code=(\d+)", row["where"])
@@ -44,18 +58,18 @@ def match_sigmas():
 
 
 def main():
-    samples = sample_currents()
-    every = [current for sample in samples for current in sample]
-    grand = statistics.mean(every)
-    means = [statistics.mean(sample) for sample in samples]
-    spreads = [(current - mean) / mean * 100 for sample, mean in zip(samples, means)
-               for current in sample]
-    measured = {
-        "untrimmed": statistics.stdev(every) / grand * 100,
-        "common": statistics.stdev(means) / grand * 100,
-        "output": statistics.pstdev(spreads) * (8 / 7) ** 0.5,
-    }
+    sinks = sample_currents("iout_ua")
+    sources = sample_currents("isrc_ua")
+    measured = spread_sigmas(sinks)
+    measured_sources = spread_sigmas(sources)
+    # the sources' own shared error: the mean of the eight sources over the
+    # mean of the eight sinks of the same sample, which the feed and the
+    # PMOS replica set
+    ratios = [statistics.mean(source) / statistics.mean(sink)
+              for source, sink in zip(sources, sinks)]
+    measured_sources["feed"] = statistics.stdev(ratios) / statistics.mean(ratios) * 100
     matched = match_sigmas()
+    matched_sources = match_sigmas("source_mismatch")
     record = json.loads((RUNS / "model" / "spec" / "model" / "typical" / "model.json").read_text())
     figures = record["figures"]
     output_model = figures["sigma_output_pct"]
@@ -65,12 +79,25 @@ def main():
          measured["untrimmed"], "op, 30 samples, 8 outputs each"),
         ("mean of the eight outputs, code 8", figures["model_common_sigma_pct"],
          measured["common"], "op, 30 samples"),
-        ("one output's own bottom, code 8", output_model, measured["output"],
+        ("one output's own bottom, code 8", output_model, measured["own"],
          "op, 30 samples, from each sample's mean"),
         ("out0 against the mean of eight, code 0", figures["model_match_sigma_pct"],
          matched[0], "match row, 40 samples"),
         ("out0 against the mean of eight, code 15", figures["model_match_sigma_pct"],
          matched[15], "match row, 40 samples"),
+        ("one source, untrimmed, code 8", figures["model_source_untrimmed_sigma_pct"],
+         measured_sources["untrimmed"], "op, 30 samples, 8 sources each"),
+        ("mean of the eight sources, code 8", figures["model_source_common_sigma_pct"],
+         measured_sources["common"], "op, 30 samples"),
+        ("sources' mean over sinks' mean, code 8",
+         (figures["sigma_feed_pct"] ** 2 + figures["sigma_source_replica_pct"] ** 2) ** 0.5,
+         measured_sources["feed"], "op, 30 samples"),
+        ("one source's own bottom, code 8", figures["sigma_source_pct"], measured_sources["own"],
+         "op, 30 samples, from each sample's mean"),
+        ("src0 against the mean of eight, code 0", figures["model_source_match_sigma_pct"],
+         matched_sources[0], "source match row, 40 samples"),
+        ("src0 against the mean of eight, code 15", figures["model_source_match_sigma_pct"],
+         matched_sources[15], "source match row, 40 samples"),
     ]
     terms = [(name[len("sigma_"):-len("_pct")].replace("_", " "), value)
              for name, value in figures.items() if name.startswith("sigma_")]

@@ -161,6 +161,7 @@ def test_source_mismatch_adds_the_feed_and_the_source_replica():
         model.common_sigma_pct(sinks) ** 2 + feed ** 2 + replica ** 2)
     assert model.untrimmed_sigma_pct(terms) ** 2 == pytest.approx(
         model.source_common_sigma_pct(terms) ** 2 + source ** 2)
+    assert model.source_match_sigma_pct(params) == pytest.approx(source * math.sqrt(7 / 8))
 
 
 def test_noise_fit_recovers_white_and_flicker():
