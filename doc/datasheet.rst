@@ -1,9 +1,9 @@
 gaibias datasheet
 =================
 
-gaibias sinks a bias current of 10 uA into each of eight outputs. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down.
+gaibias sinks a bias current of 10 uA into each of eight outputs and sources 10 uA from each of eight more. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. Two more cascoded sinks of the core, the feed at half an output's current and the gate-branch sink at a quarter, bias a wide-swing PMOS cascode generator, whose eight PMOS sources copy the sinks' current at the same trim code. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down, sources included.
 
-Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, in which the core (cascode generator, supply filter and output array) is its extracted layout with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
+Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``5dad265``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on the same revision, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
 
 Ports
 -----
@@ -16,6 +16,7 @@ vss            ground                          substrate and NMOS bodies
 en             static CMOS input               high: working; low: power-down, every output off
 trim0..trim3   static CMOS input               trim code, active high, trim3 the most significant bit
 out0..out7     analog output, current sink     10 uA each after trim, into a peripheral's mirror input
+src0..src7     analog output, current source   10 uA each at the sinks' trim code, into a peripheral's mirror input
 =============  ==============================  ===============================================================
 
 Operating conditions
@@ -27,14 +28,16 @@ Condition         Range           Note
 Supply vdd        1.62 to 1.98 V
 Temperature       -40 to 125 C
 Output voltage    0.4 to 1.5 V    each output at its own voltage
+Source voltage    0 to vdd - 0.4  each source at its own voltage
 Output load       diode load      the benches use a pfet_01v8 diode, 20 um by 0.5 um, to 1.8 V
+Source load       diode load      the benches use an nfet_01v8 diode, 2 um by 2 um, to 0 V
 Trim pins, en     static          driven to vdd or vss, here through 1 kOhm
 ================  ==============  ====================================================
 
 Normal operation
 ----------------
 
-Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 11.5 to 15.5 us of the start of a 10 us supply ramp, and within 16.3 us from any of the low states below, with no overshoot above 0.0003% (signoff run).
+Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 11.8 to 15.6 us of the start of a 10 us supply ramp, and within 16.5 us from any of the low states below, with no overshoot above 0.0003% (signoff run). The sources follow within 0.7 us of the sinks.
 
 Choose the trim code for each part at 27 C and 1.8 V, as the code whose mean output current lies nearest 10 uA. The output current at code c is about (24 + c) / 32 of the code 8 current, so each step is 2.6 to 4.2% and the range covers 0.75 to 1.22 of the code 8 current at every process corner. Code 8 is the nominal code at the typical corner.
 
@@ -77,42 +80,46 @@ The table gives the worst t90 of every output over each group of cases, in us (s
 ==================================================  =======  =========  ========  ==================
 Cases                                               typical  slow_cold  fast_hot  fast_hot at 1.62 V
 ==================================================  =======  =========  ========  ==================
-plain ramp                                          13.50    15.47      11.51     12.88
-held zero state and starved-cascode state           15.65    16.30      14.93     15.46
-vbp or vbpc held at either rail                     15.62    15.96      14.87     15.36
-vbn or vbnc held at either rail                     14.01    15.22      13.48     14.12
-vbias, vcas or vbias_filtered held at either rail   14.62    16.13      14.01     14.01
+plain ramp                                          13.77    15.63      11.80     13.16
+held zero state and starved-cascode state           15.92    16.48      15.22     15.75
+vbp or vbpc held at either rail                     15.89    16.10      15.16     15.64
+vbn or vbnc held at either rail                     14.22    15.39      13.70     14.36
+vbias, vcas or vbias_filtered held at either rail   14.92    16.33      14.33     14.32
+sources, worst of every case                        16.13    17.12      15.34     15.87
 release share                                       0.410    0.429      0.389     0.388
 overshoot (%)                                       0.0003   0          0.0001    0.0001
 ==================================================  =======  =========  ========  ==================
 
-The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 at the three corners is 16.30 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current, and every other case settles within 0.0003%.
+The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.48 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well, and reach 90% at most 0.7 us after the sinks, 17.12 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0085% for the sources), and every other case settles within 0.0005%.
 
-At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reaches 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit.
+At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings, revision ``accb2d5``, before the source array). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reached 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit. The crossings have not been run with the source array.
 
 Power-down
 ----------
 
-Pull en low to power the generator down. Clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss within 1 us, and the start-up's injectors are held off. Raising en is a start-up from the zero-current state, through the same start-up. A trim code written while en is low takes effect at wake-up.
+Pull en low to power the generator down. Clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss within 1 us, and the start-up's injectors are held off. In the source array two more clamps pull vbiasp and vcasp to vdd, from their own two inverters after en. Raising en is a start-up from the zero-current state, through the same start-up. A trim code written while en is low takes effect at wake-up.
 
 =====================================================  ========  ========  ========  =====  ===========
 Parameter                                              Min       Typ       Max       Unit   Run
 =====================================================  ========  ========  ========  =====  ===========
-Supply current, en low                                 0.36      0.53      55.2      nA     signoff run
+Supply current, en low                                 0.86      1.13      56.6      nA     signoff run
 Each output's current, en low                          0.07      0.09      0.38      nA     signoff run
-Wake-up, en rising to 90% of every output              4.90      5.65      6.83      us     signoff run
+Each source's current, en low                          0.06      0.08      0.13      nA     signoff run
+Wake-up, en rising to 90% of every output              5.19      5.93      7.04      us     signoff run
+Wake-up, en rising to 90% of every source              5.32      6.18      7.71      us     signoff run
 Peak output after wake-up, over its final current                          100.0     %      signoff run
+Peak source after wake-up, over its final current                          100.001   %      signoff run
 Current change over an en cycle                                  0.0004    0.0004    %      signoff run
-Peak output, en edges of 200 us                                            100.0     %      signoff run
+Peak output, en edges of 200 us                                            100.001   %      signoff run
 Current change after the 200 us en edges                         0.0003    0.0003    %      signoff run
 Clamp leakage with en high, share of the current       0.00005   0.00005   0.00071   %      signoff run
 =====================================================  ========  ========  ========  =====  ===========
 
-The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 4.9 to 6.8 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.45 us, and the crossings reach 6.99 us at ss, 125 C and 1.62 V (make crossings).
+The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 5.2 to 7.0 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.73 us, and before the source array the crossings reached 6.99 us at ss, 125 C and 1.62 V (make crossings).
 
 The powerdown_slow bench lowers en over 200 us, holds it low for 50 us and raises it over 200 us. The reference's pfet clamps take a second inverter after its enable inverter, so the whole power-down switches at one threshold and the start-up never works against clamped nodes. No output rises more than 0.001% above its operating-point current on the slow edges, and every output is back within 0.0003% of it 60 us after the rising edge at the three corners.
 
-At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reaches 151 nA (``doc/crossings.rst``).
+At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reached 151 nA before the source array (``doc/crossings.rst``).
 
 Electrical characteristics
 --------------------------

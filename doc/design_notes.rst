@@ -118,8 +118,23 @@ Source bottoms at their knee
 Feed wire and the sources' supply rejection
    The sources' gate node vbiasp is the feed's drain, and every femtofarad from vbiasp to vss takes supply ripple straight out of the replica's current, because vbiasp must follow vdd. With the top's first estimate of 30 fF on vbiasp the sources moved by 4.5 %/V at 1 MHz at typical and 7.5 %/V at slow_cold, against 1.3 and 1.9 %/V for the sinks (psr bench with the sources printed, schematic). With 1 fF they moved by 1.8 and 3.9 %/V. The source array is to sit beside the core's feed pins, so the top now estimates 5 fF (about 50 um of metal) for each feed net.
 
+Feed tracks beside out7
+   The drawn core first took the feed's and the gate branch's cascode drains out on metal3 tracks beside the output and vbias tracks. Both nets are gates of the source array and follow vdd, and the feed track coupled 3.0 fF into out7, so the first whole-circuit run with the sources missed psr_peak with 25.6 %/V on out7 at slow_cold against 5 %/V. Each feed drain now leaves on a metal2 stub about 1.7 um long straight up to the top edge, which crosses only the vcas strap and the top tie strip. The feed couples 0.022 fF into out7 (``doc/core_layout.rst``), and psr_peak is 2.71 %/V at slow_cold (``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``).
+
+Sources' supply rejection at high frequency
+   A source's output current follows vdd above a few megahertz, whatever its bias. The cascode's drain sits in the n-well on vdd, and its gate is vcasp, which follows vdd too, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node, which the load holds. At 100 MHz the sources move by 74 to 176 %/V at the three corners (``make test``'s signoff run), a current of about 12 uA/V at slow_cold, which is what about 20 fF between the output node and vdd carry at 100 MHz. The source array's routing keeps vbiasp and vcasp off the output tracks (``doc/source_layout.rst``), so that the wiring adds little to this, but the devices' own capacitance stays. No row judges the sources' supply rejection.
+
+Source compliance in the outputs' sweep
+   The compliance bench first swept the sources after the outputs, in a second sweep with its own operating points, and took 192 s at slow_cold in a whole sign-off run, against the 2 minutes that a bench may take. The sources are now swept in the outputs' sweep, by a behavioural source that takes each source from 0 V to 0.4 V below vdd as the outputs go from 0.4 to 1.5 V, and the bench takes 77 s at slow_cold on its own (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``).
+
 Benches
 -------
+
+Trim code by bisection
+   The trim, compliance, low-supply, output-resistance, stability and supply benches search the code whose current lies nearest 10 uA. They first stepped through the codes one operating point at a time. The output current rises with the code at every corner (trim_code_direction), so the search is now a bisection over the 16 codes, four operating points and a last comparison of the two neighbours, and it chooses the same codes (14, 8 and 2) in about half the time.
+
+Bench tests read the whole kit library
+   Each known-answer test of a bench ran ngspice on a deck that read the kit's combined library through a ``.lib`` call at its typical section, which cost several seconds a run, and the bench tests took 995 s on one core. The tests now include the typical section's files one by one (``tests/benchsim.py``), and the 148 tests take 149 s (``make benches-test``, 2026-12-26).
 
 Control-language comparisons
    In an ngspice control block ``<`` and ``>`` redirect input and output. The benches use ``lt`` and ``gt``.

@@ -178,14 +178,14 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - With pfet_01v8 cascodes the source generator's vcasp sits near 0.15 V at slow_cold, and the core's sink for the gate branch falls into triode.
      - high
      - pfet_01v8_lvt cascodes and gate device over pfet_01v8 bottoms, with the feed's and gate sink's margins printed at slow_cold and 1.62 V.
-     - op and the source rows at slow_cold
-     - not built yet: the PMOS source array is later work
+     - the source rows at slow_cold; the margins bench prints the feed's, the gate-branch sink's and every source device's margin at the three corners (``make margins``)
+     - least source bottom 123 mV beyond saturation at slow_cold and code 15 (111 mV at code 0); feed cascode 120 mV, gate-branch sink cascode 445 mV, source gate device 651 mV there (``doc/margins.rst``). The gate device is 0.55 um wide, not 0.7 um, which left the bottoms 91 mV (see S2)
    * - T4
      - A quarter-W feed and a quarter-size PMOS replica put about 1.5% of untrimmed error, common to all eight sources, where the match row cannot see it.
      - high
      - Feed and replica from output-sized units in series, about 0.35% each; the trimmed-current rows under mismatch include the sources.
-     - trimmed source current under mismatch, 30 samples at slow_cold and fast_hot
-     - not built yet: the PMOS source array is later work
+     - source_trimmed_mismatch, 30 samples at slow_cold and fast_hot
+     - Units in series did not ratio in this kit (S1). The feed is two output fingers at half an output's current and the PMOS replica two source fingers, 60 and 108 um2, so the model gives 0.70% and 0.77% sigma for them. The trimmed sources under mismatch span 9.649 to 10.435 uA (fast_hot sample 17 highest) against 9.720 to 10.266 uA for the sinks
    * - T5
      - Release at a third of the working current with a pull-up gated by vbn leaves a sense-to-pull-up ratio of 4.6 at ff, 125 C and 1.62 V, under the fivefold rule, and the wake-up releases vbpc from vdd, the starved-cascode state.
      - medium
@@ -202,8 +202,8 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - With the sources drawing their current from vdd, a quiescent bench that loads them reads about 146 uA against the 60 uA row.
      - medium
      - The quiescent bench subtracts each source's current, read through its 0 V source, with a known-answer test.
-     - quiescent_current at typical, code 15
-     - not built yet: the PMOS source array is later work; the quiescent current without sources is 43.9 uA
+     - quiescent_current at typical, code 15; known-answer tests of the subtraction with two unequal sources in both orders and with one missing
+     - 53.05 uA with the source generator working (43.9 uA before the sources, and 54 uA the project's own ceiling)
 
 Fourth review
 -------------
@@ -326,3 +326,50 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
      - The model adds a filtered term with its own pole, fitted with the white and 1/f terms.
      - the model bench's noise_fit_error_db and circuit_noise_rms_na
      - within 0.25 dB; 5.70 nA rms from 1 kHz to 1 MHz against 5.72 nA from the spectrum at typical
+
+Source array
+------------
+
+Building the PMOS source array (plan, section "PMOS source array") found the faults below. The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``, core and source array extracted, every other block schematic) unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - S1
+     - The plan's feed and PMOS replica of four output-sized units in series left the sources 9.6% below the sinks at 27 C at every process, 4.2% at slow_cold and 12.7% at fast_hot, because the kit's devices are binned in length and a stack of short devices is not one long device.
+     - high
+     - Feed and replica from whole fingers of the outputs and of the sources, drawn like them: the feed two output fingers at half the current, the replica two source fingers.
+     - source_function_typical, source_trimmed_current, source_trimmed_mismatch
+     - 10.002 uA at typical, code 8; trimmed 9.986 to 10.145 uA; under mismatch 9.649 to 10.435 uA
+   * - S2
+     - With a 0.7 by 0.5 um gate device the source bottoms kept 91 mV beyond saturation at slow_cold and code 15, below the 0.1 V of the plan.
+     - medium
+     - A 0.55 by 0.5 um gate device, which lowers vcasp.
+     - margins bench (``make margins``); source_compliance at slow_cold
+     - 123 mV (``doc/margins.rst``); compliance error 0.303%
+   * - S3
+     - The feed's drain track ran beside out7 on metal3 in the drawn core and coupled 3.0 fF of the source gate's supply ripple into it: psr_peak 25.6 %/V on out7 at slow_cold.
+     - high
+     - The feed and gate-branch drains leave on short metal2 stubs straight to the top edge of the core.
+     - psr_peak at every corner; the core's feed coupling in ``doc/core_layout.rst``
+     - 2.71 %/V at slow_cold; feed to out7 0.022 fF
+   * - S4
+     - vbiasp and vcasp follow vdd, so every femtofarad between them and a source output, or between vbiasp and vss, passes supply ripple into the sources; with 30 fF estimated on each feed net the sources moved by 4.5 %/V at 1 MHz at typical (schematic).
+     - medium
+     - The source array sits beside the core's feed pins (5 fF estimated on each feed net), and its routing keeps both gate nets over the n-well, under vdd shields, and the output tracks behind a vss strip.
+     - the coupling table of ``doc/source_layout.rst``; the psr bench's source figures (no row)
+     - vbiasp to each source 0.009 fF at most; sources at 1 MHz 3.03 %/V at typical, 5.56 at slow_cold, 1.72 at fast_hot. Above a few megahertz the cascodes' own drain junctions to the well carry vdd into the outputs (74 to 176 %/V at 100 MHz)
+   * - S5
+     - The compliance bench swept the sources in a second sweep after the outputs and took 192 s at slow_cold in a whole sign-off run, over the 2 minutes that a bench may take.
+     - minor
+     - The sources are swept within the outputs' sweep.
+     - compliance and source_compliance
+     - 77 s alone at slow_cold (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``)
+

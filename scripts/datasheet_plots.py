@@ -67,7 +67,8 @@ def source_compliance(runs):
         axes.plot(voltage, [value * 1e6 for value in current], label=label)
     axes.set_xlabel("source voltage (V)")
     axes.set_ylabel("src0 current (uA)")
-    axes.legend(fontsize=7)
+    # the ss curve runs along the bottom, so the legend sits between the curves
+    axes.legend(fontsize=7, loc="center right")
     save(fig, "plot_source_compliance.png")
 
 

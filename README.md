@@ -1,6 +1,6 @@
 # gaibias
 
-gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. The output gates take their bias through a res_high_po filter of about 200 kOhm, and vbias and vcas carry 6 pF and 2 pF of decoupling, so that supply ripple stays out of the outputs. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down.
+gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C, and eight cascoded 10 uA PMOS source outputs at the same trim code. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. The output gates take their bias through a res_high_po filter of about 200 kOhm, and vbias and vcas carry 6 pF and 2 pF of decoupling, so that supply ripple stays out of the outputs. A ninth cascoded sink of the core, the feed, carries half an output's current into a PMOS replica, and a second sink feeds the PMOS gate branch; together they bias a wide-swing PMOS cascode generator and its eight sources. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down, sources included.
 
 ```
  vdd ─┬──────────────┬──────────────────────────────┐
@@ -19,45 +19,51 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
                                      │ vbias_filtered
                                      ▼        ▼
                           output array, 8 x (bottom + cascode) ──► out0..out7
+                          feed (half an output) and gate-branch sink
+                                     │ feed   │ feed_gate
+                                     ▼        ▼
+ vdd, en ──────────────►  PMOS source array: replica bottom + cascode,
+                          gate device on a triode copy,
+                          8 x (bottom + cascode) ─────────────────► src0..src7
  vss ───────────────────────────────────────────────────────────
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26. The core (cascode generator, supply filter and output array, `gaibias_core`) is drawn and every row simulates its extracted netlist with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the four cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `5dad265`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
-| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | core extracted, rest schematic |
-| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | core extracted, rest schematic |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core extracted, rest schematic |
-| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core extracted, rest schematic |
-| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | core extracted, rest schematic |
-| output mismatch sigma, 40 seeds | 1.5% | 0.54% at code 15, 0.62% at code 0 | typical | signoff run | core extracted, rest schematic |
-| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core extracted, rest schematic |
-| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.30 us worst (starved-cascode state), 15.47 us from a plain ramp | slow_cold | signoff run | core extracted, rest schematic |
-| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core extracted, rest schematic |
-| reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | core extracted, rest schematic |
-| quiescent current, code 15 | 60 uA | 43.9 uA | typical | signoff run | core extracted, rest schematic |
-| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | core extracted, rest schematic |
-| model agreement, codes 0, 8 and 15 | 3% | 0.018% worst | fast_hot | signoff run | core extracted, rest schematic |
-| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core extracted, rest schematic |
+| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | core and sources extracted, rest schematic |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | core and sources extracted, rest schematic |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core and sources extracted, rest schematic |
+| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core and sources extracted, rest schematic |
+| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | core and sources extracted, rest schematic |
+| output mismatch sigma, 40 seeds | 1.5% | 0.38% at code 15, 0.44% at code 0 | typical | signoff run | core and sources extracted, rest schematic |
+| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core and sources extracted, rest schematic |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.48 us worst (starved-cascode state), 15.63 us from a plain ramp | slow_cold | signoff run | core and sources extracted, rest schematic |
+| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core and sources extracted, rest schematic |
+| reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | core and sources extracted, rest schematic |
+| quiescent current, code 15, sources' own currents excluded | 60 uA | 53.05 uA | typical | signoff run | core and sources extracted, rest schematic |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | core and sources extracted, rest schematic |
+| model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.050% worst (sources; sinks 0.018%) | fast_hot | signoff run | core and sources extracted, rest schematic |
+| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core and sources extracted, rest schematic |
 
 The project's own rows for the start-up, power-down, supply rejection and trim steps come from the same run. They go beyond the specification, and their limits are the project's.
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.46 us | fast_hot at 1.62 V |
-| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 15.96 us; 15.36 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.22 us; 14.12 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.13 us; 14.01 us at ff, 125 C, 1.62 V | slow_cold |
-| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0084% (vbias_filtered held at vdd), 0.0003% or less in every other case | fast_hot |
+| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.75 us | fast_hot at 1.62 V |
+| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 16.10 us; 15.64 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.39 us; 14.36 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.33 us; 14.32 us at ff, 125 C, 1.62 V | slow_cold |
+| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0084% (vbias_filtered held at vdd), 0.0004% or less in every other case | fast_hot |
 | release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.389 to 0.429 | fast_hot, slow_cold |
 | overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.0003% | typical |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
-| supply current with en low (powerdown_supply) | 1 uA | 55 nA | fast_hot |
+| supply current with en low, sources included (powerdown_supply) | 1 uA | 57 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
-| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 6.83 us; 5.45 us at ff, 125 C, 1.62 V | slow_cold |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 7.04 us; 5.73 us at ff, 125 C, 1.62 V | slow_cold |
 | peak output after en rises (wakeup_overshoot) | 101% | 100.0% | every corner |
 | current after an en cycle (enable_cycle) | 0.1% | 0.0004% | typical |
 | current after a code change with en low (powerdown_code_change) | 0.1% | 0.0003% | fast_hot |
@@ -65,11 +71,28 @@ The project's own rows for the start-up, power-down, supply rejection and trim s
 | current after the slow en edges (slow_edge_return) | 0.1% | 0.0003% | typical |
 | leakage of all six clamps with en high, share of the current (clamp_leakage) | 0.1% | 0.00071% | fast_hot |
 | supply rejection at 10 Hz, loads on their own quiet supply (psr_dc) | 1 %/V | 0.81 %/V | slow_cold |
-| supply rejection at 1 MHz, loads on their own quiet supply (psr_1mhz) | 3 %/V | 2.05 %/V | slow_cold |
-| largest supply rejection from 10 Hz to 100 MHz, loads on their own quiet supply (psr_peak) | 5 %/V | 2.84 %/V, near 280 kHz | slow_cold |
+| supply rejection at 1 MHz, loads on their own quiet supply (psr_1mhz) | 3 %/V | 2.03 %/V | slow_cold |
+| largest supply rejection from 10 Hz to 100 MHz, loads on their own quiet supply (psr_peak) | 5 %/V | 2.71 %/V | slow_cold |
 | trim step, code to code, at each corner's own temperature and supply (trim_step_corners) | 1 to 5% | 2.63 to 4.17% | every corner |
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.26%, and 30 samples trim to 9.72 to 10.31 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.90% of its mean over 30 samples, 9.79 to 10.22 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
+The PMOS sources have their own project rows, from the same run. The sources run at the sinks' trim code, each into the standard source load, a diode-connected nfet_01v8 of 2 by 2 um to its own 0 V, which holds it at 0.84 to 0.90 V.
+
+| row | limit | result | where |
+|---|---|---|---|
+| source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.002 uA | typical |
+| trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.986 to 10.145 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
+| source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.303% | slow_cold |
+| source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 22.5 MOhm worst | slow_cold |
+| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.43% at code 15, 0.48% at code 0 | typical |
+| source supply change, 1.62 to 1.98 V (source_supply_change) | 2% | 0.41% | slow_cold |
+| trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.649 to 10.435 uA | slow_cold process, fast_hot process (sample 17) |
+| source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.12 us | slow_cold |
+| source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 16.73, 16.03 and 16.96 us | slow_cold |
+| each source with en low (source_powerdown) | 10 nA | 0.13 nA | fast_hot |
+
+Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.71 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.51 to 1.42 %/V at 10 Hz and by 1.7 to 5.6 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (74 to 176 %/V at 100 MHz). The datasheet gives the figures.
+
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.90% of its mean over 30 samples, 9.79 to 10.22 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.72 nA rms from 1 kHz to 1 MHz at typical (4.55 to 7.34 nA over the corners). The model fits it with a white term of 2.46 pA/rtHz, a 1/f term with its corner at 84 kHz and a filtered term of 11.6 pA/rtHz behind its own pole at 119 kHz, within 0.25 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (4.30% worst case against 5%), the untrimmed spread and the drift before trim.
 
