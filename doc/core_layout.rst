@@ -107,7 +107,7 @@ slow_cold  2.014 to 2.025   2.713            7.01 to 7.36
 fast_hot   0.970 to 0.976   1.445            2.47 to 2.64
 =========  ===============  ===============  ===================
 
-The ranges cover the eight outputs and the eight sources.
+The ranges cover the eight outputs and the eight sources. The source figures are those of the source array as first drawn, before its gate nets were kept off its output tracks. ``doc/source_layout.rst`` gives the present ones.
 
 The filter's pole is set by its resistance and the capacitance on vbias_filtered. The output bottoms' gates, which the device models carry, hold about 6.6 pF of it. The feed and the gate branch add three fingers to the 32 of the outputs, about 0.6 pF more by that ratio, and the 144 fF of wiring adds about 2%, so the pole is near 110 kHz. vbias and vbias_filtered couple directly by 4.2 fF, which passes supply ripple around the filter only far above the pole.
 

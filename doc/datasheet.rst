@@ -3,7 +3,7 @@ gaibias datasheet
 
 gaibias sinks a bias current of 10 uA into each of eight outputs and sources 10 uA from each of eight more. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. Two more cascoded sinks of the core, the feed at half an output's current and the gate-branch sink at a quarter, bias a wide-swing PMOS cascode generator, whose eight PMOS sources copy the sinks' current at the same trim code. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down, sources included.
 
-Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``5dad265``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on the same revision, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
+Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``e56b3b4``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on revision ``5dad265``, which differs from it only in ``.ci/run``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
 
 Ports
 -----
@@ -124,30 +124,30 @@ At fast_hot the power-down current is the off leakage of the lvt mirror and trim
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) corners, and the typical column is the typical corner (tt, 1.8 V, 27 C). Every row of the signoff run is met. "Core extracted" means the core's extracted layout with the other blocks as schematic netlists.
+Minimum and maximum are taken over the typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) corners, and the typical column is the typical corner (tt, 1.8 V, 27 C). Every row of the signoff run is met. "Extracted" means the extracted layouts of the core and the source array, with the other blocks as schematic netlists.
 
 =====================================================  ======  ======  ======  =======  ==============  ===============
 Parameter                                              Min     Typ     Max     Unit     Run             Netlist
 =====================================================  ======  ======  ======  =======  ==============  ===============
-Output current, code 8, 27 C, 1.8 V                            10.007          uA       signoff run     core extracted
-Output current, code 8, at each corner                 7.02    10.007  15.37   uA       signoff run     core extracted
-Trimmed output current, 27 C, 1.62 and 1.98 V          9.997           10.144  uA       signoff run     core extracted
-Trimmed current with mismatch, 27 C, 1.8 V, 30 seeds   9.72            10.31   uA       signoff run     core extracted
-Compliance error, 0.4 to 1.5 V against 1.0 V           0.048   0.048   0.120   %        make datasheet  core extracted
-Output resistance at 0.6 V                             93.4    132.7   134.9   MOhm     signoff run     core extracted
-Output mismatch sigma, codes 0 and 15, 40 seeds        0.54            0.62    %        signoff run     core extracted
-Supply change, 1.62 to 1.98 V                          0.13    0.19    0.25    %        signoff run     core extracted
-Start-up time to 90%, 10 us ramp, 17 start cases       5.65            16.30   us       signoff run     core extracted
-Quiescent current, code 15, outputs excluded                   43.9            uA       signoff run     core extracted
-Trim step, code to code, 27 C                          2.63            4.17    %        signoff run     core extracted
-Code 0 over code 8                                     0.750   0.750   0.750            signoff run     core extracted
-Code 15 over code 8                                    1.219   1.219   1.219            signoff run     core extracted
-Peaking of the replica loop                            0       0       0       dB       signoff run     core extracted
-Reference loop gain T0                                 0.541   0.558   0.581            signoff run     core extracted
-Output bottom gm, code 8, 27 C                         141.4   160.7   188.2   uS       signoff run     core extracted
+Output current, code 8, 27 C, 1.8 V                            10.007          uA       signoff run     extracted
+Output current, code 8, at each corner                 7.02    10.007  15.37   uA       signoff run     extracted
+Trimmed output current, 27 C, 1.62 and 1.98 V          9.997           10.144  uA       signoff run     extracted
+Trimmed current with mismatch, 27 C, 1.8 V, 30 seeds   9.72            10.27   uA       signoff run     extracted
+Compliance error, 0.4 to 1.5 V against 1.0 V           0.048   0.048   0.120   %        make datasheet  extracted
+Output resistance at 0.6 V                             93.4    132.7   134.9   MOhm     signoff run     extracted
+Output mismatch sigma, codes 0 and 15, 40 seeds        0.38            0.44    %        signoff run     extracted
+Supply change, 1.62 to 1.98 V                          0.13    0.19    0.25    %        signoff run     extracted
+Start-up time to 90%, 10 us ramp, 17 start cases       5.77            16.48   us       signoff run     extracted
+Quiescent current, code 15, outputs excluded                   53.05           uA       signoff run     extracted
+Trim step, code to code, 27 C                          2.63            4.17    %        signoff run     extracted
+Code 0 over code 8                                     0.750   0.750   0.750            signoff run     extracted
+Code 15 over code 8                                    1.219   1.219   1.219            signoff run     extracted
+Peaking of the replica loop                            0       0       0       dB       signoff run     extracted
+Reference loop gain T0                                 0.541   0.558   0.581            signoff run     extracted
+Output bottom gm, code 8, 27 C                         141.4   160.7   188.2   uS       signoff run     extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.120%) corners. The loop gain's maximum of 0.581 is at ff, 125 C and 1.62 V. The start-up maximum is for the starved-cascode state at slow_cold, 15.46 us at ff, 125 C and 1.62 V, and a plain ramp starts within 15.5 us.
+The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.120%) corners. The loop gain's maximum of 0.581 is at ff, 125 C and 1.62 V. The start-up maximum is for the starved-cascode state at slow_cold, 15.75 us at ff, 125 C and 1.62 V, and a plain ramp starts within 15.7 us. The quiescent current leaves out the outputs and the sources, which the iq bench reads through their own 0 V sources and subtracts from the supply current. It was 43.9 uA before the source array.
 
 .. image:: plot_compliance.png
 
@@ -156,7 +156,7 @@ The compliance row of the specification is judged at slow_cold alone (0.053%), a
 Supply rejection
 ----------------
 
-The supply rejection is each output's current change per volt of ac ripple on vdd, over its current. The psr bench puts every standard load on its own quiet 1.8 V supply, so the figures are the generator's own. The ripple enters through two paths that end on vbias. The trim units' current follows vdd - vbp, and the trim cascodes' drains in the vdd n-well couple the supply into vbias above a few megahertz. The output bottoms therefore sit on vbias_filtered, joined to vbias by nine res_high_po segments of 0.35 by 21.5 um (about 200 kOhm) in the core. The output gates' own capacitance, about 6.7 pF with the wiring, is the filter capacitor, which puts the pole near 120 kHz, and no dc current flows in the resistor. The trim block decouples vcas with 2 pF of nfet gate, because the gate units' drains couple the supply into vcas and vcas reaches each output through its cascode's source, and vbias with 6 pF, so that vcas still leads vbias at start-up.
+The supply rejection is each output's current change per volt of ac ripple on vdd, over its current. The psr bench puts every standard load on its own quiet 1.8 V supply, so the figures are the generator's own. The ripple enters through two paths that end on vbias. The trim units' current follows vdd - vbp, and the trim cascodes' drains in the vdd n-well couple the supply into vbias above a few megahertz. The output bottoms therefore sit on vbias_filtered, joined to vbias by nine res_high_po segments of 0.35 by 21.5 um (about 200 kOhm) in the core. The output gates' own capacitance, about 7.3 pF with the feed's and the gate-branch sink's gates and the wiring, is the filter capacitor, which puts the pole near 110 kHz, and no dc current flows in the resistor. The trim block decouples vcas with 2 pF of nfet gate, because the gate units' drains couple the supply into vcas and vcas reaches each output through its cascode's source, and vbias with 6 pF, so that vcas still leads vbias at start-up.
 
 ================================  =================================  ==================
 Part                              Devices                            Area
@@ -168,19 +168,19 @@ vbias decoupling, trim block      8 nfet_01v8, 10 by 11.5 um         920 um2 of 
 
 The filter's area is the extent of its poly resistor implant in the drawn core. The trim block is still a schematic netlist, so its capacitors are given by their gate area alone.
 
-The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold.
+The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold. With the source array the 10 MHz figure rose from 0.26 to 0.49 %/V at typical, against the sign-off run of the same day before the source array. The feed and gate-branch drains follow vdd, and their largest couplings are to vcas (``doc/core_layout.rst``), which is the likely path. No run has isolated it.
 
 ==================  ======  =======  =======  =======  =======  =================
 Corner              10 Hz   100 kHz  1 MHz    10 MHz   peak     Run
 ==================  ======  =======  =======  =======  =======  =================
 typical, before     0.516   1.90     7.81     12.95    15.21    before the filter
-typical             0.516   1.58     1.45     0.26     2.12     signoff run
+typical             0.516   1.55     1.39     0.49     2.01     signoff run
 slow_cold, before   0.814   2.70     11.55    17.81    19.94    before the filter
-slow_cold           0.814   2.15     2.05     0.41     2.84     signoff run
+slow_cold           0.814   2.13     2.03     0.87     2.71     signoff run
 fast_hot, before    0.329   1.30     5.28     8.66     10.85    before the filter
-fast_hot            0.312   1.09     1.03     0.16     1.53     signoff run
+fast_hot            0.312   1.07     0.98     0.30     1.45     signoff run
 ff_hot_low, before  0.472   1.60     6.25     9.95     11.99    before the filter
-ff_hot_low          0.462   1.68     1.71     0.31     2.38     make crossings
+ff_hot_low          0.462   1.68     1.71     0.31     2.38     make crossings, before the source array
 ==================  ======  =======  =======  =======  =======  =================
 
 ff_hot_low is fast_hot at 1.62 V, the one crossing that was run before the filter. The rows psr_dc, psr_1mhz and psr_peak hold the figures at 10 Hz, 1 MHz and the peak to 1, 3 and 5 %/V at every corner. At the other crossings the figures are as follows (make crossings). ss_cold_low is the slow_cold corner itself.
@@ -208,19 +208,61 @@ The least margin is at fs, 125 C and 1.62 V with the resistor low (fs_hot_low_re
 
 .. image:: plot_psr.png
 
-The plot shows out0 at the three corners, and at typical with the loads on the driven vdd (dashed). On a chip a peripheral's mirror input often shares vdd, and the output pin's own capacitance then carries a ripple current that no filter inside the generator removes. With the loads on the driven vdd at typical (``signoff sim signoff/gaibias.toml psr --corner typical --at load_on_vdd=1``, make datasheet) the outputs give 0.577 %/V at 10 Hz, 3.0 to 3.2 %/V at 1 MHz and 13 to 17 %/V at 10 MHz, rising to 125 to 158 %/V at 100 MHz. The rows keep the quiet load supply, so they judge the generator alone, and this run misses psr_1mhz and psr_peak.
+The plot shows out0 at the three corners, and at typical with the loads on the driven vdd (dashed). On a chip a peripheral's mirror input often shares vdd, and the output pin's own capacitance then carries a ripple current that no filter inside the generator removes. With the loads on the driven vdd at typical (``signoff sim signoff/gaibias.toml psr --corner typical --at load_on_vdd=1``, make datasheet) the outputs give 0.577 %/V at 10 Hz, 3.0 to 3.2 %/V at 1 MHz and 13 to 17 %/V at 10 MHz, rising to 125 to 161 %/V at 100 MHz. The rows keep the quiet load supply, so they judge the generator alone, and this run misses psr_1mhz and psr_peak.
+
+Source array
+------------
+
+The eight PMOS sources src0 to src7 copy the sinks' current at the sinks' trim code. The core's feed, two fingers of an output's bottom (7.5 by 4 um each) under two fingers of its cascode, sinks half an output's current out of vbiasp, the drain of a PMOS replica. The replica's bottom is two 18 by 3 um fingers of pfet_01v8 and its cascode two 9 by 0.5 um fingers of pfet_01v8_lvt, and its cascode drain closes its bottom's gate. The core's gate-branch sink, one such finger at a quarter of an output's current, draws from vcasp through a pfet_01v8_lvt gate device of 0.55 by 0.5 um on a 24 by 3 um triode copy of the bottoms, which sets the cascode gate so that each bottom keeps 0.1 V or more beyond saturation. Each source is four bottom fingers under four cascode fingers, twice the replica, so it carries 10 uA at the nominal code. The sources have no trim of their own. The error of the feed and the replica is shared by the eight sources, and the sinks' code does not trim it out.
+
+=====================================================  ======  ======  ======  =======  ==============  ===============
+Parameter                                              Min     Typ     Max     Unit     Run             Netlist
+=====================================================  ======  ======  ======  =======  ==============  ===============
+Source current, code 8, 27 C, 1.8 V                            10.002          uA       signoff run     extracted
+Source current, code 8, at each corner                 7.01    10.002  15.37   uA       signoff run     extracted
+Source over sink current, code 8                       0.998   0.9995  1.0001           signoff run     extracted
+Trimmed source current, 27 C, 1.62 and 1.98 V          9.986           10.145  uA       signoff run     extracted
+Trimmed source current with mismatch, 30 seeds         9.649           10.435  uA       signoff run     extracted
+Source voltage on the standard source load             0.843   0.852   0.903   V        signoff run     extracted
+Compliance error, 0 V to vdd - 0.4 V against 0.6 V     0.282   0.282   0.312   %        make datasheet  extracted
+Output resistance at vdd - 0.6 V                       22.5    24.9    24.9    MOhm     signoff run     extracted
+Source mismatch sigma, codes 0 and 15, 40 seeds        0.43            0.48    %        signoff run     extracted
+Supply change, 1.62 to 1.98 V                          0.22    0.31    0.41    %        signoff run     extracted
+Start-up time to 90%, 10 us ramp, 17 start cases       6.07            17.12   us       signoff run     extracted
+Wake-up, en rising to 90%                              5.32    6.18    7.71    us       signoff run     extracted
+Current with en low                                    0.06    0.08    0.13    nA       signoff run     extracted
+Supply rejection at 10 Hz                              0.51    0.84    1.42    %/V      signoff run     extracted
+Supply rejection at 1 MHz                              1.70    3.03    5.56    %/V      signoff run     extracted
+Supply rejection at 10 MHz                             9.8     15.5    24.2    %/V      signoff run     extracted
+Supply rejection, peak from 10 Hz to 100 MHz           71      117     176     %/V      signoff run     extracted
+Copy error of the array alone, 0 V to vdd - 0.4 V      0.234   0.262   0.324   %        source sign-off extracted
+=====================================================  ======  ======  ======  =======  ==============  ===============
+
+The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case and the current with en low, and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source sign-off" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
+
+.. image:: plot_source_compliance.png
+
+The plot shows src0 at the trimmed code of each corner, swept from 0 V to 0.4 V below the supply (make datasheet). At slow_cold it carries 8.3 uA, because the code is chosen at 27 C and the current falls with temperature like the sinks'.
+
+Under mismatch the sources spread further than the sinks, 9.649 to 10.435 uA against 9.720 to 10.266 uA over the same 30 seeds, because the feed and the replica add an error that all eight sources share. ``doc/mismatch.rst`` gives 1.04% sigma for the sources' mean over the sinks' mean at typical over 30 seeds of op, and the model 1.04% (0.70% from the feed's 60 um2 and 0.77% from the replica's 108 um2). The sources' untrimmed sigma is 1.55% (model 1.59%) against the sinks' 0.88% (model 1.18%). The trimmed row keeps 0.065 uA of margin at fast_hot, sample 17.
+
+The sources' supply rejection is read by the psr bench with each source load on its own quiet supply, and no row judges it. At low frequency the sources move more than the sinks (0.84 against 0.52 %/V at typical). Above a few megahertz a source's current follows vdd whatever its bias: its cascode's drain sits in the n-well on vdd and its gate on vcasp, which follows vdd, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node that the load holds. The peak of 176 %/V at slow_cold is 12 uA/V, the current that about 20 fF to vdd carries at 100 MHz, the top of the sweep. With the loads on the driven vdd at typical the sources give 4.05 %/V at 1 MHz and 15.0 %/V at 10 MHz (make datasheet).
+
+The source array measures 77.5 by 59.99 um (4649.2 um2, ``signoff run signoff/gaibias_source.toml``). Its placement and routing are described in ``doc/source_layout.rst``.
+
+.. image:: source_layout.png
 
 Lowest supply
 -------------
 
-The outputs keep their current some way below the 1.62 V end of the supply range. The table gives, at the process and temperature of each corner, the lowest supply at which every output stays within 1% of its current at 1.8 V, with the code chosen at 27 C and 1.8 V. The low-supply bench proves the working state at 1.8 V, then lowers the supply at 0.5 mV/us in a transient and reads every point, so the figures hold for a falling supply that starts in the working state. The eight outputs give the same figure, because these runs carry no mismatch.
+The outputs keep their current some way below the 1.62 V end of the supply range. The table gives, at the process and temperature of each corner, the lowest supply at which every output stays within 1% of its current at 1.8 V, with the code chosen at 27 C and 1.8 V. The low-supply bench proves the working state at 1.8 V, then lowers the supply at 0.5 mV/us in a transient and reads every point, so the figures hold for a falling supply that starts in the working state. The eight outputs give the same figure, because these runs carry no mismatch. The bench reads the sinks alone.
 
 =========  ===================================  ====  =============  ==============
 Corner     Process and temperature              Code  Lowest supply  Run
 =========  ===================================  ====  =============  ==============
-typical    tt, 27 C                             8     1.165 V        make datasheet
-slow_cold  ss, -40 C, resistor high             14    1.173 V        make datasheet
-fast_hot   ff, 125 C, resistor low              2     1.255 V        make datasheet
+typical    tt, 27 C                             8     1.170 V        make datasheet
+slow_cold  ss, -40 C, resistor high             14    1.175 V        make datasheet
+fast_hot   ff, 125 C, resistor low              2     1.256 V        make datasheet
 =========  ===================================  ====  =============  ==============
 
 A ramp five times slower (0.1 mV/us), run once at typical and fast_hot before the supply filter was added, moved the figures by 0.5 mV or less.
@@ -234,14 +276,16 @@ The specification holds the trimmed current within 5% of 10 uA at 27 C from 1.62
 Term                         Error %    Source
 ===========================  =========  ====================================================================
 Quantisation                 2.08       half the largest step, 4.17% (signoff run); 1.35% at the ff code
-Mismatch                     1.85       three sigma of one output about the mean of eight, 0.618% (signoff run)
+Mismatch                     1.38       three sigma of one output about the mean of eight, 0.461% (model)
 Supply, 1.62 to 1.98 V       0.25       supply change at slow_cold (signoff run)
 Output voltage               0.12       compliance error at fast_hot, 0.4 to 1.5 V (make datasheet)
 Temperature after trim       0          the row is at 27 C, where the code is chosen
-Sum                          4.30       against 5
+Sum                          3.83       against 5
 ===========================  =========  ====================================================================
 
-The mismatch term from the model is 1.38% (three times 0.461%), and the model's share of each block is in the mismatch section below. The budget takes the match row's figure, the larger of the two. If one code serves every part of a process corner, the untrimmed mismatch of one output (1.18% sigma from the model, 0.90% from 30 seeds) replaces the mismatch term, and three sigma of it (3.6%) takes the sum past 5%. Choose the code for each part.
+The match row gives 0.437% at code 0 and 0.383% at code 15 over 40 seeds (signoff run), and the model's share of each block is in the mismatch section below. The budget takes the model's figure, the larger of the two. The match row gave 0.618% in the sign-off run before the source array, whose seeds fell on other devices, and with it the sum was 4.30%. If one code serves every part of a process corner, the untrimmed mismatch of one output (1.18% sigma from the model, 0.88% from 30 seeds) replaces the mismatch term, and three sigma of it (3.6%) takes the sum past 5%. Choose the code for each part.
+
+The sources are not in the budget: their shared error of about 1.04% sigma is not trimmed (Source array, above).
 
 Over the full temperature range the trimmed current moves by 39 to 41% (next section), because the constant-gm law holds transconductance, not current.
 
@@ -267,23 +311,23 @@ The model bench runs ``.noise`` on the whole circuit at code 8, from 10 Hz to 10
 Figure                               ss      tt      ff      ss      tt      ff      Unit
                                      before  before  before  now     now     now
 ===================================  ======  ======  ======  ======  ======  ======  =========
-Integrated, 1 kHz to 1 MHz           4.29    5.30    6.79    4.55    5.72    7.34    nA rms
-Same, from the model                 4.31    5.32    6.80    4.54    5.70    7.34    nA rms
-White term                           3.92    4.88    6.28    1.93    2.46    3.05    pA/rtHz
-1/f corner                           30.4    27.5    24.9    98.5    83.5    83.0    kHz
-Filtered term, below its pole                                9.39    11.57   14.34   pA/rtHz
-Pole of the filtered term                                    112     119     133     kHz
-Largest fit error in the band        1.91    1.94    2.02    0.24    0.25    0.23    dB
+Integrated, 1 kHz to 1 MHz           4.29    5.30    6.79    4.43    5.56    7.15    nA rms
+Same, from the model                 4.31    5.32    6.80    4.42    5.56    7.13    nA rms
+White term                           3.92    4.88    6.28    1.96    2.42    3.11    pA/rtHz
+1/f corner                           30.4    27.5    24.9    94.2    87.3    79.1    kHz
+Filtered term, below its pole                                9.49    11.50   14.46   pA/rtHz
+Pole of the filtered term                                    100     112     119     kHz
+Largest fit error in the band        1.91    1.94    2.02    0.24    0.22    0.22    dB
 ===================================  ======  ======  ======  ======  ======  ======  =========
 
-The first line is integrated from the simulated spectrum. The figures before the filter come from the model bench on revision ``b0881d5``, and the present ones from the signoff run. The filter raises the integrated noise by 6 to 8%, to 0.057% of the output current at typical. Below 1 kHz the spectrum rises as about f to the -0.8, so the 1/f term overstates it there (225 against 155 pA/rtHz at 10 Hz, typical). The reference resistor's thermal noise reaches out0 at 2.17 pA/rtHz at typical.
+The first line is integrated from the simulated spectrum. The figures before the filter come from the model bench on revision ``b0881d5``, and the present ones from the signoff run. The filter raises the integrated noise by 3 to 5%, to 0.056% of the output current at typical. The feed's and the gate-branch sink's gates on vbias_filtered lowered the filter's pole, and with it the noise, against the run before the source array (5.72 nA rms at typical). Below 1 kHz the spectrum rises as about f to the -0.8, so the 1/f term overstates it there (226 against 155 pA/rtHz at 10 Hz, typical). The reference resistor's thermal noise reaches out0 at 2.17 pA/rtHz at typical.
 
 .. image:: plot_noise.png
 
 Model
 -----
 
-``model/gaibias_model.py`` gives each output current as the reference current times the trim ratio times the core's copy gain, at the output voltage that the standard load sets. The model bench (``benches/model.py``) takes each factor from a block simulation at the same corner.
+``model/gaibias_model.py`` gives each output current as the reference current times the trim ratio times the core's copy gain, at the output voltage that the standard load sets, and each source current as the replica current times the feed's ratio times the source array's copy gain, at the voltage that the standard source load sets. The model bench (``benches/model.py``) takes each factor from a block simulation at the same corner.
 
 ==================  ===========================================================  ==============================
 Factor              Block simulation                                             Form in the model
@@ -293,9 +337,12 @@ Trim ratio          reference, trim mirror and core, all 16 codes               
 Copy gain           core fed by ideal currents, outputs swept 0.3 to 1.6 V       a straight line in output voltage
 Load voltage        standard load, 4 to 20 uA                                    interpolated over current
 Output gm           core, 1% step of the replica current                         scaled by the constant-gm law, 1/R
+Feed ratio          core fed by ideal currents, the feeds held at 0.7 V          a constant, near 0.5
+Source copy gain    source array fed by ideal currents, sources 0 to vdd - 0.4   a straight line in source voltage
+Source load         standard source load, 4 to 20 uA                             interpolated over current
 ==================  ===========================================================  ==============================
 
-Against the whole circuit at codes 0, 8 and 15, the model's largest error is 0.0056% at typical, 0.0032% at slow_cold and 0.018% at fast_hot (model_agreement, limit 3%, signoff run). The model fits a leakage share for each low trim bit, the current that an off pass gate puts into vbp. With the pass gates' standard-threshold pfet half it is -0.018% at fast_hot and within 0.002% of zero at the other corners.
+Against the whole circuit at codes 0, 8 and 15, the model's largest error on the sinks is 0.0056% at typical, 0.0032% at slow_cold and 0.018% at fast_hot, and on the sources 0.022%, 0.023% and 0.050% (model_agreement, limit 3%, signoff run). The model fits a leakage share for each low trim bit, the current that an off pass gate puts into vbp. With the pass gates' standard-threshold pfet half it is -0.018% at fast_hot and within 0.002% of zero at the other corners.
 
 Mismatch
 ~~~~~~~~
@@ -311,14 +358,18 @@ PMOS mirrors (M3, M4, trim units)       0.77     M4 sets both the loop's ratio a
 Replica bottom                          0.49     shared by the eight outputs
 Output bottom                           0.49     each output's own
 One output, in sum                      1.18
+Feed bottom                             0.70     shared by the eight sources, 60 um2 of nfet_01v8
+PMOS replica bottom                     0.77     shared by the eight sources, 108 um2 of pfet_01v8 (5.86 mV um)
+Source bottom                           0.54     each source's own, 216 um2
+One source, in sum                      1.59     the sinks' shared terms, the feed, the replica and its own bottom
 ======================================  =======  ====================================================
 
-``doc/mismatch.rst`` holds these against the fixed-seed runs. For one untrimmed output the model gives 1.18% and 30 seeds of op give 0.90% (make mismatch), and the model sits above the runs mostly in the PMOS term. For one output against the mean of eight the model gives 0.461%, and the match row gives 0.541% (code 15) and 0.618% (code 0) over 40 seeds (signoff run), against 0.392% and 0.447% in the run of 2026-12-25. The seeds fall on other devices whenever the device list changes, and the trim block has gained twelve decoupling devices and the reference an inverter since then. Another draw of the same row (``signoff sim signoff/gaibias.toml match --corner typical --seed 2``) gives 0.446% and 0.509%.
+``doc/mismatch.rst`` holds these against the fixed-seed runs (make mismatch, 30 seeds of op and the 40 seeds of the match rows at typical). For one untrimmed output the model gives 1.18% and the runs 0.88%, and the model sits above the runs mostly in the PMOS term. For one untrimmed source the model gives 1.59% and the runs 1.55%, and for the sources' mean over the sinks' mean 1.04% and 1.04%. For one output against the mean of eight the model gives 0.461%, and the match row gives 0.383% (code 15) and 0.437% (code 0) over 40 seeds (signoff run), and for one source 0.507% against 0.427% and 0.479%. The seeds fall on other devices whenever the device list changes, so each change of the netlists draws the match rows anew. Before the source array the same row gave 0.541% and 0.618%.
 
 Layout
 ------
 
-The core measures 115.76 um by 29.13 um (3372.1 um2), with the supply filter of the output gates. Its common-centroid output array, dummies, replica and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS.
+The core measures 125.92 um by 29.13 um (3668.0 um2), with the supply filter of the output gates and the two feeds of the source array. Its common-centroid output array, dummies, replica, feeds and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS. The source array measures 77.5 by 59.99 um (4649.2 um2, Source array, above), and the two drawn cells take 8317.2 um2 (``make test``'s core and source sign-off runs).
 
 .. image:: core_layout.png
 

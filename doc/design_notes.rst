@@ -122,7 +122,7 @@ Feed tracks beside out7
    The drawn core first took the feed's and the gate branch's cascode drains out on metal3 tracks beside the output and vbias tracks. Both nets are gates of the source array and follow vdd, and the feed track coupled 3.0 fF into out7, so the first whole-circuit run with the sources missed psr_peak with 25.6 %/V on out7 at slow_cold against 5 %/V. Each feed drain now leaves on a metal2 stub about 1.7 um long straight up to the top edge, which crosses only the vcas strap and the top tie strip. The feed couples 0.022 fF into out7 (``doc/core_layout.rst``), and psr_peak is 2.71 %/V at slow_cold (``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``).
 
 Sources' supply rejection at high frequency
-   A source's output current follows vdd above a few megahertz, whatever its bias. The cascode's drain sits in the n-well on vdd, and its gate is vcasp, which follows vdd too, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node, which the load holds. At 100 MHz the sources move by 74 to 176 %/V at the three corners (``make test``'s signoff run), a current of about 12 uA/V at slow_cold, which is what about 20 fF between the output node and vdd carry at 100 MHz. The source array's routing keeps vbiasp and vcasp off the output tracks (``doc/source_layout.rst``), so that the wiring adds little to this, but the devices' own capacitance stays. No row judges the sources' supply rejection.
+   A source's output current follows vdd above a few megahertz, whatever its bias. The cascode's drain sits in the n-well on vdd, and its gate is vcasp, which follows vdd too, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node, which the load holds. Up to 100 MHz the sources peak at 74 to 176 %/V over the three corners (``make test``'s signoff run). The 176 %/V of slow_cold is about 12 uA/V, the current that about 20 fF between the output node and vdd carry at 100 MHz. The source array's routing keeps vbiasp and vcasp off the output tracks (``doc/source_layout.rst``), so that the wiring adds little to this, but the devices' own capacitance stays. No row judges the sources' supply rejection.
 
 Source compliance in the outputs' sweep
    The compliance bench first swept the sources after the outputs, in a second sweep with its own operating points, and took 192 s at slow_cold in a whole sign-off run, against the 2 minutes that a bench may take. The sources are now swept in the outputs' sweep, by a behavioural source that takes each source from 0 V to 0.4 V below vdd as the outputs go from 0.4 to 1.5 V, and the bench takes 77 s at slow_cold on its own (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (gaibias architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with the case that breaks it. A second reading of the plan added T1 and T2. The last column gives the result of the present design at the typical corner, or at the corner named, from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``), with the core (cascode generator, supply filter and output array) extracted from its layout and the other blocks on their schematic netlists. A figure from another run names that run.
+The plan (gaibias architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with the case that breaks it. A second reading of the plan added T1 and T2. The last column gives the result of the present design at the typical corner, or at the corner named, from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``), with the core (cascode generator, supply filter, output array and feeds) and the source array extracted from their layouts and the other blocks on their schematic netlists. A figure from another run names that run.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - high
      - Both cascode-bias branches are fed from vbp by lvt sources, so pulling vbp low starts every branch. The start-up senses M1's current.
      - startup, from a plain ramp and from vbn and vbp held at their zero-current levels until the ramp ends, vbpc free
-     - t90 13.50 us from the ramp and 15.65 us from the held state (released at 10 us) at typical; 16.30 us worst over the 17 start cases (slow_cold)
+     - t90 13.77 us from the ramp and 15.92 us from the held state (released at 10 us) at typical; 16.48 us worst over the 17 start cases (slow_cold)
    * - R3
      - In a stuck state every ratio, resistance and time measured against the run's own final value passes.
      - high
@@ -66,7 +66,7 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - low
      - Bottom devices are 30 um by 4 um, each its own instance.
      - match at codes 0 and 15, 40 seeds
-     - sigma 0.54 to 0.62% at codes 15 and 0
+     - sigma 0.38 to 0.44% at codes 15 and 0
    * - T1
      - No bench checks the trim code's direction, weights or step, so bits that act active low pass every row and a slow part trimmed to code 14 gives 6.6 uA.
      - medium
@@ -80,12 +80,12 @@ The plan (gaibias architecture) was reviewed before design work by reviewers who
      - op prints the output voltage at every corner
      - 0.669 V at slow_cold, above 0.45 V
 
-The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 43.9 uA at code 15 (the first cut drew 35.2 uA), and every start case settles within 0.0084% of the operating-point current 45 us after the ramp ends at every corner.
+The reviewers also found the quiescent current, the trimmed accuracy, the replica loop's stability and the CI time sound. The quiescent current is now 53.05 uA at code 15 with the source generator (the first cut drew 35.2 uA), and every start case settles within 0.0084% of the operating-point current 45 us after the ramp ends at every corner.
 
 Second review
 -------------
 
-The first cut was then run with fixed-seed mismatch and at crossings of the specification's ranges, and reviewed again (gaibias plan review, section "Second review, after the first cut"). The last column gives the result of the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core extracted) unless it names another run.
+The first cut was then run with fixed-seed mismatch and at crossings of the specification's ranges, and reviewed again (gaibias plan review, section "Second review, after the first cut"). The last column gives the result of the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core and source array extracted) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -102,13 +102,13 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - high
      - Mirror and trim units of 1.2 um by 12 um pfet_01v8_lvt (about 1.6% a unit), 32 per side; M1 four and M2 sixteen 6 um by 6 um nmos units.
      - project row trimmed_mismatch, 30 seeds at slow_cold and fast_hot, 27 C, 1.8 V
-     - untrimmed sigma 0.90% at code 8 (``make mismatch``, 30 samples of op at typical, core extracted; 1.17% on the schematic before the core was drawn); trimmed 9.82 to 10.17 uA at slow_cold and 9.72 to 10.31 uA at fast_hot
+     - untrimmed sigma 0.88% at code 8 (``make mismatch``, 30 samples of op at typical, core and source array extracted; 1.17% on the schematic before the core was drawn); trimmed 9.74 to 10.17 uA at slow_cold and 9.72 to 10.27 uA at fast_hot
    * - S2
      - 5 of 30 samples with a step above 5% (5.64%).
      - high
      - The same units; every step is one group of whole units.
      - project row trim_step_mismatch, 40 seeds at typical
-     - worst step 4.26% over 40 samples
+     - worst step 4.28% over 40 samples
    * - S3
      - Drain switches leave the switched cascodes 14 mV at slow_cold and -143 mV at ff, 125 C, 1.62 V.
      - high
@@ -138,7 +138,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
      - medium
      - A 16 um injector and a full M1 unit as sense device, so the outputs neither overshoot nor start late.
      - startup at every corner
-     - t90 16.30 us worst over the 17 start cases (slow_cold), overshoot 0.0003% at most after the ramp and the held state (the start-up now lets go near 0.4 of the working current, see T1)
+     - t90 16.48 us worst over the 17 start cases (slow_cold), overshoot 0.0003% at most after the ramp and the held state (the start-up now lets go near 0.4 of the working current, see T1)
    * - S8
      - M4 and M1 cascodes in triode at fast_hot.
      - low
@@ -150,7 +150,7 @@ The first cut was then run with fixed-seed mismatch and at crossings of the spec
 Third review
 ------------
 
-The released design was run outside CI on its extracted core at ten corners, with 60 fixed mismatch draws at each process corner and from forced low states, and the plan was then read again for power-down, the source array and the drawn blocks (gaibias plan review, section "Third review, after the release"). The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core extracted, every other block schematic) unless it names another run.
+The released design was run outside CI on its extracted core at ten corners, with 60 fixed mismatch draws at each process corner and from forced low states, and the plan was then read again for power-down, the source array and the drawn blocks (gaibias plan review, section "Third review, after the release"). The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (core and source array extracted, every other block schematic) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - high
      - A share discriminator (two cascoded mirror units against an M1 unit degenerated by res_high_po) holds the injector on up to about 0.4 of the working current, and a second injector starts vbpc with vbp.
      - four start-up benches with 17 start cases (ramp, held zero state, starved state, each of vbp, vbpc, vbn, vbnc, vbias, vcas and vbias_filtered held at either rail) at every corner; project rows startup_low_supply, startup_vbp_low_supply, startup_vbn_low_supply and startup_vbias_low_supply (fast_hot at 1.62 V), startup_release and startup_overshoot; planted fault old_release
-     - t90 16.30 us worst at the three corners, 15.46 us at fast_hot and 1.62 V and 17.02 us over the 15 crossings (ss, 125 C, 1.62 V, ``doc/crossings.rst``); release at 0.389 to 0.429 of the working current (0.388 at fast_hot and 1.62 V); overshoot 0.0003% at most; old_release fails startup_vbn_low_supply with 34.7 us
+     - t90 16.48 us worst at the three corners, 15.75 us at fast_hot and 1.62 V, and 17.02 us over the 15 crossings before the source array (ss, 125 C, 1.62 V, ``doc/crossings.rst``); release at 0.389 to 0.429 of the working current (0.388 at fast_hot and 1.62 V); overshoot 0.0003% at most; old_release fails startup_vbn_low_supply with 34.9 us
    * - T2
      - A script of the project ran the crossings, parsed their figures and judged them against the rows.
      - medium
@@ -191,13 +191,13 @@ The released design was run outside CI on its extracted core at ten corners, wit
      - medium
      - The release window and a measured injector current of 10 nA or less replace the fivefold rule. The pull-up only holds the discriminator node low at zero current, and the wake-up rows run at fast_hot with vdd 1.62 V as well.
      - project rows injector_off, startup_release, wakeup_time and wakeup_low_supply
-     - injector 0.0016 nA at fast_hot; wake-up 6.83 us at the three corners (slow_cold) and 5.45 us at fast_hot and 1.62 V
+     - injector 0.0016 nA at fast_hot; wake-up 7.04 us at the three corners (slow_cold) and 5.73 us at fast_hot and 1.62 V
    * - T6
      - The vbias and vcas clamps need en and vdd, which the drawn core does not have.
      - medium
      - The vbias and vcas clamps sit in the trim block with its own en inverter, and the reference's clamps in the reference. The core keeps its ports and layout.
      - LVS of the core (``signoff run signoff/gaibias_core.toml``); powerdown bench
-     - core LVS matched; supply current with en low 55 nA worst at the three corners (fast_hot) and 151 nA at fs, 125 C, 1.62 V, every output 0.38 nA or less at the three corners; clamp leakage of all six clamps 0.00071% of the current at fast_hot
+     - core LVS matched; supply current with en low 57 nA worst at the three corners (fast_hot) and 151 nA at fs, 125 C, 1.62 V, every output 0.38 nA or less at the three corners; clamp leakage of all six clamps 0.00071% of the current at fast_hot
    * - T7
      - With the sources drawing their current from vdd, a quiescent bench that loads them reads about 146 uA against the 60 uA row.
      - medium
@@ -208,7 +208,7 @@ The released design was run outside CI on its extracted core at ten corners, wit
 Fourth review
 -------------
 
-The start-up with its share discriminator and the power-down clamps were read as built and run outside CI at the process corners, both temperature ends and both supply ends, with slow supply ramps, slow en edges, en glitches, brown-outs and trim steps while running, and with a held-out trim walk at fourteen corners (gaibias plan review, section "Fourth review, the start-up and power-down as built"). No low state was left. The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``, core extracted, every other block schematic) unless it names another run.
+The start-up with its share discriminator and the power-down clamps were read as built and run outside CI at the process corners, both temperature ends and both supply ends, with slow supply ramps, slow en edges, en glitches, brown-outs and trim steps while running, and with a held-out trim walk at fourteen corners (gaibias plan review, section "Fourth review, the start-up and power-down as built"). No low state was left. The last column gives the present design from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``, core and source array extracted, every other block schematic) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -283,13 +283,13 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
      - high
      - No capacitor on vbp. The filter is about 200 kOhm, not the 300 kOhm of the plan, see W3.
      - every start-up row at every corner and at fast_hot with vdd 1.62 V; make crossings
-     - t90 16.30 us worst (slow_cold, starved-cascode state) and 15.46 us at fast_hot, 1.62 V
+     - t90 16.48 us worst (slow_cold, starved-cascode state) and 15.75 us at fast_hot, 1.62 V
    * - V3
      - Capacitors alone cannot reach the target, because the trim cascode drains in the vdd n-well couple the supply straight into the replica node and vdd - vbp moves irep below that.
      - high
      - vbias is split between the replica and the output gates, joined by nine res_high_po segments (about 200 kOhm), and the output gates' own capacitance makes the filter.
      - psr_1mhz and psr_peak at every corner
-     - 2.05 %/V at 1 MHz and a peak of 2.84 %/V (slow_cold), against 11.55 and 19.9 %/V before
+     - 2.03 %/V at 1 MHz and a peak of 2.71 %/V (slow_cold), against 11.55 and 19.9 %/V before
    * - V4
      - On chip a peripheral's mirror input often shares vdd, and the output pin's own capacitance then carries a current that no internal filter removes.
      - medium
@@ -301,7 +301,7 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
      - high
      - 2 pF of nfet gate decouples vcas in the trim block.
      - psr_peak at every corner
-     - 2.84 %/V worst (slow_cold)
+     - 2.71 %/V worst (slow_cold)
    * - W2
      - The split took the output gates' 7 pF off the replica node, which then ran ahead of vcas at start-up: from the held zero-current state the outputs overshot by 5.2% with 300 kOhm and by 49% with 200 kOhm at slow_cold.
      - high
@@ -311,9 +311,9 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
    * - W3
      - The outputs wait on the filter's time constant, so 300 kOhm took t90 to 17.9 to 19.4 us at ss, 125 C, 1.62 V against 13.5 us before, and a bypass switch driven by the injector gate saved only 0.9 us and let the outputs overshoot by 14%.
      - high
-     - About 200 kOhm (a pole near 120 kHz) with no bypass, which keeps the rejection at 1 MHz below 2.1 %/V.
+     - About 200 kOhm (a pole near 120 kHz, near 110 kHz since the feeds joined the output gates) with no bypass, which keeps the rejection at 1 MHz below 2.1 %/V.
      - every start-up row; psr_1mhz
-     - t90 16.30 us worst at the three corners; see ``doc/crossings.rst`` for the crossings
+     - t90 16.48 us worst at the three corners; see ``doc/crossings.rst`` for the crossings
    * - W4
      - An accumulation varactor (sky130_fd_pr__cap_var_lvt), chosen for its flat capacitance at the 0.55 to 0.7 V of vbias, fails ngspice's operating point ("out of range for cosh") and voids every run.
      - medium
@@ -325,7 +325,7 @@ The plan's supply-rejection section was reviewed against the landed netlists bef
      - medium
      - The model adds a filtered term with its own pole, fitted with the white and 1/f terms.
      - the model bench's noise_fit_error_db and circuit_noise_rms_na
-     - within 0.25 dB; 5.70 nA rms from 1 kHz to 1 MHz against 5.72 nA from the spectrum at typical
+     - within 0.24 dB; 5.56 nA rms from 1 kHz to 1 MHz against 5.56 nA from the spectrum at typical
 
 Source array
 ------------
@@ -365,7 +365,7 @@ Building the PMOS source array (plan, section "PMOS source array") found the fau
      - medium
      - The source array sits beside the core's feed pins (5 fF estimated on each feed net), and its routing keeps both gate nets over the n-well, under vdd shields, and the output tracks behind a vss strip.
      - the coupling table of ``doc/source_layout.rst``; the psr bench's source figures (no row)
-     - vbiasp to each source 0.009 fF at most; sources at 1 MHz 3.03 %/V at typical, 5.56 at slow_cold, 1.72 at fast_hot. Above a few megahertz the cascodes' own drain junctions to the well carry vdd into the outputs (74 to 176 %/V at 100 MHz)
+     - vbiasp to each source 0.009 fF at most; sources at 1 MHz 3.03 %/V at typical, 5.56 at slow_cold, 1.72 at fast_hot. Above a few megahertz the cascodes' own drain junctions to the well carry vdd into the outputs (peaks of 74 to 176 %/V up to 100 MHz)
    * - S5
      - The compliance bench swept the sources in a second sweep after the outputs and took 192 s at slow_cold in a whole sign-off run, over the 2 minutes that a bench may take.
      - minor

@@ -84,15 +84,17 @@ to vss                     1.77 fF           2.23 fF
 
 Note that about 1.28 fF of each output's coupling to vcasp belongs to the cascodes themselves. Every drain contact column stands 0.06 um from the gates on both sides (about 0.32 fF per 9 um finger edge, four edges per source), and no routing can remove it. The rest, about 0.17 fF, comes from the vias and jumpers at the tops of the drains. The vss strip adds about 0.5 fF to vcasp's capacitance to vss. It is kept because it shields src0 from the vdd plate, which matters more to the outputs' supply rejection.
 
-The outputs' supply rejection on the whole circuit comes from ``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2`` on 2026-12-26, with the core and the source array extracted. No row reads these figures. The ranges cover src0 to src7, in %/V.
+The outputs' supply rejection on the whole circuit comes from ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test`` on revision ``e56b3b4``, with the core and the source array extracted and 5 fF estimated on each feed net between them. No row reads these figures. The ranges cover src0 to src7, in %/V.
 
 ==========  ================  ================  ================
 corner      src_psr_1mhz      src_psr_10mhz     src_psr_peak
 ==========  ================  ================  ================
-typical     3.88 to 3.91      16.03 to 16.27    112.0 to 116.0
-slow_cold   6.68 to 6.73      24.92 to 25.27    168.9 to 175.2
-fast_hot    2.31 to 2.33      10.37 to 10.52    71.0 to 73.4
+typical     2.99 to 3.03      15.24 to 15.49    112.6 to 116.7
+slow_cold   5.51 to 5.56      23.83 to 24.20    169.4 to 175.8
+fast_hot    1.70 to 1.72      9.77 to 9.93      71.5 to 73.9
 ==========  ================  ================  ================
+
+An earlier run of the psr bench on the same day (``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2``) gave 3.88 to 3.91, 6.68 to 6.73 and 2.31 to 2.33 %/V at 1 MHz with this array, on a branch whose core still took the feed and gate-branch drains out on metal3 tracks beside its output tracks (``doc/core_layout.rst``). Above a few megahertz the figures are set by the cascodes' own drain junctions in the n-well and their gate-drain capacitance to vcasp, both of which follow vdd (``doc/design_notes.rst``).
 
 Rebuilding
 ----------

@@ -30,7 +30,7 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `5dad265`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `e56b3b4`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
@@ -90,17 +90,17 @@ The PMOS sources have their own project rows, from the same run. The sources run
 | source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 16.73, 16.03 and 16.96 us | slow_cold |
 | each source with en low (source_powerdown) | 10 nA | 0.13 nA | fast_hot |
 
-Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.71 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.51 to 1.42 %/V at 10 Hz and by 1.7 to 5.6 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (74 to 176 %/V at 100 MHz). The datasheet gives the figures.
+Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.71 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.51 to 1.42 %/V at 10 Hz and by 1.7 to 5.6 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 74 to 176 %/V up to 100 MHz). The datasheet gives the figures.
 
 The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.90% of its mean over 30 samples, 9.79 to 10.22 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core extracted, rest schematic), where the model gives 1.18% (`doc/mismatch.rst`).
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.72 nA rms from 1 kHz to 1 MHz at typical (4.55 to 7.34 nA over the corners). The model fits it with a white term of 2.46 pA/rtHz, a 1/f term with its corner at 84 kHz and a filtered term of 11.6 pA/rtHz behind its own pole at 119 kHz, within 0.25 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (4.30% worst case against 5%), the untrimmed spread and the drift before trim.
 
-The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`, run by the same `make test`: Magic and KLayout DRC clean, LVS matched, 115.76 by 29.13 um (3372.1 um2), and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
+The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`, run by the same `make test`: Magic and KLayout DRC clean, LVS matched, 125.92 by 29.13 um (3668.0 um2) with the two feeds of the source array, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
 
 ![core layout](doc/core_layout.png)
 
-The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 59.99 um (4649.2 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`).
+The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 59.99 um (4649.2 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`). The two drawn cells take 8317.2 um2.
 
 ![source array layout](doc/source_layout.png)
 
@@ -113,10 +113,11 @@ The source array alone, the eight PMOS cascode sources with their replica, the c
 | en | input, static CMOS level | high: working; low: power-down, every output off and 1 uA or less from vdd |
 | trim0 to trim3 | input, static CMOS level | binary trim code, active high, trim3 the most significant bit, code 8 nominal |
 | out0 to out7 | analog output | 10 uA sink each after trim at 27 C |
+| src0 to src7 | analog output | 10 uA source each at the sinks' trim code, 0 V to vdd - 0.4 V |
 
 The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
 
-With en low, clamps pull vbp and vbpc to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off. Raising en is a start-up from zero current through the supply filter, and every output is back within 7 us. A code written while en is low takes effect at wake-up.
+With en low, clamps pull vbp, vbpc, vbiasp and vcasp to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off, so every sink and every source is off. Raising en is a start-up from zero current through the supply filter, and every sink is back within 7.1 us and every source within 7.8 us. A code written while en is low takes effect at wake-up.
 
 ## Using the project
 
@@ -126,7 +127,7 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
 | `make layout` | draws the core and the source array in Magic into `build/layout/` and renders `doc/core_layout.png` and `doc/source_layout.png` |
-| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core, then runs `signoff run` on `signoff/gaibias_core.toml`, `signoff/gaibias_source.toml` and `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
+| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core and the source array, then runs `signoff run` on `signoff/gaibias_core.toml`, `signoff/gaibias_source.toml` and `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
 | `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance, low-supply and supply-rejection benches for the datasheet, the last also with the loads on the driven vdd, and draws its plots into `doc/` (needs matplotlib, outside CI) |
@@ -163,6 +164,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `reversed_trim` | trim switches driven by the inverted bits | trim_step |
 | `resistor_width` | reference resistor drawn 2.58 um wide in place of 2.85 um, so the reference and the model's reference current fall from 10.0 to 8.7 uA at typical | function_typical |
 | `core_strap` (core configuration) | vcas strap left out of the core's layout | LVS |
+| `source_strap` (source array configuration) | vbiasp link between the source array's two bottom rows left out | LVS |
 
 ## Release
 
