@@ -90,7 +90,7 @@ release share                                       0.410    0.429      0.389   
 overshoot (%)                                       0.0003   0          0.0001    0.0001
 ==================================================  =======  =========  ========  ==================
 
-The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.48 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well, and reach 90% at most 0.7 us after the sinks, 17.12 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0085% for the sources), and every other case settles within 0.0005%.
+The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.48 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well: in each start-up bench and corner their worst t90 lies 0.12 to 0.64 us above the sinks' worst, and it reaches 17.12 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0085% for the sources), and every other case settles within 0.0005%.
 
 At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings, revision ``accb2d5``, before the source array). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reached 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit. The crossings have not been run with the source array.
 
@@ -235,10 +235,10 @@ Supply rejection at 10 Hz                              0.51    0.84    1.42    %
 Supply rejection at 1 MHz                              1.70    3.03    5.56    %/V      signoff run     extracted
 Supply rejection at 10 MHz                             9.8     15.5    24.2    %/V      signoff run     extracted
 Supply rejection, peak from 10 Hz to 100 MHz           71      117     176     %/V      signoff run     extracted
-Copy error of the array alone, 0 V to vdd - 0.4 V      0.234   0.262   0.324   %        source sign-off extracted
+Copy error of the array alone, 0 V to vdd - 0.4 V      0.234   0.262   0.324   %        source run      extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case and the current with en low, and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source sign-off" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
+The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case and the current with en low, and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
 
 .. image:: plot_source_compliance.png
 

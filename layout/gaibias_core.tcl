@@ -44,15 +44,7 @@ set left_edge [expr {$filter_left - 1.0}]
 set top_edge [expr {max($array_top, $filter_y + $filter_height + 1.0)}]
 set vbias_link_y [expr {$bottom_edge + 0.25}]
 
-# Round to the internal grid (5 nm)
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source [file join $root layout draw.tcl]
 
 # Place a via with the metal that its enclosure rules need
 proc via1 {x y} {
@@ -74,10 +66,6 @@ proc vline {x y1 y2} {
     rect m2 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
 }
 
-proc track {y x1 x2} {
-    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
 # Draw a substrate tie strip with metal1 on top
 proc tap {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -94,25 +82,6 @@ proc tap {x1 y1 x2 y2} {
     }
 }
 
-# Label a port on metal
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-}
-
-# Draw one device from the kit's generator, lower left corner at (x, y)
-proc device {name x y w l nf} {
-    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p botc 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
-}
-
 # Find the x of contact column k, counted from the left
 proc column {x l k} {
     return [expr {$x + 0.145 + $k * ($l + 0.29)}]
@@ -120,7 +89,7 @@ proc column {x l k} {
 
 # Draw a one-finger dummy with every terminal on the tap strip below
 proc dummy {name x y w l tap_y} {
-    device $name $x $y $w $l 1
+    device nfet_01v8 $name $x $y $w $l 1
     set width [expr {$l + 0.58}]
     rect m1 [expr {$x + 0.03}] [expr {$y + $w - 0.1}] [expr {$x + $width - 0.03}] [expr {$y + $w + 0.52}]
     foreach k {0 1} {
@@ -204,12 +173,12 @@ foreach row {1 2} order [list $row1_order $row2_order] {
         # in row 1 and on the right in row 2
         set name $names($d)
         if {$d in {f g}} {
-            device xb${name}_$row $x $y 7.5 4 1
+            device nfet_01v8 xb${name}_$row $x $y 7.5 4 1
             set sources [expr {$row == 1 ? 0 : 1}]
             set drain [expr {1 - $sources}]
             set x [expr {$x + $finger_pitch}]
         } else {
-            device xb${name}_$row $x $y 7.5 4 2
+            device nfet_01v8 xb${name}_$row $x $y 7.5 4 2
             set sources {0 2}
             set drain 1
             set x [expr {$x + $bottom_pitch}]
@@ -229,7 +198,7 @@ foreach row {1 2} order [list $row1_order $row2_order] {
 
     # Align the shorter copy to the row's gate strap
     set copy_y [expr {$y + 1.5}]
-    device xcopy_$row $copy_x $copy_y 6 4 2
+    device nfet_01v8 xcopy_$row $copy_x $copy_y 6 4 2
     foreach c {0 2} {
         set cx [column $copy_x 4 $c]
         rect m1 [expr {$cx - 0.115}] $tap_y [expr {$cx + 0.115}] [expr {$copy_y + 0.2}]
@@ -328,13 +297,13 @@ foreach d $row3_order x $cascode_x {
     # Give the gate branch's single finger its drain on the left, away from
     # the vcas link at the row's right end
     if {$d eq "g"} {
-        device xc$name $x $y 6.75 1.2 1
+        device nfet_01v8 xc$name $x $y 6.75 1.2 1
         set source [column $x 1.2 1]
         set drain [column $x 1.2 0]
         rect m1 [expr {$source - 0.115}] [expr {$y - 0.4}] [expr {$source + 0.115}] [expr {$y + 0.2}]
     } else {
         set half [expr {$d eq "f" ? "" : ($count <= 9 ? "_a" : "_b")}]
-        device xc${name}$half $x $y 6.75 1.2 2
+        device nfet_01v8 xc${name}$half $x $y 6.75 1.2 2
 
         # Join the outer columns (source) below the unit
         set left [column $x 1.2 0]
@@ -376,7 +345,7 @@ rect m1 [expr {$first_cascode + 0.03}] [expr {$y + 7.04}] [expr {$last_end - 0.0
 # Draw the gate device beyond the right dummy, level with the row's top
 set gate_x [expr {$right_dummy + 1.78 + $gap}]
 set gate_y [expr {$y + 6.75 - 0.7}]
-device xgate $gate_x $gate_y 0.7 1.2 1
+device nfet_01v8 xgate $gate_x $gate_y 0.7 1.2 1
 set gate_left [column $gate_x 1.2 0]
 set gate_right [column $gate_x 1.2 1]
 rect m1 [expr {$gate_x + 1.3}] [expr {$gate_y + 0.6}] [expr {$gate_right + 0.115}] [expr {$gate_y + 1.21}]

@@ -36,15 +36,7 @@ set cover_y 51.1
 set vss_track [expr {$cover_y + 1.01}]
 set src_track0 [expr {$cover_y + 1.9}]
 
-# Round to the internal grid (5 nm)
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source [file join $root layout draw.tcl]
 
 # Keep every metal2 shape with its net, so that the script can refuse a
 # route where two nets touch or come closer than the spacing rule
@@ -118,10 +110,6 @@ proc hline {net y x1 x2} {
     m2 $net [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.21}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.21}]
 }
 
-proc track {y x1 x2} {
-    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
 # Draw a tie strip with metal1 on top, n-type (vdd, in the well) or p-type
 # (vss, on the substrate)
 proc tap {type x1 y1 x2 y2} {
@@ -146,26 +134,8 @@ proc tap {type x1 y1 x2 y2} {
     }
 }
 
-# Label a port on metal
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-}
-
-# Draw one device from the kit's generator, lower left corner at (x, y).
-# A pfet's cell includes 0.18 um of well beside its diffusion and 0.31 um
-# below it.
-proc device {type name x y w l nf} {
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p botc 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
-}
+# A pfet's cell from device (layout/draw.tcl) includes 0.18 um of well
+# beside its diffusion and 0.31 um below it.
 
 # Find the x of contact column k of a pfet, counted from the left
 proc column {x l k} {
