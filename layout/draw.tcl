@@ -34,3 +34,20 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
+
+# Write the cell, then check it. The GDS must be written before the full
+# DRC runs, because after it Magic writes no RPM implant over resistors.
+proc finish {cell} {
+    global outdir
+    select top cell
+    puts "cell size [magic::i2u [box width]] um x [magic::i2u [box height]] um"
+    writeall force
+    gds write $cell.gds
+    puts "wrote [file join $outdir $cell.gds]"
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "magic drc errors: $errors"
+    quit -noprompt
+}

@@ -468,16 +468,5 @@ for {set d 0} {$d < 8} {incr d} {
 pin feed m2 [expr {$top_port_x(f) - 0.18}] [expr {$top_edge - 0.4}] [expr {$top_port_x(f) + 0.18}] $top_edge 13
 pin feed_gate m2 [expr {$top_port_x(g) - 0.18}] [expr {$top_edge - 0.4}] [expr {$top_port_x(g) + 0.18}] $top_edge 14
 
-# Write the cell, then check it. The GDS must be written before the full
-# DRC runs, because after it Magic writes no RPM implant over the resistors.
-select top cell
-puts "cell size [magic::i2u [box width]] um x [magic::i2u [box height]] um"
-writeall force
-gds write gaibias_core.gds
-puts "wrote [file join $outdir gaibias_core.gds]"
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc errors: $errors"
-quit -noprompt
+# Write the cell, then check it
+finish gaibias_core

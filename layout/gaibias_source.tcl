@@ -500,14 +500,4 @@ for {set d 0} {$d < 8} {incr d} {
 }
 
 # Write the cell, then check it
-select top cell
-puts "cell size [magic::i2u [box width]] um x [magic::i2u [box height]] um"
-writeall force
-gds write gaibias_source.gds
-puts "wrote [file join $outdir gaibias_source.gds]"
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc errors: $errors"
-quit -noprompt
+finish gaibias_source
