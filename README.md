@@ -80,6 +80,7 @@ The PMOS sources have their own project rows, from the same run. The sources run
 | row | limit | result | where |
 |---|---|---|---|
 | source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.002 uA | typical |
+| quiescent current at code 15 with the source generator working, sources' own currents excluded (source_quiescent_current) | 54 uA | 53.05 uA | typical |
 | trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.986 to 10.145 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
 | source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.303% | slow_cold |
 | source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 22.5 MOhm worst | slow_cold |
