@@ -238,7 +238,7 @@ Supply rejection, peak from 10 Hz to 100 MHz           71      117     176     %
 Copy error of the array alone, 0 V to vdd - 0.4 V      0.234   0.262   0.324   %        source run      extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case and the current with en low, and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
+The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.05 uA), and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
 
 .. image:: plot_source_compliance.png
 
