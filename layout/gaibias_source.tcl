@@ -15,7 +15,9 @@ set bottom_w 18
 set bottom_l 3
 set copy_w 12
 set cascode_w 9
-set cascode_l 0.5
+set cascode_l 1.0
+# gate device, as long as the cascodes
+set gate_w 0.65
 set track_pitch 0.8
 set nb_track0 29.0
 
@@ -24,8 +26,11 @@ set nb_track0 29.0
 # that covers the cascode row.
 set left_edge -1.0
 set bottom_edge -1.0
-set right_edge 76.14
-set notch_x 55.5
+# The cascode row ends near x = 61.9; the enable logic follows it, and the
+# notch and the right edge follow the logic
+set logic_x 65.4
+set right_edge 82.64
+set notch_x 73.5
 set notch_y 44.3
 set notch_top 47.4
 set cover_y 51.1
@@ -351,15 +356,15 @@ for {set tie_x [expr {$left_edge + 0.25}]} {$tie_x < $strap_via_x - 1.0} {set ti
 # Draw the gate device beyond the right dummy, level with the cascode
 # gates, and tie its drain to its gate
 set gate_x [expr {$cascode_end + $gap - 0.18}]
-set gate_y [expr {$y + $cascode_w - 0.55}]
-device pfet_01v8_lvt xgate $gate_x $gate_y 0.55 $cascode_l 1
-set gate_middle [expr {$gate_x + 0.72}]
-rect m1 $gate_middle [expr {$gate_y + 0.65}] [expr {[column $gate_x $cascode_l 1] + 0.115}] [expr {$gate_y + 1.295}]
+set gate_y [expr {$y + $cascode_w - $gate_w}]
+device pfet_01v8_lvt xgate $gate_x $gate_y $gate_w $cascode_l 1
+set gate_middle [expr {$gate_x + 0.325 + ($cascode_l + 0.29) / 2.0}]
+rect m1 $gate_middle [expr {$gate_y + $gate_w + 0.1}] [expr {[column $gate_x $cascode_l 1] + 0.115}] [expr {$gate_y + $gate_w + 0.745}]
 via1 vcasp $gate_middle $vcasp_y
 
 # Route the gate device's source to the ncopy track
 set gate_source [column $gate_x $cascode_l 0]
-set gy [expr {$gate_y + 0.55}]
+set gy [expr {$gate_y + $gate_w}]
 via1 ncopy $gate_source $gy
 vline ncopy $gate_source $gy $nb_track(copy)
 via2 ncopy $gate_source $nb_track(copy)
@@ -367,7 +372,7 @@ lappend nb_x(copy) $gate_source
 
 # Join both bottom straps between the gate device and the clamps, and take
 # row 2's strap to the right edge over the dummy
-set vbiasp_x 47.4
+set vbiasp_x $logic_x
 via1 vbiasp $vbiasp_x $strap_y(1)
 via1 vbiasp $vbiasp_x $strap_y(2)
 vline vbiasp $vbiasp_x $strap_y(1) $strap_y(2)
@@ -416,7 +421,7 @@ set gate_via_y [expr {$logic_y + 0.84 + 0.85}]
 set nfet_gate_y [expr {$nfet_y + 0.42 + 0.62}]
 
 # Draw the clamps, gates on the enbuf bus, drains up to vbiasp and vcasp
-foreach name {xclampvbiasp xclampvcasp} x {48.5 51.5} net {vbiasp vcasp} {
+foreach name {xclampvbiasp xclampvcasp} x [list [expr {$logic_x + 1.1}] [expr {$logic_x + 4.1}]] net {vbiasp vcasp} {
     lassign [logic_pfet $name $x 0.42 1] gate line_x stub_y
     lappend clamp_gates $gate
     rect m1 [expr {$gate - 0.15}] [expr {$gate_via_y - 0.3}] [expr {$gate + 0.15}] [expr {$enbuf_y + 0.15}]
@@ -431,7 +436,7 @@ foreach name {xclampvbiasp xclampvcasp} x {48.5 51.5} net {vbiasp vcasp} {
 }
 
 # Draw the inverters, the second (enb to enbuf) left of the first (en to enb)
-foreach name {enbuf en} x {57.0 60.5} in {enb en} out {enbuf enb} {
+foreach name {enbuf en} x [list [expr {$logic_x + 9.6}] [expr {$logic_x + 13.1}]] in {enb en} out {enbuf enb} {
     lassign [logic_pfet x${name}p $x 0.84 0.5] gate line_x stub_y
     logic_nfet x${name}n [expr {$x + 0.18}]
     set nfet_stub_y [expr {$nfet_y + 0.34}]
