@@ -118,6 +118,24 @@ Source bottoms at their knee
 Feed wire and the sources' supply rejection
    The sources' gate node vbiasp is the feed's drain, and every femtofarad from vbiasp to vss takes supply ripple straight out of the replica's current, because vbiasp must follow vdd. With the top's first estimate of 30 fF on vbiasp the sources moved by 4.5 %/V at 1 MHz at typical and 7.5 %/V at slow_cold, against 1.3 and 1.9 %/V for the sinks (psr bench with the sources printed, schematic). With 1 fF they moved by 1.8 and 3.9 %/V. The source array is to sit beside the core's feed pins, so the top now estimates 5 fF (about 50 um of metal) for each feed net.
 
+Source cascodes too short
+   ``make crossings`` on revision ``23951fc`` met every row at the three corners but missed source_output_resistance at ff, -40 C, 1.98 V with the resistor low (ff_cold_high): 14.8 MOhm against 20 MOhm. The cascodes were pfet_01v8_lvt of 0.5 um, whose output conductance at 8.4 uA was 8.7 uS (an early voltage near 1 V), so the cascode's gain of about 21 over the bottom's 0.74 MOhm gave about 15 MOhm, and less as the source rose towards vdd. Three attempts, each on the schematic with ``signoff sim benches/crossings.toml rout compliance margins --schematic`` at ff_cold_high, slow_cold, typical, fast_hot and ff_res_high:
+
+   1. Cascodes 1 um long at twice the width, gate device 1.1 by 1 um (the same W/L as before): 53 to 69 MOhm, compliance 0.18% at most, but the bottoms kept only 106 mV beyond saturation at slow_cold and code 15 (91 mV at code 0).
+   2. Cascodes 1 um long at the same width, gate device 0.55 by 1 um: 95 to 114 MOhm except 36 MOhm at fast_hot, where the bottoms took 296 mV and left the cascodes short of headroom at vdd - 0.6 V.
+   3. As 2, with the gate device 0.65, 0.75 and 0.95 um wide: 0.95 um left the bottoms 89 mV at slow_cold, 0.75 um 117 mV, and 0.65 um 136 mV (111 mV at code 0, as before) with 41.9 MOhm or more at the three corners and 38.5 MOhm or more at all 15 crossings.
+
+   The design takes attempt 3 with the 0.65 um gate device. The sources' compliance error also fell (0.24% at most over the crossings against 0.59% at ff_cold_high before), and so did their supply rejection at 1 MHz at slow_cold (3.1 against 4.2 %/V on the schematic). The cascode row grew by 18 um and the source array from 77.5 to 84.0 um wide.
+
+Sources' trimmed current under mismatch
+   The sources run at the sinks' code, so each carries the sinks' quantisation (up to half a trim step, 1.8 to 2.1%), the error that the feed and the PMOS replica share among the eight sources, and its own bottom's error. The model gives 0.70% and 0.77% sigma for the feed (60 um2 of nfet_01v8) and the replica (108 um2 of pfet_01v8), 1.04% together, and 0.54% for a source's own bottom, and 30 seeds of op give 1.04% and 0.52% (``doc/mismatch.rst``). A draw of 30 samples then puts some source beyond 5% about one time in five (a scratch calculation of 2000 draws of 30 samples, with those sigmas and a quantisation spread evenly over steps of 3.5 to 4.2%, gives 16 to 24%). With the 0.5 um cascodes the extracted run happened to pass (9.649 to 10.435 uA), and with the 1 um cascodes the draw falls on other values and misses: 10.568 uA at fast_hot, sample 12, where the sinks sit 1.9% high at code 2 and the sources' mean another 2.6% above them (``make test`` on revision ``ed15098``). Three attempts, each with ``signoff sim signoff/gaibias.toml trim --corner fast_hot --schematic`` (30 samples; the schematic's draw differs from the extracted one):
+
+   1. The design as it stands: 9.542 to 10.400 uA on the schematic, shared sigma 1.34% and own 0.57% over this draw.
+   2. Feed and replica at a full output's and a full source's size and current (four fingers each): shared sigma 0.97% over the same draw, 9.582 to 10.346 uA, but the supply current rises by 6.1 uA at code 15, to about 59 uA against the project's 54 uA and the specification's 60 uA.
+   3. Source bottoms, replica and triode copy 1.5 times as long and two thirds as wide (the same area at a higher overdrive): shared sigma 1.21% and own 0.45%, 9.584 to 10.355 uA, with the cascodes' headroom cut by the bottoms' larger saturation voltage.
+
+   None brings the shared error near the 0.5% that the plan's stacked units promised (see "Stacked feed and replica"), and only attempt 2 moves it by a quarter, at a supply current that the budget does not allow. The row stays in ``signoff/pending`` with its best figure of the present design. A feed and replica that share less error would need more current or several times the source array's area.
+
 Feed tracks beside out7
    The drawn core first took the feed's and the gate branch's cascode drains out on metal3 tracks beside the output and vbias tracks. Both nets are gates of the source array and follow vdd, and the feed track coupled 3.0 fF into out7, so the first whole-circuit run with the sources missed psr_peak with 25.6 %/V on out7 at slow_cold against 5 %/V. Each feed drain now leaves on a metal2 stub about 1.7 um long straight up to the top edge, which crosses only the vcas strap and the top tie strip. The feed couples 0.022 fF into out7 (``doc/core_layout.rst``), and psr_peak is 2.71 %/V at slow_cold (``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``).
 

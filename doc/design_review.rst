@@ -372,4 +372,10 @@ Building the PMOS source array (plan, section "PMOS source array") found the fau
      - The sources are swept within the outputs' sweep.
      - compliance and source_compliance
      - 77 s alone at slow_cold (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``)
+   * - S6
+     - ``make crossings`` missed source_output_resistance at ff, -40 C, 1.98 V (14.8 MOhm against 20 MOhm): the 0.5 um lvt cascodes had an early voltage near 1 V.
+     - medium
+     - Cascodes and gate device 1 um long, the gate device 0.65 um wide so that the bottoms keep their margin (three attempts in the design notes).
+     - source_output_resistance at every corner; make crossings
+     - RESULT_S6
 
