@@ -3,7 +3,7 @@ gaibias datasheet
 
 gaibias sinks a bias current of 10 uA into each of eight outputs and sources 10 uA from each of eight more. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. Two more cascoded sinks of the core, the feed at half an output's current and the gate-branch sink at a quarter, bias a wide-swing PMOS cascode generator, whose eight PMOS sources copy the sinks' current at the same trim code. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down, sources included.
 
-Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``e56b3b4``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on revision ``5dad265``, which differs from it only in ``.ci/run``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
+Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``ed15098``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on revision ``5dad265``, which differs from it only in ``.ci/run``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
 
 Ports
 -----
@@ -37,7 +37,7 @@ Trim pins, en     static          driven to vdd or vss, here through 1 kOhm
 Normal operation
 ----------------
 
-Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 11.8 to 15.6 us of the start of a 10 us supply ramp, and within 16.5 us from any of the low states below, with no overshoot above 0.0003% (signoff run). The sources follow within 0.7 us of the sinks.
+Apply vdd with en high and hold the trim pins at a static code. The outputs reach 90% of their final current within 11.8 to 15.7 us of the start of a 10 us supply ramp, and within 16.6 us from any of the low states below, with no overshoot above 0.0003% (signoff run). The sources follow within 0.7 us of the sinks.
 
 Choose the trim code for each part at 27 C and 1.8 V, as the code whose mean output current lies nearest 10 uA. The output current at code c is about (24 + c) / 32 of the code 8 current, so each step is 2.6 to 4.2% and the range covers 0.75 to 1.22 of the code 8 current at every process corner. Code 8 is the nominal code at the typical corner.
 
@@ -80,17 +80,17 @@ The table gives the worst t90 of every output over each group of cases, in us (s
 ==================================================  =======  =========  ========  ==================
 Cases                                               typical  slow_cold  fast_hot  fast_hot at 1.62 V
 ==================================================  =======  =========  ========  ==================
-plain ramp                                          13.77    15.63      11.80     13.16
-held zero state and starved-cascode state           15.92    16.48      15.22     15.75
-vbp or vbpc held at either rail                     15.89    16.10      15.16     15.64
-vbn or vbnc held at either rail                     14.22    15.39      13.70     14.36
-vbias, vcas or vbias_filtered held at either rail   14.92    16.33      14.33     14.32
-sources, worst of every case                        16.13    17.12      15.34     15.87
+plain ramp                                          13.78    15.66      11.81     13.17
+held zero state and starved-cascode state           15.93    16.52      15.23     15.76
+vbp or vbpc held at either rail                     15.91    16.13      15.18     15.65
+vbn or vbnc held at either rail                     14.24    15.42      13.70     14.36
+vbias, vcas or vbias_filtered held at either rail   14.93    16.36      14.34     14.33
+sources, worst of every case                        16.21    17.18      15.35     15.88
 release share                                       0.410    0.429      0.389     0.388
 overshoot (%)                                       0.0003   0          0.0001    0.0001
 ==================================================  =======  =========  ========  ==================
 
-The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.48 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well: in each start-up bench and corner their worst t90 lies 0.12 to 0.64 us above the sinks' worst, and it reaches 17.12 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0085% for the sources), and every other case settles within 0.0005%.
+The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.52 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well: in each start-up bench and corner their worst t90 lies 0.12 to 0.67 us above the sinks' worst, and it reaches 17.18 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0081% for the sources), and every other case settles within 0.0005%.
 
 At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings, revision ``accb2d5``, before the source array). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reached 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit. The crossings have not been run with the source array.
 
@@ -102,11 +102,11 @@ Pull en low to power the generator down. Clamps pull vbp and vbpc to vdd and vbn
 =====================================================  ========  ========  ========  =====  ===========
 Parameter                                              Min       Typ       Max       Unit   Run
 =====================================================  ========  ========  ========  =====  ===========
-Supply current, en low                                 0.86      1.13      56.6      nA     signoff run
+Supply current, en low                                 0.87      1.15      56.6      nA     signoff run
 Each output's current, en low                          0.07      0.09      0.38      nA     signoff run
 Each source's current, en low                          0.06      0.08      0.13      nA     signoff run
-Wake-up, en rising to 90% of every output              5.19      5.93      7.04      us     signoff run
-Wake-up, en rising to 90% of every source              5.32      6.18      7.71      us     signoff run
+Wake-up, en rising to 90% of every output              5.20      5.95      7.07      us     signoff run
+Wake-up, en rising to 90% of every source              5.34      6.25      7.77      us     signoff run
 Peak output after wake-up, over its final current                          100.0     %      signoff run
 Peak source after wake-up, over its final current                          100.001   %      signoff run
 Current change over an en cycle                                  0.0004    0.0004    %      signoff run
@@ -115,7 +115,7 @@ Current change after the 200 us en edges                         0.0003    0.000
 Clamp leakage with en high, share of the current       0.00005   0.00005   0.00071   %      signoff run
 =====================================================  ========  ========  ========  =====  ===========
 
-The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 5.2 to 7.0 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.73 us, and before the source array the crossings reached 6.99 us at ss, 125 C and 1.62 V (make crossings).
+The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 5.2 to 7.1 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.74 us, and before the source array the crossings reached 6.99 us at ss, 125 C and 1.62 V (make crossings).
 
 The powerdown_slow bench lowers en over 200 us, holds it low for 50 us and raises it over 200 us. The reference's pfet clamps take a second inverter after its enable inverter, so the whole power-down switches at one threshold and the start-up never works against clamped nodes. No output rises more than 0.001% above its operating-point current on the slow edges, and every output is back within 0.0003% of it 60 us after the rising edge at the three corners.
 
@@ -137,7 +137,7 @@ Compliance error, 0.4 to 1.5 V against 1.0 V           0.048   0.048   0.120   %
 Output resistance at 0.6 V                             93.4    132.7   134.9   MOhm     signoff run     extracted
 Output mismatch sigma, codes 0 and 15, 40 seeds        0.38            0.44    %        signoff run     extracted
 Supply change, 1.62 to 1.98 V                          0.13    0.19    0.25    %        signoff run     extracted
-Start-up time to 90%, 10 us ramp, 17 start cases       5.77            16.48   us       signoff run     extracted
+Start-up time to 90%, 10 us ramp, 17 start cases       5.77            16.52   us       signoff run     extracted
 Quiescent current, code 15, outputs excluded                   53.05           uA       signoff run     extracted
 Trim step, code to code, 27 C                          2.63            4.17    %        signoff run     extracted
 Code 0 over code 8                                     0.750   0.750   0.750            signoff run     extracted
@@ -147,7 +147,7 @@ Reference loop gain T0                                 0.541   0.558   0.581    
 Output bottom gm, code 8, 27 C                         141.4   160.7   188.2   uS       signoff run     extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.120%) corners. The loop gain's maximum of 0.581 is at ff, 125 C and 1.62 V. The start-up maximum is for the starved-cascode state at slow_cold, 15.75 us at ff, 125 C and 1.62 V, and a plain ramp starts within 15.7 us. The quiescent current leaves out the outputs and the sources, which the iq bench reads through their own 0 V sources and subtracts from the supply current. It was 43.9 uA before the source array.
+The compliance row of the specification is judged at slow_cold alone (0.053%), and the make datasheet runs add the typical (0.048%) and fast_hot (0.120%) corners. The loop gain's maximum of 0.581 is at ff, 125 C and 1.62 V. The start-up maximum is for the starved-cascode state at slow_cold, 15.76 us at ff, 125 C and 1.62 V, and a plain ramp starts within 15.7 us. The quiescent current leaves out the outputs and the sources, which the iq bench reads through their own 0 V sources and subtracts from the supply current. It was 43.9 uA before the source array.
 
 .. image:: plot_compliance.png
 
@@ -168,13 +168,13 @@ vbias decoupling, trim block      8 nfet_01v8, 10 by 11.5 um         920 um2 of 
 
 The filter's area is the extent of its poly resistor implant in the drawn core. The trim block is still a schematic netlist, so its capacitors are given by their gate area alone.
 
-The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold. With the source array the 10 MHz figure rose from 0.26 to 0.49 %/V at typical, against the sign-off run of the same day before the source array. The feed and gate-branch drains follow vdd, and their largest couplings are to vcas (``doc/core_layout.rst``), which is the likely path. No run has isolated it.
+The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold. With the source array the 10 MHz figure rose from 0.26 to 0.50 %/V at typical, against the sign-off run of the same day before the source array. The feed and gate-branch drains follow vdd, and their largest couplings are to vcas (``doc/core_layout.rst``), which is the likely path. No run has isolated it.
 
 ==================  ======  =======  =======  =======  =======  =================
 Corner              10 Hz   100 kHz  1 MHz    10 MHz   peak     Run
 ==================  ======  =======  =======  =======  =======  =================
 typical, before     0.516   1.90     7.81     12.95    15.21    before the filter
-typical             0.516   1.55     1.39     0.49     2.01     signoff run
+typical             0.516   1.55     1.39     0.50     2.01     signoff run
 slow_cold, before   0.814   2.70     11.55    17.81    19.94    before the filter
 slow_cold           0.814   2.13     2.03     0.87     2.71     signoff run
 fast_hot, before    0.329   1.30     5.28     8.66     10.85    before the filter
@@ -213,42 +213,42 @@ The plot shows out0 at the three corners, and at typical with the loads on the d
 Source array
 ------------
 
-The eight PMOS sources src0 to src7 copy the sinks' current at the sinks' trim code. The core's feed, two fingers of an output's bottom (7.5 by 4 um each) under two fingers of its cascode, sinks half an output's current out of vbiasp, the drain of a PMOS replica. The replica's bottom is two 18 by 3 um fingers of pfet_01v8 and its cascode two 9 by 0.5 um fingers of pfet_01v8_lvt, and its cascode drain closes its bottom's gate. The core's gate-branch sink, one such finger at a quarter of an output's current, draws from vcasp through a pfet_01v8_lvt gate device of 0.55 by 0.5 um on a 24 by 3 um triode copy of the bottoms, which sets the cascode gate so that each bottom keeps 0.1 V or more beyond saturation. Each source is four bottom fingers under four cascode fingers, twice the replica, so it carries 10 uA at the nominal code. The sources have no trim of their own. The error of the feed and the replica is shared by the eight sources, and the sinks' code does not trim it out.
+The eight PMOS sources src0 to src7 copy the sinks' current at the sinks' trim code. The core's feed, two fingers of an output's bottom (7.5 by 4 um each) under two fingers of its cascode, sinks half an output's current out of vbiasp, the drain of a PMOS replica. The replica's bottom is two 18 by 3 um fingers of pfet_01v8 and its cascode two 9 by 1 um fingers of pfet_01v8_lvt, and its cascode drain closes its bottom's gate. The core's gate-branch sink, one such finger at a quarter of an output's current, draws from vcasp through a pfet_01v8_lvt gate device of 0.65 by 1 um on a 24 by 3 um triode copy of the bottoms, which sets the cascode gate so that each bottom keeps 0.1 V or more beyond saturation. Each source is four bottom fingers under four cascode fingers, twice the replica, so it carries 10 uA at the nominal code. The sources have no trim of their own. The error of the feed and the replica is shared by the eight sources, and the sinks' code does not trim it out.
 
 =====================================================  ======  ======  ======  =======  ==============  ===============
 Parameter                                              Min     Typ     Max     Unit     Run             Netlist
 =====================================================  ======  ======  ======  =======  ==============  ===============
-Source current, code 8, 27 C, 1.8 V                            10.002          uA       signoff run     extracted
-Source current, code 8, at each corner                 7.01    10.002  15.37   uA       signoff run     extracted
-Source over sink current, code 8                       0.998   0.9995  1.0001           signoff run     extracted
-Trimmed source current, 27 C, 1.62 and 1.98 V          9.986           10.145  uA       signoff run     extracted
-Trimmed source current with mismatch, 30 seeds         9.649           10.435  uA       signoff run     extracted
+Source current, code 8, 27 C, 1.8 V                            10.005          uA       signoff run     extracted
+Source current, code 8, at each corner                 7.01    10.005  15.37   uA       signoff run     extracted
+Source over sink current, code 8                       0.9991  0.9998  1.0000           signoff run     extracted
+Trimmed source current, 27 C, 1.62 and 1.98 V          9.993           10.145  uA       signoff run     extracted
+Trimmed source current with mismatch, 30 seeds         9.612           10.568  uA       signoff run     extracted
 Source voltage on the standard source load             0.843   0.852   0.903   V        signoff run     extracted
-Compliance error, 0 V to vdd - 0.4 V against 0.6 V     0.282   0.282   0.312   %        make datasheet  extracted
-Output resistance at vdd - 0.6 V                       22.5    24.9    24.9    MOhm     signoff run     extracted
-Source mismatch sigma, codes 0 and 15, 40 seeds        0.43            0.48    %        signoff run     extracted
-Supply change, 1.62 to 1.98 V                          0.22    0.31    0.41    %        signoff run     extracted
-Start-up time to 90%, 10 us ramp, 17 start cases       6.07            17.12   us       signoff run     extracted
-Wake-up, en rising to 90%                              5.32    6.18    7.71    us       signoff run     extracted
+Compliance error, 0 V to vdd - 0.4 V against 0.6 V     DSC_MIN DSC_TYP DSC_MAX %        make datasheet  extracted
+Output resistance at vdd - 0.6 V                       42.6    88.1    88.1    MOhm     signoff run     extracted
+Source mismatch sigma, codes 0 and 15, 40 seeds        0.49            0.55    %        signoff run     extracted
+Supply change, 1.62 to 1.98 V                          0.17    0.24    0.33    %        signoff run     extracted
+Start-up time to 90%, 10 us ramp, 17 start cases       6.07            17.18   us       signoff run     extracted
+Wake-up, en rising to 90%                              5.34    6.25    7.77    us       signoff run     extracted
 Current with en low                                    0.06    0.08    0.13    nA       signoff run     extracted
-Supply rejection at 10 Hz                              0.51    0.84    1.42    %/V      signoff run     extracted
-Supply rejection at 1 MHz                              1.70    3.03    5.56    %/V      signoff run     extracted
-Supply rejection at 10 MHz                             9.8     15.5    24.2    %/V      signoff run     extracted
-Supply rejection, peak from 10 Hz to 100 MHz           71      117     176     %/V      signoff run     extracted
-Copy error of the array alone, 0 V to vdd - 0.4 V      0.234   0.262   0.324   %        source run      extracted
+Supply rejection at 10 Hz                              0.40    0.66    1.10    %/V      signoff run     extracted
+Supply rejection at 1 MHz                              1.34    2.38    4.38    %/V      signoff run     extracted
+Supply rejection at 10 MHz                             8.1     12.7    19.5    %/V      signoff run     extracted
+Supply rejection, peak from 10 Hz to 100 MHz           60      100     149     %/V      signoff run     extracted
+Copy error of the array alone, 0 V to vdd - 0.4 V      0.099   0.099   0.165   %        source run      extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.05 uA), and every one is met. The compliance row is judged at slow_cold alone (0.303%), and the make datasheet runs add typical (0.282%) and fast_hot (0.312%). The output resistance's minimum is at slow_cold. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 123 mV at slow_cold and code 15 (``doc/margins.rst``).
+The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.05 uA). Every one is met except the trimmed current with mismatch, which is open (below). The compliance row is judged at slow_cold alone (0.089%), and the make datasheet runs add typical and fast_hot. The output resistance's minimum is at fast_hot. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is MARGIN_DS at slow_cold and code 15 (``doc/margins.rst``).
 
 .. image:: plot_source_compliance.png
 
 The plot shows src0 at the trimmed code of each corner, swept from 0 V to 0.4 V below the supply (make datasheet). At slow_cold it carries 8.3 uA, because the code is chosen at 27 C and the current falls with temperature like the sinks'.
 
-Under mismatch the sources spread further than the sinks, 9.649 to 10.435 uA against 9.720 to 10.266 uA over the same 30 seeds, because the feed and the replica add an error that all eight sources share. ``doc/mismatch.rst`` gives 1.04% sigma for the sources' mean over the sinks' mean at typical over 30 seeds of op, and the model 1.04% (0.70% from the feed's 60 um2 and 0.77% from the replica's 108 um2). The sources' untrimmed sigma is 1.55% (model 1.59%) against the sinks' 0.88% (model 1.18%). The trimmed row keeps 0.065 uA of margin at fast_hot, sample 17.
+Under mismatch the sources spread further than the sinks, 9.612 to 10.568 uA against 9.720 to 10.266 uA over the same 30 seeds, because the feed and the replica add an error that all eight sources share. ``doc/mismatch.rst`` gives 1.04% sigma for the sources' mean over the sinks' mean at typical over 30 seeds of op, and the model 1.04% (0.70% from the feed's 60 um2 and 0.77% from the replica's 108 um2). The sources' untrimmed sigma is 1.55% (model 1.59%) against the sinks' 0.88% (model 1.18%). One source of sample 12 at the fast_hot process misses the 10.5 uA limit by 0.068 uA, and the row is open in ``signoff/pending``: with a shared error of about 1.05% sigma on top of the sinks' quantisation, a draw of 30 samples misses about one time in five (``doc/design_notes.rst``, "Sources' trimmed current under mismatch").
 
-The sources' supply rejection is read by the psr bench with each source load on its own quiet supply, and no row judges it. At low frequency the sources move more than the sinks (0.84 against 0.52 %/V at typical). Above a few megahertz a source's current follows vdd whatever its bias: its cascode's drain sits in the n-well on vdd and its gate on vcasp, which follows vdd, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node that the load holds. The peak of 176 %/V at slow_cold is 12 uA/V, the current that about 20 fF to vdd carries at 100 MHz, the top of the sweep. With the loads on the driven vdd at typical the sources give 4.05 %/V at 1 MHz and 15.0 %/V at 10 MHz (make datasheet).
+The sources' supply rejection is read by the psr bench with each source load on its own quiet supply, and no row judges it. At low frequency the sources move more than the sinks (0.66 against 0.52 %/V at typical). Above a few megahertz a source's current follows vdd whatever its bias: its cascode's drain sits in the n-well on vdd and its gate on vcasp, which follows vdd, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node that the load holds. The peak of 149 %/V at slow_cold is 10.5 uA/V, the current that about 17 fF to vdd carries at 100 MHz, the top of the sweep. With the loads on the driven vdd at typical the sources give 4.05 %/V at 1 MHz and 15.0 %/V at 10 MHz (make datasheet).
 
-The source array measures 77.5 by 59.99 um (4649.2 um2, ``signoff run signoff/gaibias_source.toml``). Its placement and routing are described in ``doc/source_layout.rst``.
+The source array measures 84.0 by 59.99 um (5039.2 um2, ``signoff run signoff/gaibias_source.toml``). Its placement and routing are described in ``doc/source_layout.rst``.
 
 .. image:: source_layout.png
 
@@ -342,7 +342,7 @@ Source copy gain    source array fed by ideal currents, sources 0 to vdd - 0.4  
 Source load         standard source load, 4 to 20 uA                             interpolated over current
 ==================  ===========================================================  ==============================
 
-Against the whole circuit at codes 0, 8 and 15, the model's largest error on the sinks is 0.0056% at typical, 0.0032% at slow_cold and 0.018% at fast_hot, and on the sources 0.022%, 0.023% and 0.050% (model_agreement, limit 3%, signoff run). The model fits a leakage share for each low trim bit, the current that an off pass gate puts into vbp. With the pass gates' standard-threshold pfet half it is -0.018% at fast_hot and within 0.002% of zero at the other corners.
+Against the whole circuit at codes 0, 8 and 15, the model's largest error on the sinks is 0.0056% at typical, 0.0032% at slow_cold and 0.018% at fast_hot, and on the sources 0.0057%, 0.042% and 0.042% (model_agreement, limit 3%, signoff run). The model fits a leakage share for each low trim bit, the current that an off pass gate puts into vbp. With the pass gates' standard-threshold pfet half it is -0.018% at fast_hot and within 0.002% of zero at the other corners.
 
 Mismatch
 ~~~~~~~~
@@ -369,7 +369,7 @@ One source, in sum                      1.59     the sinks' shared terms, the fe
 Layout
 ------
 
-The core measures 125.92 um by 29.13 um (3668.0 um2), with the supply filter of the output gates and the two feeds of the source array. Its common-centroid output array, dummies, replica, feeds and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS. The source array measures 77.5 by 59.99 um (4649.2 um2, Source array, above), and the two drawn cells take 8317.2 um2 (``make test``'s core and source sign-off runs).
+The core measures 125.92 um by 29.13 um (3668.0 um2), with the supply filter of the output gates and the two feeds of the source array. Its common-centroid output array, dummies, replica, feeds and filter are described in ``doc/core_layout.rst``, and ``layout/render.py`` renders the image from the drawn GDS. The source array measures 84.0 by 59.99 um (5039.2 um2, Source array, above), and the two drawn cells take 8707.2 um2 (``make test``'s core and source sign-off runs).
 
 .. image:: core_layout.png
 

@@ -113,7 +113,7 @@ Stacked feed and replica
    The plan built the core's feed and the PMOS replica from four output-sized units in series, a quarter of the W/L at four times the area, to cut the mismatch that all eight sources share. In a scratch copy of the whole circuit the sources then carried 9.6% less than the sinks at 27 C for each of the tt, ss and ff processes, 4.2% less at slow_cold and 12.7% less at fast_hot. The kit's devices are binned in length and carry their own short-channel terms, so a stack of 4 um devices is not a 16 um device. Against one output finger, two units of two fingers in series carried 3.6 to 7.4% less and a finger twice as long and twice as wide 14 to 22% more, over the same five corners, while a single finger of the output carried within 0.8% of a quarter of it. The feed is therefore two fingers of an output at half its current, and the PMOS replica two fingers of a source, each finger drawn exactly like the outputs' and the sources' fingers. A source then carries 0.999 of a sink at typical, 0.996 at slow_cold and 1.001 at fast_hot (operating points at code 8, schematic). The half feed raises the quiescent current by 2.5 uA at code 8 over the plan's quarter, and its 60 um2 and the replica's 108 um2 keep part of the shared mismatch that the stack was meant to remove.
 
 Source bottoms at their knee
-   With a 0.7 by 0.5 um gate device the source bottoms kept 91 mV beyond their saturation voltage at slow_cold and code 15, below the 0.1 V that a bottom device needs. The gate device is now 0.55 um wide, so vcasp sits lower and the bottoms keep 123 mV there, 111 mV at code 0 and 178 to 222 mV at fast_hot (operating points, schematic, at 1.62 and 1.98 V). The feed's cascode keeps 120 mV at slow_cold and code 15, where vbiasp is 0.39 V, and 93 mV at fast_hot with 1.62 V.
+   With a 0.7 by 0.5 um gate device the source bottoms kept 91 mV beyond their saturation voltage at slow_cold and code 15, below the 0.1 V that a bottom device needs. A 0.55 um wide gate device put vcasp lower, and the bottoms kept 123 mV there, 111 mV at code 0 and 178 to 222 mV at fast_hot (operating points, schematic, at 1.62 and 1.98 V). Since the cascodes became 1 um long ("Source cascodes too short", below) the gate device is 0.65 by 1 um, and the bottoms keep the margins of ``doc/margins.rst``. The feed's cascode keeps 120 mV at slow_cold and code 15, where vbiasp is 0.39 V, and 93 mV at fast_hot with 1.62 V.
 
 Feed wire and the sources' supply rejection
    The sources' gate node vbiasp is the feed's drain, and every femtofarad from vbiasp to vss takes supply ripple straight out of the replica's current, because vbiasp must follow vdd. With the top's first estimate of 30 fF on vbiasp the sources moved by 4.5 %/V at 1 MHz at typical and 7.5 %/V at slow_cold, against 1.3 and 1.9 %/V for the sinks (psr bench with the sources printed, schematic). With 1 fF they moved by 1.8 and 3.9 %/V. The source array is to sit beside the core's feed pins, so the top now estimates 5 fF (about 50 um of metal) for each feed net.
@@ -140,7 +140,7 @@ Feed tracks beside out7
    The drawn core first took the feed's and the gate branch's cascode drains out on metal3 tracks beside the output and vbias tracks. Both nets are gates of the source array and follow vdd, and the feed track coupled 3.0 fF into out7, so the first whole-circuit run with the sources missed psr_peak with 25.6 %/V on out7 at slow_cold against 5 %/V. Each feed drain now leaves on a metal2 stub about 1.7 um long straight up to the top edge, which crosses only the vcas strap and the top tie strip. The feed couples 0.022 fF into out7 (``doc/core_layout.rst``), and psr_peak is 2.71 %/V at slow_cold (``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``).
 
 Sources' supply rejection at high frequency
-   A source's output current follows vdd above a few megahertz, whatever its bias. The cascode's drain sits in the n-well on vdd, and its gate is vcasp, which follows vdd too, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node, which the load holds. Up to 100 MHz the sources peak at 74 to 176 %/V over the three corners (``make test``'s signoff run). The 176 %/V of slow_cold is about 12 uA/V, the current that about 20 fF between the output node and vdd carry at 100 MHz. The source array's routing keeps vbiasp and vcasp off the output tracks (``doc/source_layout.rst``), so that the wiring adds little to this, but the devices' own capacitance stays. No row judges the sources' supply rejection.
+   A source's output current follows vdd above a few megahertz, whatever its bias. The cascode's drain sits in the n-well on vdd, and its gate is vcasp, which follows vdd too, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node, which the load holds. Up to 100 MHz the sources peak at 63 to 149 %/V over the three corners (``make test``'s signoff run on revision ``ed15098``). The 149 %/V of slow_cold is about 10.5 uA/V, the current that about 17 fF between the output node and vdd carry at 100 MHz. The source array's routing keeps vbiasp and vcasp off the output tracks (``doc/source_layout.rst``), so that the wiring adds little to this, but the devices' own capacitance stays. No row judges the sources' supply rejection.
 
 Source compliance in the outputs' sweep
    The compliance bench first swept the sources after the outputs, in a second sweep with its own operating points, and took 192 s at slow_cold in a whole sign-off run, against the 2 minutes that a bench may take. The sources are now swept in the outputs' sweep, by a behavioural source that takes each source from 0 V to 0.4 V below vdd as the outputs go from 0.4 to 1.5 V, and the bench takes 77 s at slow_cold on its own (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``).

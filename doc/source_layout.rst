@@ -17,7 +17,7 @@ row                          units from left to right
 ===========================  ====================================================================
 1, bottoms (18 by 3 um)      dummy, 0 1 2 3 R 4 5 6 7, triode copy, dummy
 2, bottoms (18 by 3 um)      dummy, 7 6 5 4 R 3 2 1 0, triode copy, dummy
-3, cascodes (9 by 0.5 um)    dummy, 0 1 2 3 R 4 5 6 7 7 6 5 4 R 3 2 1 0, dummy, gate device
+3, cascodes (9 by 1 um)      dummy, 0 1 2 3 R 4 5 6 7 7 6 5 4 R 3 2 1 0, dummy, gate device
 ===========================  ====================================================================
 
 Each source has one bottom unit in each bottom row, mirrored about the middle of the row, and the replica's two fingers stand in the middle of both rows, so all nine share one centroid. The cascode row repeats both orders side by side. The triode copy (24 um in the schematic) is split into two 12 um fingers, one at the end of each bottom row and aligned to the row's gate strap, and signoff's LVS adds their widths. Every dummy is one finger with its gate, source and drain on vdd, and LVS drops it.
@@ -54,47 +54,47 @@ src0 to src7    met3   right edge, one track each above the vss strip
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_source.toml`` on 2026-12-26, on the extracted netlist with wiring capacitance (941.7 fF in all).
+The figures come from ``signoff run signoff/gaibias_source.toml`` on 2026-12-26, run by ``make test`` on revision ``ed15098``, on the extracted netlist with wiring capacitance (996.4 fF in all).
 
 ==========================================  ===========  ============================================
 check                                       limit        result
 ==========================================  ===========  ============================================
-size                                                     77.5 um by 59.99 um (4649.2 um2)
+size                                                     84.0 um by 59.99 um (5039.2 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
 LVS against the schematic                   match        26 devices and 13 ports match
-copy error, 0 V to vdd - 0.4 V, typical     1%           0.262%
-copy error, slow_cold                       1%           0.324%
-copy error, fast_hot                        1%           0.234%
+copy error, 0 V to vdd - 0.4 V, typical     1%           0.099%
+copy error, slow_cold                       1%           0.099%
+copy error, fast_hot                        1%           0.165%
 ==========================================  ===========  ============================================
 
-The copy error is the largest deviation of a source's current from twice the replica's, with every source swept from 0 V to 0.4 V below the supply. ``benches/source_copy.sp`` draws 5 uA out of vbiasp and 2.5 uA out of vcasp, the core's two feeds, each from a current sink with 50 MOhm to ground, and holds en high through 1 kOhm. Before the sweep the bench checks that every source carries 5 to 20 uA at 0.6 V, and it prints no figure otherwise. The error is largest at the top of the sweep, where the sources lose headroom (about 0.26% low at typical), and it is about 0.11% high at 0 V.
+The copy error is the largest deviation of a source's current from twice the replica's, with every source swept from 0 V to 0.4 V below the supply. ``benches/source_copy.sp`` draws 5 uA out of vbiasp and 2.5 uA out of vcasp, the core's two feeds, each from a current sink with 50 MOhm to ground, and holds en high through 1 kOhm. Before the sweep the bench checks that every source carries 5 to 20 uA at 0.6 V, and it prints no figure otherwise. The error is largest at the top of the sweep, where the sources lose headroom (0.098% low at typical and 0.164% at fast_hot), and it is 0.03 to 0.05% high at 0 V (the same decks with both ends printed). With the first drawing's 0.5 um cascodes the error was 0.262% at typical and 0.324% at slow_cold.
 
 Gate net coupling
 -----------------
 
-The capacitances below are read from ``build/extracted/gaibias_source.spice``, written by ``signoff extract signoff/gaibias_source.toml gaibias_source`` on 2026-12-26. Capacitance from vbiasp or vcasp to vdd, the n-well, nb0 to nb7, nrb or ncopy does no harm, because those nets follow vdd as well. Capacitance from vbiasp or vcasp to vss takes ripple out of the replica's current.
+The capacitances below are read from ``build/extracted/gaibias_source.spice``, written by ``signoff extract signoff/gaibias_source.toml gaibias_source`` on 2026-12-26 on revision ``ed15098``. Capacitance from vbiasp or vcasp to vdd, the n-well, nb0 to nb7, nrb or ncopy does no harm, because those nets follow vdd as well. Capacitance from vbiasp or vcasp to vss takes ripple out of the replica's current.
 
 =========================  ================  ================
 coupling                   vbiasp            vcasp
 =========================  ================  ================
-to each of src0 to src7    0.009 fF at most  1.43 to 1.46 fF
-to en                      0.009 fF          0.34 fF
-to vss                     1.77 fF           2.23 fF
+to each of src0 to src7    0.007 fF at most  2.15 to 2.17 fF
+to en                      0.011 fF          0.09 fF
+to vss                     1.79 fF           2.88 fF
 =========================  ================  ================
 
-Note that about 1.28 fF of each output's coupling to vcasp belongs to the cascodes themselves. Every drain contact column stands 0.06 um from the gates on both sides (about 0.32 fF per 9 um finger edge, four edges per source), and no routing can remove it. The rest, about 0.17 fF, comes from the vias and jumpers at the tops of the drains. The vss strip adds about 0.5 fF to vcasp's capacitance to vss. It is kept because it shields src0 from the vdd plate, which matters more to the outputs' supply rejection.
+Note that most of each output's coupling to vcasp belongs to the cascodes themselves. Every drain contact column stands 0.06 um from the gates on both sides, four edges per source, and no routing can remove it. With the first drawing's 0.5 um cascodes this part was about 1.28 fF of 1.45 fF, and the vias and jumpers at the tops of the drains, which the 1 um cascodes leave as they were, about 0.17 fF. The vss strip adds about 0.5 fF to vcasp's capacitance to vss. It is kept because it shields src0 from the vdd plate, which matters more to the outputs' supply rejection.
 
-The outputs' supply rejection on the whole circuit comes from ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test`` on revision ``e56b3b4``, with the core and the source array extracted and 5 fF estimated on each feed net between them. No row reads these figures. The ranges cover src0 to src7, in %/V.
+The outputs' supply rejection on the whole circuit comes from ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test`` on revision ``ed15098``, with the core and the source array extracted and 5 fF estimated on each feed net between them. No row reads these figures. The ranges cover src0 to src7, in %/V.
 
 ==========  ================  ================  ================
 corner      src_psr_1mhz      src_psr_10mhz     src_psr_peak
 ==========  ================  ================  ================
-typical     2.99 to 3.03      15.24 to 15.49    112.6 to 116.7
-slow_cold   5.51 to 5.56      23.83 to 24.20    169.4 to 175.8
-fast_hot    1.70 to 1.72      9.77 to 9.93      71.5 to 73.9
+typical     2.34 to 2.38      12.44 to 12.70    95.3 to 99.7
+slow_cold   4.32 to 4.38      19.08 to 19.46    142.9 to 149.5
+fast_hot    1.34 to 1.36      8.06 to 8.22      60.0 to 62.7
 ==========  ================  ================  ================
 
-An earlier run of the psr bench on the same day (``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2``) gave 3.88 to 3.91, 6.68 to 6.73 and 2.31 to 2.33 %/V at 1 MHz with this array, on a branch whose core still took the feed and gate-branch drains out on metal3 tracks beside its output tracks (``doc/core_layout.rst``). Above a few megahertz the figures are set by the cascodes' own drain junctions in the n-well and their gate-drain capacitance to vcasp, both of which follow vdd (``doc/design_notes.rst``).
+With the first drawing's 0.5 um cascodes the same run on revision ``e56b3b4`` gave 2.99 to 3.03, 5.51 to 5.56 and 1.70 to 1.72 %/V at 1 MHz, and peaks of 112.6 to 175.8 %/V. An earlier run of the psr bench on the same day (``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2``) gave 3.88 to 3.91, 6.68 to 6.73 and 2.31 to 2.33 %/V at 1 MHz with that array, on a branch whose core still took the feed and gate-branch drains out on metal3 tracks beside its output tracks (``doc/core_layout.rst``). Above a few megahertz the figures are set by the cascodes' own drain junctions in the n-well and their gate-drain capacitance to vcasp, both of which follow vdd (``doc/design_notes.rst``).
 
 Rebuilding
 ----------

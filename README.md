@@ -30,7 +30,7 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `e56b3b4`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic", and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `ed15098`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic" (and the one open row "missed on the schematic"), and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. The run's verdict is SIGNOFF OPEN, with one project row of the sources open (Open items, below). Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
@@ -41,29 +41,29 @@ Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make t
 | output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | core and sources extracted, rest schematic |
 | output mismatch sigma, 40 seeds | 1.5% | 0.38% at code 15, 0.44% at code 0 | typical | signoff run | core and sources extracted, rest schematic |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core and sources extracted, rest schematic |
-| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.48 us worst (starved-cascode state), 15.63 us from a plain ramp | slow_cold | signoff run | core and sources extracted, rest schematic |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.52 us worst (starved-cascode state), 15.66 us from a plain ramp | slow_cold | signoff run | core and sources extracted, rest schematic |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core and sources extracted, rest schematic |
 | reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | core and sources extracted, rest schematic |
 | quiescent current, code 15, sources' own currents excluded | 60 uA | 53.05 uA | typical | signoff run | core and sources extracted, rest schematic |
 | trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | core and sources extracted, rest schematic |
-| model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.050% worst (sources; sinks 0.018%) | fast_hot | signoff run | core and sources extracted, rest schematic |
+| model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.042% worst (sources; sinks 0.018%) | fast_hot | signoff run | core and sources extracted, rest schematic |
 | replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core and sources extracted, rest schematic |
 
 The project's own rows for the start-up, power-down, supply rejection and trim steps come from the same run. They go beyond the specification, and their limits are the project's.
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.75 us | fast_hot at 1.62 V |
-| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 16.10 us; 15.64 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.39 us; 14.36 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.33 us; 14.32 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.76 us | fast_hot at 1.62 V |
+| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 16.13 us; 15.65 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.42 us; 14.36 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.36 us; 14.33 us at ff, 125 C, 1.62 V | slow_cold |
 | settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0084% (vbias_filtered held at vdd), 0.0004% or less in every other case | fast_hot |
 | release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.389 to 0.429 | fast_hot, slow_cold |
 | overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.0003% | typical |
 | injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
 | supply current with en low, sources included (powerdown_supply) | 1 uA | 57 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
-| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 7.04 us; 5.73 us at ff, 125 C, 1.62 V | slow_cold |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 7.07 us; 5.74 us at ff, 125 C, 1.62 V | slow_cold |
 | peak output after en rises (wakeup_overshoot) | 101% | 100.0% | every corner |
 | current after an en cycle (enable_cycle) | 0.1% | 0.0004% | typical |
 | current after a code change with en low (powerdown_code_change) | 0.1% | 0.0003% | fast_hot |
@@ -79,19 +79,19 @@ The PMOS sources have their own project rows, from the same run. The sources run
 
 | row | limit | result | where |
 |---|---|---|---|
-| source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.002 uA | typical |
+| source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.005 uA | typical |
 | quiescent current at code 15 with the source generator working, sources' own currents excluded (source_quiescent_current) | 54 uA | 53.05 uA | typical |
-| trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.986 to 10.145 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
-| source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.303% | slow_cold |
-| source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 22.5 MOhm worst | slow_cold |
-| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.43% at code 15, 0.48% at code 0 | typical |
-| source supply change, 1.62 to 1.98 V (source_supply_change) | 2% | 0.41% | slow_cold |
-| trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.649 to 10.435 uA | slow_cold process, fast_hot process (sample 17) |
-| source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.12 us | slow_cold |
-| source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 16.73, 16.03 and 16.96 us | slow_cold |
+| trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.993 to 10.145 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
+| source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.089% | slow_cold |
+| source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 42.6 MOhm worst | fast_hot |
+| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.49% at code 15, 0.55% at code 0 | typical |
+| source supply change, 1.62 to 1.98 V (source_supply_change) | 2% | 0.33% | slow_cold |
+| trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.612 to 10.568 uA, open: one source of sample 12 above 10.5 uA | slow_cold process, fast_hot process (sample 12) |
+| source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.18 us | slow_cold |
+| source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 16.80, 16.09 and 17.03 us | slow_cold |
 | each source with en low (source_powerdown) | 10 nA | 0.13 nA | fast_hot |
 
-Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.71 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.51 to 1.42 %/V at 10 Hz and by 1.7 to 5.6 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 74 to 176 %/V up to 100 MHz). The datasheet gives the figures.
+Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.77 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.40 to 1.10 %/V at 10 Hz and by 1.4 to 4.4 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 63 to 149 %/V up to 100 MHz). The datasheet gives the figures.
 
 The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.88% of its mean over 30 samples, 9.82 to 10.26 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core and source array extracted, rest schematic), where the model gives 1.18%. The sources' untrimmed sigma is 1.55% over the same samples, 9.65 to 10.39 uA, where the model gives 1.59% (`doc/mismatch.rst`).
 
@@ -101,7 +101,7 @@ The core alone, with the res_high_po filter between vbias and the output gates' 
 
 ![core layout](doc/core_layout.png)
 
-The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 77.5 by 59.99 um (4649.2 um2), and a copy error of 0.324% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`). The two drawn cells take 8317.2 um2.
+The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 84.0 by 59.99 um (5039.2 um2), and a copy error of 0.165% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`). The two drawn cells take 8707.2 um2.
 
 ![source array layout](doc/source_layout.png)
 
@@ -169,20 +169,23 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 ## Release
 
-A release is signed off by two commands, run from the repository root:
+A release is signed off by three commands, run from the repository root:
 
-- `signoff run signoff/gaibias.toml --release` runs every row of the specification and of the project at its corners, with the core extracted and the other blocks schematic, and applies the four planted faults of that configuration, each of which must fail its row.
+- `signoff run signoff/gaibias.toml --release` runs every row of the specification and of the project at its corners, with the core and the source array extracted and the other blocks schematic, and applies the four planted faults of that configuration, each of which must fail its row.
 - `signoff run signoff/gaibias_core.toml --release` runs DRC, LVS and extraction of the drawn core, its copy-error row at the three corners and the core_strap fault, which LVS must catch.
+- `signoff run signoff/gaibias_source.toml --release` does the same for the drawn source array, with its copy-error row and the source_strap fault.
 
-`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release holds the core drawn and extracted. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are still schematic netlists with estimated wire loads. `make crossings` met every row at the 15 crossings of `benches/crossings.toml` on revision `accb2d5`, whose circuits and benches are those of the present design (`doc/crossings.rst`).
+`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The present revision has one open item, so it is not a release, and the `--release` commands were not run on it. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are still schematic netlists with estimated wire loads.
 
-Both commands were run with `--release` on 2026-12-26, with `signoff/pending` empty, on revision `a624169`. The commits after it change only documents and one netlist comment.
+The last release runs were made on 2026-12-26 on revision `a624169`, before the source array, with `signoff/pending` empty:
 
 | command | verdict |
 |---|---|
 | `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 46 of 46 items, faults 4 of 4) |
 | `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, area 3372.1 um2 |
 
+`make crossings` runs every row at the 15 crossings of `benches/crossings.toml` as well as the three corners (`doc/crossings.rst` holds its last table and names its revision).
+
 ## Open items
 
-`signoff/pending` is empty. Every row and part of the specification is built and met.
+`signoff/pending` holds one row. The sources' trimmed current under mismatch (source_trimmed_mismatch) reaches 10.568 uA against 10.5 uA for one source of one of the 30 samples at the fast_hot process. The feed and the PMOS replica give the eight sources an error of about 1.05% sigma that the sinks' trim code cannot remove, on top of the sinks' own quantisation of up to half a step, so a draw of 30 samples misses the row about one time in five. Three attempts are recorded in `doc/design_notes.rst` ("Sources' trimmed current under mismatch"): the one that cut the shared error by a quarter needs 6 uA more supply current than the project's 54 uA budget allows. Every other row and part of the specification and of the project is built and met.
