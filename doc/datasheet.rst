@@ -3,7 +3,7 @@ gaibias datasheet
 
 gaibias sinks a bias current of 10 uA into each of eight outputs and sources 10 uA from each of eight more. A self-biased beta multiplier (M2 four times M1, with a res_high_po resistor R in M2's source) sets a current at which M1's transconductance is 2 (1 - 1/sqrt(4)) / R = 1/R. The current itself therefore moves with mobility and with R, while the transconductance of every device biased from it follows R alone. A 4-bit trim mirror copies the reference current into a wide-swing cascode generator, whose replica sets vbias and whose gate device sets vcas for the output cascodes. The output bottoms take vbias through a res_high_po filter of about 200 kOhm (their gate net is vbias_filtered), so that supply ripple stays out of the outputs. Each output keeps its current down to about twice its overdrive. Two more cascoded sinks of the core, the feed at half an output's current and the gate-branch sink at a quarter, bias a wide-swing PMOS cascode generator, whose eight PMOS sources copy the sinks' current at the same trim code. A start-up circuit injects current into the reference until it carries about 0.4 of its working current, from any low state, and then turns off. The pin en powers the whole generator down, sources included.
 
-Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``ed15098``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on revision ``5dad265``, which differs from it only in ``.ci/run``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``accb2d5``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
+Every figure below names the run that made it. "signoff run" is ``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``, on revision ``ed15098``, in which the core (cascode generator, supply filter, output array and the two feeds) and the source array are their extracted layouts with wiring capacitance and the start-up, reference and trim mirror are schematic netlists with estimated wire loads. "make datasheet" is the same netlists through ``signoff sim``, run on 2026-12-26 on revision ``4a6dfca``, whose circuits and benches are those of ``ed15098``, "make mismatch" is the fixed-seed comparison of ``doc/mismatch.rst``, and "make crossings" is the run of ``doc/crossings.rst`` (revision ``ef435de``, whose circuits and benches are those of the present design). "Before the filter" names ``signoff sim`` runs on revision ``b0881d5``, the core as first drawn with the psr bench added, and "the run of 2026-12-25" is the signoff run of that date, also before the filter.
 
 Ports
 -----
@@ -92,7 +92,7 @@ overshoot (%)                                       0.0003   0          0.0001  
 
 The outputs follow vbias through the supply filter, so every case waits on its time constant after the start-up lets go. The worst t90 of the sinks at the three corners is 16.52 us, from the starved-cascode state at slow_cold, against 12.69 us in the run of 2026-12-25 before the supply filter and 16.30 us before the source array. The sources wait on the feed and the PMOS replica as well: in each start-up bench and corner their worst t90 lies 0.12 to 0.67 us above the sinks' worst, and it reaches 17.18 us at slow_cold. The overshoot is that of the plain ramp, read from its first 50% crossing, and of the held zero-current state. A forced state can lift an output far above its final current while it is held, and the bench does not count that as overshoot. The slowest case to settle is vbias_filtered held at vdd at fast_hot, within 0.0084% of the operating-point current (0.0081% for the sources), and every other case settles within 0.0005%.
 
-At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings, revision ``accb2d5``, before the source array). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reached 17.02 us from the startup bench's cases and 16.94 us with vbp or vbpc held, against the 20 us limit. The crossings have not been run with the source array.
+At the 15 crossings of ``doc/crossings.rst`` the release lies between 0.388 and 0.432 and the overshoot stays below 0.0005% (make crossings). The start-up is tightest at ss, 125 C and 1.62 V with the resistor high (ss_hot_low), where t90 reaches 17.37 us from the startup bench's cases and 17.30 us with vbp or vbpc held, and the sources 17.54 us, against the 20 us limit. Before the source array the same crossing gave 17.02 us.
 
 Power-down
 ----------
@@ -115,11 +115,11 @@ Current change after the 200 us en edges                         0.0003    0.000
 Clamp leakage with en high, share of the current       0.00005   0.00005   0.00071   %      signoff run
 =====================================================  ========  ========  ========  =====  ===========
 
-The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 5.2 to 7.1 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.74 us, and before the source array the crossings reached 6.99 us at ss, 125 C and 1.62 V (make crossings).
+The wake-up maximum is at slow_cold. The outputs wait on the supply filter at wake-up as they do at start-up, so the wake-up takes 5.2 to 7.1 us at the three corners, against 2.33 us at typical and 2.88 us at slow_cold in the run of 2026-12-25. At fast_hot with vdd at 1.62 V, the crossing where the first start-up held a starved-cascode state, the wake-up takes 5.74 us, and the crossings reach 7.35 us at ss, 125 C and 1.62 V (make crossings).
 
 The powerdown_slow bench lowers en over 200 us, holds it low for 50 us and raises it over 200 us. The reference's pfet clamps take a second inverter after its enable inverter, so the whole power-down switches at one threshold and the start-up never works against clamped nodes. No output rises more than 0.001% above its operating-point current on the slow edges, and every output is back within 0.0003% of it 60 us after the rising edge at the three corners.
 
-At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reached 151 nA before the source array (``doc/crossings.rst``).
+At fast_hot the power-down current is the off leakage of the lvt mirror and trim units, and at fs, 125 C and 1.62 V it reaches 152 nA (``doc/crossings.rst``).
 
 Electrical characteristics
 --------------------------
@@ -180,7 +180,7 @@ slow_cold           0.814   2.13     2.03     0.87     2.71     signoff run
 fast_hot, before    0.329   1.30     5.28     8.66     10.85    before the filter
 fast_hot            0.312   1.07     0.98     0.30     1.45     signoff run
 ff_hot_low, before  0.472   1.60     6.25     9.95     11.99    before the filter
-ff_hot_low          0.462   1.68     1.71     0.31     2.38     make crossings, before the source array
+ff_hot_low          0.462   1.69     1.67     0.49     2.31     make crossings
 ==================  ======  =======  =======  =======  =======  =================
 
 ff_hot_low is fast_hot at 1.62 V, the one crossing that was run before the filter. The rows psr_dc, psr_1mhz and psr_peak hold the figures at 10 Hz, 1 MHz and the peak to 1, 3 and 5 %/V at every corner. At the other crossings the figures are as follows (make crossings). ss_cold_low is the slow_cold corner itself.
@@ -188,23 +188,23 @@ ff_hot_low is fast_hot at 1.62 V, the one crossing that was run before the filte
 ===================  ======  =======  =======  =======  =======
 Crossing             10 Hz   100 kHz  1 MHz    10 MHz   peak
 ===================  ======  =======  =======  =======  =======
-ss_cold_low          0.814   2.15     2.05     0.41     2.84
-ss_cold_high         0.611   2.04     1.98     0.36     2.73
-ss_res_low           0.517   1.45     1.52     0.25     2.14
-ff_res_high          0.514   1.65     1.34     0.27     2.07
-sf                   0.462   1.58     1.57     0.30     2.17
-fs                   0.622   1.59     1.32     0.22     2.08
-ff_hot_low_res_typ   0.429   1.50     1.29     0.25     1.96
-ff_hot_low_res_high  0.406   1.52     1.17     0.24     1.87
-fs_hot_low           0.565   1.89     1.64     0.30     2.49
-sf_hot_low           0.385   1.47     1.33     0.26     1.96
-fs_hot_low_res_low   0.645   2.69     2.93     0.53     3.92
-ss_hot_low           0.427   1.65     1.31     0.26     2.10
-ff_cold_high         0.606   1.54     1.65     0.26     2.21
-ss_cold_low_res_low  0.807   1.78     2.00     0.35     2.62
+ss_cold_low          0.814   2.13     2.03     0.87     2.71
+ss_cold_high         0.611   2.00     1.92     0.70     2.60
+ss_res_low           0.517   1.43     1.45     0.44     2.03
+ff_res_high          0.514   1.61     1.31     0.55     1.96
+sf                   0.462   1.55     1.52     0.56     2.07
+fs                   0.622   1.56     1.26     0.44     1.97
+ff_hot_low_res_typ   0.429   1.49     1.26     0.45     1.88
+ff_hot_low_res_high  0.406   1.49     1.14     0.46     1.78
+fs_hot_low           0.565   1.89     1.60     0.47     2.40
+sf_hot_low           0.385   1.45     1.30     0.49     1.87
+fs_hot_low_res_low   0.645   2.74     2.89     0.68     3.85
+ss_hot_low           0.427   1.63     1.28     0.46     2.00
+ff_cold_high         0.606   1.52     1.58     0.55     2.10
+ss_cold_low_res_low  0.807   1.78     1.95     0.86     2.52
 ===================  ======  =======  =======  =======  =======
 
-The least margin is at fs, 125 C and 1.62 V with the resistor low (fs_hot_low_res_low), where the 1 MHz figure reaches 2.93 %/V against its 3 %/V limit. There the resistor sits at its low end and the output bottoms' gate capacitance falls, so the filter's pole rises, and vbias_filtered carries 2.26 mV/V of ripple at 1 MHz against 0.86 mV/V at typical. With 30 fixed mismatch seeds at typical the worst of 240 outputs gives 0.567 %/V at 10 Hz, 1.49 %/V at 1 MHz and a peak of 2.15 %/V (``signoff sim signoff/gaibias.toml psr --corner typical --samples 30``).
+The least margin is at fs, 125 C and 1.62 V with the resistor low (fs_hot_low_res_low), where the 1 MHz figure reaches 2.89 %/V against its 3 %/V limit and the peak 3.85 %/V against 5 %/V. There the resistor sits at its low end and the output bottoms' gate capacitance falls, so the filter's pole rises, and vbias_filtered carries 2.22 mV/V of ripple at 1 MHz against 0.82 mV/V at typical. With 30 fixed mismatch seeds at typical the worst of 240 outputs gives 0.564 %/V at 10 Hz, 1.43 %/V at 1 MHz and a peak of 2.03 %/V (``signoff sim signoff/gaibias.toml psr --corner typical --samples 30``, revision ``4a6dfca``).
 
 .. image:: plot_psr.png
 
@@ -224,7 +224,7 @@ Source over sink current, code 8                       0.9991  0.9998  1.0000   
 Trimmed source current, 27 C, 1.62 and 1.98 V          9.993           10.145  uA       signoff run     extracted
 Trimmed source current with mismatch, 30 seeds         9.612           10.568  uA       signoff run     extracted
 Source voltage on the standard source load             0.843   0.852   0.903   V        signoff run     extracted
-Compliance error, 0 V to vdd - 0.4 V against 0.6 V     DSC_MIN DSC_TYP DSC_MAX %        make datasheet  extracted
+Compliance error, 0 V to vdd - 0.4 V against 0.6 V     0.089   0.104   0.235   %        make datasheet  extracted
 Output resistance at vdd - 0.6 V                       42.6    88.1    88.1    MOhm     signoff run     extracted
 Source mismatch sigma, codes 0 and 15, 40 seeds        0.49            0.55    %        signoff run     extracted
 Supply change, 1.62 to 1.98 V                          0.17    0.24    0.33    %        signoff run     extracted
@@ -238,15 +238,15 @@ Supply rejection, peak from 10 Hz to 100 MHz           60      100     149     %
 Copy error of the array alone, 0 V to vdd - 0.4 V      0.099   0.099   0.165   %        source run      extracted
 =====================================================  ======  ======  ======  =======  ==============  ===============
 
-The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.05 uA). Every one is met except the trimmed current with mismatch, which is open (below). The compliance row is judged at slow_cold alone (0.089%), and the make datasheet runs add typical and fast_hot. The output resistance's minimum is at fast_hot. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is MARGIN_DS at slow_cold and code 15 (``doc/margins.rst``).
+The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.05 uA). Every one is met except the trimmed current with mismatch, which is open (below). The compliance row is judged at slow_cold alone (0.089%), and the make datasheet runs add typical (0.104%) and fast_hot (0.235%). The output resistance's minimum is at fast_hot. "Source run" is ``signoff run signoff/gaibias_source.toml`` of the same ``make test``, which drives the drawn array alone from bench currents. The least margin of a source bottom is 136 mV (111 mV at code 0) at slow_cold and code 15 (``doc/margins.rst``).
 
 .. image:: plot_source_compliance.png
 
 The plot shows src0 at the trimmed code of each corner, swept from 0 V to 0.4 V below the supply (make datasheet). At slow_cold it carries 8.3 uA, because the code is chosen at 27 C and the current falls with temperature like the sinks'.
 
-Under mismatch the sources spread further than the sinks, 9.612 to 10.568 uA against 9.720 to 10.266 uA over the same 30 seeds, because the feed and the replica add an error that all eight sources share. ``doc/mismatch.rst`` gives 1.04% sigma for the sources' mean over the sinks' mean at typical over 30 seeds of op, and the model 1.04% (0.70% from the feed's 60 um2 and 0.77% from the replica's 108 um2). The sources' untrimmed sigma is 1.55% (model 1.59%) against the sinks' 0.88% (model 1.18%). One source of sample 12 at the fast_hot process misses the 10.5 uA limit by 0.068 uA, and the row is open in ``signoff/pending``: with a shared error of about 1.05% sigma on top of the sinks' quantisation, a draw of 30 samples misses about one time in five (``doc/design_notes.rst``, "Sources' trimmed current under mismatch").
+Under mismatch the sources spread further than the sinks, 9.612 to 10.568 uA against 9.720 to 10.266 uA over the same 30 seeds, because the feed and the replica add an error that all eight sources share. ``doc/mismatch.rst`` gives 1.07% sigma for the sources' mean over the sinks' mean at typical over 30 seeds of op, and the model 1.04% (0.70% from the feed's 60 um2 and 0.77% from the replica's 108 um2). The sources' untrimmed sigma is 1.47% (model 1.59%) against the sinks' 0.88% (model 1.18%). One source of sample 12 at the fast_hot process misses the 10.5 uA limit by 0.068 uA, and the row is open in ``signoff/pending``: with a shared error of about 1.05% sigma on top of the sinks' quantisation, a draw of 30 samples misses about one time in five (``doc/design_notes.rst``, "Sources' trimmed current under mismatch").
 
-The sources' supply rejection is read by the psr bench with each source load on its own quiet supply, and no row judges it. At low frequency the sources move more than the sinks (0.66 against 0.52 %/V at typical). Above a few megahertz a source's current follows vdd whatever its bias: its cascode's drain sits in the n-well on vdd and its gate on vcasp, which follows vdd, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node that the load holds. The peak of 149 %/V at slow_cold is 10.5 uA/V, the current that about 17 fF to vdd carries at 100 MHz, the top of the sweep. With the loads on the driven vdd at typical the sources give 4.05 %/V at 1 MHz and 15.0 %/V at 10 MHz (make datasheet).
+The sources' supply rejection is read by the psr bench with each source load on its own quiet supply, and no row judges it. At low frequency the sources move more than the sinks (0.66 against 0.52 %/V at typical). Above a few megahertz a source's current follows vdd whatever its bias: its cascode's drain sits in the n-well on vdd and its gate on vcasp, which follows vdd, so the drain junction and the gate-drain capacitance put vdd's ripple straight into the output node that the load holds. The peak of 149 %/V at slow_cold is 10.5 uA/V, the current that about 17 fF to vdd carries at 100 MHz, the top of the sweep. With the loads on the driven vdd at typical the sources give 3.38 %/V at 1 MHz and 12.2 %/V at 10 MHz (make datasheet).
 
 The source array measures 84.0 by 59.99 um (5039.2 um2, ``signoff run signoff/gaibias_source.toml``). Its placement and routing are described in ``doc/source_layout.rst``.
 
@@ -285,7 +285,7 @@ Sum                          3.83       against 5
 
 The match row gives 0.437% at code 0 and 0.383% at code 15 over 40 seeds (signoff run), and the model's share of each block is in the mismatch section below. The budget takes the model's figure, the larger of the two. The match row gave 0.618% in the sign-off run before the source array, whose seeds fell on other devices, and with it the sum was 4.30%. If one code serves every part of a process corner, the untrimmed mismatch of one output (1.18% sigma from the model, 0.88% from 30 seeds) replaces the mismatch term, and three sigma of it (3.6%) takes the sum past 5%. Choose the code for each part.
 
-The sources are not in the budget: their shared error of about 1.04% sigma is not trimmed (Source array, above).
+The sources are not in the budget: their shared error of about 1.05% sigma is not trimmed (Source array, above).
 
 Over the full temperature range the trimmed current moves by 39 to 41% (next section), because the constant-gm law holds transconductance, not current.
 
@@ -364,7 +364,7 @@ Source bottom                           0.54     each source's own, 216 um2
 One source, in sum                      1.59     the sinks' shared terms, the feed, the replica and its own bottom
 ======================================  =======  ====================================================
 
-``doc/mismatch.rst`` holds these against the fixed-seed runs (make mismatch, 30 seeds of op and the 40 seeds of the match rows at typical). For one untrimmed output the model gives 1.18% and the runs 0.88%, and the model sits above the runs mostly in the PMOS term. For one untrimmed source the model gives 1.59% and the runs 1.55%, and for the sources' mean over the sinks' mean 1.04% and 1.04%. For one output against the mean of eight the model gives 0.461%, and the match row gives 0.383% (code 15) and 0.437% (code 0) over 40 seeds (signoff run), and for one source 0.507% against 0.427% and 0.479%. The seeds fall on other devices whenever the device list changes, so each change of the netlists draws the match rows anew. Before the source array the same row gave 0.541% and 0.618%.
+``doc/mismatch.rst`` holds these against the fixed-seed runs (make mismatch, 30 seeds of op and the 40 seeds of the match rows at typical). For one untrimmed output the model gives 1.18% and the runs 0.88%, and the model sits above the runs mostly in the PMOS term. For one untrimmed source the model gives 1.59% and the runs 1.47%, and for the sources' mean over the sinks' mean 1.04% and 1.07%. For one output against the mean of eight the model gives 0.461%, and the match row gives 0.383% (code 15) and 0.437% (code 0) over 40 seeds (signoff run), and for one source 0.509% against 0.492% and 0.551%. The seeds fall on other devices whenever the device list changes, so each change of the netlists draws the match rows anew. Before the source array the same row gave 0.541% and 0.618%.
 
 Layout
 ------

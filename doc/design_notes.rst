@@ -103,6 +103,9 @@ vcas at 100 MHz
 Start-up through the filter
    The outputs follow vbias through the filter's time constant, so every start case lost about 5 us. With 300 kOhm t90 reached 17.9 to 19.4 us at ss, 125 C and 1.62 V, and from the held zero-current state the outputs overshot by 5.2% at slow_cold, because vbias had lost the output gates' 7 pF and ran ahead of vcas, whose cascode then opened onto a high gate voltage. A bypass switch that shorted the resistor while the injector was on saved only 0.9 us, since the outputs still wait on the filter after the start-up lets go at 0.4 of the current, and it let the outputs overshoot by 14% at ss, 125 C and 1.62 V, so it was dropped. The resistor is now about 200 kOhm (nine 21.5 um segments), a pole near 120 kHz, and vbias takes 6 pF of nfet gate in the trim block, so that vcas (3.6 pF with the cascode gates) stays below half of vbias and leads it. Without the vbias capacitor the 200 kOhm filter gave an overshoot of 49% at slow_cold. An accumulation varactor (sky130_fd_pr__cap_var_lvt) was tried first for its flat capacitance at 0.6 V, but its model fails in ngspice's operating point ("out of range for cosh"), so the decoupling is nfet gate, which keeps 6.4 to 6.8 fF/um2 at vbias over the corners. These runs used the start-up bench's ramp, held and starved cases at slow_cold, fast_hot and ss, 125 C, all at 1.62 V, on scratch copies with ideal capacitors, and were then repeated on the committed netlists.
 
+Supply rejection at the crossings
+   ``make crossings`` on revision ``ef435de`` (``doc/crossings.rst``) gives psr_dc of 0.81 %/V at most (ss_cold_low, the slow_cold corner itself), psr_1mhz of 2.89 %/V at most and psr_peak of 3.85 %/V at most, both at fs, 125 C, 1.62 V with the resistor low (fs_hot_low_res_low). There the resistor is at its low end and the output bottoms' gate capacitance is at its lowest, so the filter's pole is highest, and vbias_filtered carries 2.22 mV/V of ripple at 1 MHz against 0.82 mV/V at typical. The datasheet's supply-rejection section gives each crossing at 10 Hz, 100 kHz, 1 MHz, 10 MHz and the peak. Before the source array the same crossing gave 2.93 and 3.92 %/V (revision ``accb2d5``).
+
 Noise behind the filter
    Below its pole the filter passes the resistor's own 4kTR to the output gates, and above it removes the reference's and the replica's noise. The white and 1/f fit of the output noise then missed the spectrum by 6.3 dB and the integrated noise by 24%. The model now adds a filtered term with its own pole, fitted together with the white and 1/f terms, and meets the spectrum within 0.25 dB.
 
@@ -128,7 +131,7 @@ Source cascodes too short
    The design takes attempt 3 with the 0.65 um gate device. The sources' compliance error also fell (0.24% at most over the crossings against 0.59% at ff_cold_high before), and so did their supply rejection at 1 MHz at slow_cold (3.1 against 4.2 %/V on the schematic). The cascode row grew by 18 um and the source array from 77.5 to 84.0 um wide.
 
 Sources' trimmed current under mismatch
-   The sources run at the sinks' code, so each carries the sinks' quantisation (up to half a trim step, 1.8 to 2.1%), the error that the feed and the PMOS replica share among the eight sources, and its own bottom's error. The model gives 0.70% and 0.77% sigma for the feed (60 um2 of nfet_01v8) and the replica (108 um2 of pfet_01v8), 1.04% together, and 0.54% for a source's own bottom, and 30 seeds of op give 1.04% and 0.52% (``doc/mismatch.rst``). A draw of 30 samples then puts some source beyond 5% about one time in five (a scratch calculation of 2000 draws of 30 samples, with those sigmas and a quantisation spread evenly over steps of 3.5 to 4.2%, gives 16 to 24%). With the 0.5 um cascodes the extracted run happened to pass (9.649 to 10.435 uA), and with the 1 um cascodes the draw falls on other values and misses: 10.568 uA at fast_hot, sample 12, where the sinks sit 1.9% high at code 2 and the sources' mean another 2.6% above them (``make test`` on revision ``ed15098``). Three attempts, each with ``signoff sim signoff/gaibias.toml trim --corner fast_hot --schematic`` (30 samples; the schematic's draw differs from the extracted one):
+   The sources run at the sinks' code, so each carries the sinks' quantisation (up to half a trim step, 1.8 to 2.1%), the error that the feed and the PMOS replica share among the eight sources, and its own bottom's error. The model gives 0.70% and 0.77% sigma for the feed (60 um2 of nfet_01v8) and the replica (108 um2 of pfet_01v8), 1.04% together, and 0.54% for a source's own bottom, and 30 seeds of op give 1.07% and 0.57% (``doc/mismatch.rst``). A draw of 30 samples then puts some source beyond 5% about one time in five (a scratch calculation of 2000 draws of 30 samples, with those sigmas and a quantisation spread evenly over steps of 3.5 to 4.2%, gives 16 to 24%). With the 0.5 um cascodes the extracted run happened to pass (9.649 to 10.435 uA), and with the 1 um cascodes the draw falls on other values and misses: 10.568 uA at fast_hot, sample 12, where the sinks sit 1.9% high at code 2 and the sources' mean another 2.6% above them (``make test`` on revision ``ed15098``). Three attempts, each with ``signoff sim signoff/gaibias.toml trim --corner fast_hot --schematic`` (30 samples; the schematic's draw differs from the extracted one):
 
    1. The design as it stands: 9.542 to 10.400 uA on the schematic, shared sigma 1.34% and own 0.57% over this draw.
    2. Feed and replica at a full output's and a full source's size and current (four fingers each): shared sigma 0.97% over the same draw, 9.582 to 10.346 uA, but the supply current rises by 6.1 uA at code 15, to about 59 uA against the project's 54 uA and the specification's 60 uA.

@@ -93,7 +93,7 @@ The PMOS sources have their own project rows, from the same run. The sources run
 
 Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.77 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.40 to 1.10 %/V at 10 Hz and by 1.4 to 4.4 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 63 to 149 %/V up to 100 MHz). The datasheet gives the figures.
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.88% of its mean over 30 samples, 9.82 to 10.26 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core and source array extracted, rest schematic), where the model gives 1.18%. The sources' untrimmed sigma is 1.55% over the same samples, 9.65 to 10.39 uA, where the model gives 1.59% (`doc/mismatch.rst`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.88% of its mean over 30 samples, 9.82 to 10.26 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core and source array extracted, rest schematic), where the model gives 1.18%. The sources' untrimmed sigma is 1.47% over the same samples, 9.73 to 10.45 uA, where the model gives 1.59% (`doc/mismatch.rst`).
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.56 nA rms from 1 kHz to 1 MHz at typical (4.43 to 7.15 nA over the corners). The model fits it with a white term of 2.42 pA/rtHz, a 1/f term with its corner at 87 kHz and a filtered term of 11.5 pA/rtHz behind its own pole at 112 kHz, within 0.24 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (3.83% worst case against 5%), the untrimmed spread and the drift before trim.
 
