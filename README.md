@@ -151,7 +151,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
 | `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core and `gaibias_source.tcl` the source array, both from the kit's device generators), the drawing procedures that both source (`draw.tcl`), and `render.py`, which renders every drawn cell's image into `doc/` |
-| `benches/` | the ngspice decks behind the rows, among them `psr.sp` for the supply rejection and `powerdown_slow.sp` for the slow en edges, the shared standard load, standard source load and trim and enable drives (`fixture.spice`), the start cases that the four start-up benches share (`startup_cases.spice`), and the crossings' corners (`crossings.toml`) |
+| `benches/` | the ngspice decks behind the rows, among them `psr.sp` for the supply rejection and `powerdown_slow.sp` for the slow en edges, the shared standard load, standard source load and trim and enable drives (`fixture.spice`), the start cases that the four start-up benches share (`startup_cases.spice`), the trim-code search that six benches share (`trim_search.spice`), and the crossings' corners (`crossings.toml`) |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the core and source array layouts, and the generated crossings, core-margins and mismatch tables |
