@@ -131,32 +131,28 @@ def load_voltage(load, current):
 
 # output
 
-def output_current(params, code, temp):
-    """Reference current times trim ratio times copy gain, at the load's voltage."""
-    replica = reference_current(params["reference"], temp) * trim_ratio(params["trim"], code)
-    current = replica * params["core"]["gain"]
+def loaded_current(drive, copy, load, name):
+    """Drive current times a copy gain, settled at the voltage that the load sets."""
+    current = drive * copy["gain"]
     for _ in range(50):
-        vout = load_voltage(params["load"], current)
-        updated = replica * copy_gain(params["core"], vout)
+        updated = drive * copy_gain(copy, load_voltage(load, current))
         if abs(updated - current) < 1e-6 * current:
             return updated
         current = updated
-    raise ArithmeticError("output current did not converge")
+    raise ArithmeticError(f"{name} current did not converge")
+
+
+def output_current(params, code, temp):
+    """Reference current times trim ratio times copy gain, at the load's voltage."""
+    replica = reference_current(params["reference"], temp) * trim_ratio(params["trim"], code)
+    return loaded_current(replica, params["core"], params["load"], "output")
 
 
 def source_current(params, code, temp):
     """Replica current times the feed's ratio times the source array's copy gain."""
     feed = (reference_current(params["reference"], temp) * trim_ratio(params["trim"], code)
             * params["core"]["feed_gain"])
-    source = params["source"]
-    current = feed * source["gain"]
-    for _ in range(50):
-        vsrc = load_voltage(params["source_load"], current)
-        updated = feed * copy_gain(source, vsrc)
-        if abs(updated - current) < 1e-6 * current:
-            return updated
-        current = updated
-    raise ArithmeticError("source current did not converge")
+    return loaded_current(feed, params["source"], params["source_load"], "source")
 
 
 def error_pct(model, circuit):
