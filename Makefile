@@ -25,8 +25,7 @@ layout:
 	test -f build/layout/gaibias_core.gds
 	$(MAGIC) layout/gaibias_source.tcl </dev/null
 	test -f build/layout/gaibias_source.gds
-	$(PYTHON_EXE) layout/render.py gaibias_core doc/core_layout.png
-	$(PYTHON_EXE) layout/render.py gaibias_source doc/source_layout.png
+	$(PYTHON_EXE) layout/render.py gaibias_core gaibias_source
 
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.

@@ -42,8 +42,9 @@ def add_comment(path, text):
     path.write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
-def render(cell, png):
+def render(cell):
     gds = GDS_DIR / f"{cell}.gds"
+    png = DOC_DIR / IMAGES[cell]
     if not gds.is_file():
         print(f"missing {gds}: run layout/{cell}.tcl first")
         return False
@@ -84,22 +85,14 @@ def render(cell, png):
 
 
 def main():
-    args = sys.argv[1:]
-    if len(args) > 2:
-        print("usage: render.py [CELL [IMAGE]]")
-        return 1
-
-    # one cell to the image given, else to its own image in doc/
-    if len(args) == 2:
-        return 0 if render(args[0], pathlib.Path(args[1]).resolve()) else 1
-    cells = args or list(IMAGES)
+    cells = sys.argv[1:] or list(IMAGES)
     unknown = [cell for cell in cells if cell not in IMAGES]
     if unknown:
         print(f"no image named for {' '.join(unknown)}")
         return 1
 
     # render every cell, so that one failure hides no other
-    results = [render(cell, DOC_DIR / IMAGES[cell]) for cell in cells]
+    results = [render(cell) for cell in cells]
     return 0 if all(results) else 1
 
 
