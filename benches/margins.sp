@@ -105,6 +105,66 @@ foreach code 8 0 15
     let margin = (abs(@m.xdut.xsource.xc{$k}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsource.xc{$k}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
     echo "margin_source_cascode{$k}_code{$code}_mv = $&margin"
   end
+
+  * the reference, its cascode bias and the pmos and trim mirror
+  let margin = (abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m1_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m2_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m1_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_m2_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m3_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m4_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m3_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_m4_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_bias_source_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+  echo "margin_bias_nmos_copy_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_fixed_unit_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_fixed_cascode_code{$code}_mv = $&margin"
+  let margin = (abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+  echo "margin_gate_unit_code{$code}_mv = $&margin"
+  if $code eq 15
+    let margin = (abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit0_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit1_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit2_gate_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_unit_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_cascode_code{$code}_mv = $&margin"
+    let margin = (abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+    echo "margin_bit3_gate_unit_code{$code}_mv = $&margin"
+  end
+
+  * the current of one m1 unit, which the start-up's sense device copies,
+  * over the pull-up current
+  let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
+  let sense_ratio = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] / pullup
+  echo "sense_ratio_code{$code} = $&sense_ratio"
 end
 .endc
 .end

@@ -47,9 +47,9 @@ xsl7 sload7 vsink source_load
 set num_threads=1
 op
 
-* prove the working state
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+* prove the working state: the injector's gate low, every output on
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
   if current lt 5 or current gt 20
@@ -80,86 +80,11 @@ foreach k 0 1 2 3 4 5 6 7
   echo "isrc_ua = $&current"
   echo "vsrc_v = $&voltage"
 end
-let injector_na = abs(injector) * 1e9
-echo "injector_na = $&injector_na"
 
-* compare the current of one m1 unit, which the sense device copies, with
-* the pull-up current
-let pullup = abs(@m.xdut.xstartup.xpull.msky130_fd_pr__pfet_01v8[id])
-let sense_ratio = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] / pullup
-echo "sense_ratio = $&sense_ratio"
+* the injector's gate in mV; its current in the working state is the
+* start-up cell's own row, with the cell biased from bench sources
+let injector_gate_mv = injector_gate * 1000
+echo "injector_gate_mv = $&injector_gate_mv"
 
-* print drain voltages beyond saturation, in mV, for the reference, its
-* cascode bias and the trim mirror at the nominal code and at both ends.
-* The core's devices are drawn, so their margins come from the margins
-* bench on the schematic.
-foreach code 8 0 15
-  alterparam code=$code
-  reset
-  op
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-  let working = abs(injector) lt 1e-7
-  foreach k 0 1 2 3 4 5 6 7
-    if i(vs$k) lt 2.5e-6 or i(vsrc$k) lt 2.5e-6
-      let working = 0
-    end
-  end
-  if working eq 0
-    echo "working state not reached at code $code: no figures"
-    quit 1
-  end
-  let margin = (abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-  echo "margin_m1_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-  echo "margin_m2_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm1c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-  echo "margin_m1_cascode_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xm2c_0.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-  echo "margin_m2_cascode_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_m3_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_m4_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm3c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_m3_cascode_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xm4c_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_m4_cascode_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreference.xmbp_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_bias_source_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreference.xmbn2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-  echo "margin_bias_nmos_copy_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_fixed_unit_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcrn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_fixed_cascode_code{$code}_mv = $&margin"
-  let margin = (abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xugn_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-  echo "margin_gate_unit_code{$code}_mv = $&margin"
-  if $code eq 15
-    let margin = (abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit0_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit0_cascode_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug0_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit0_gate_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit1_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit1_cascode_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit1_gate_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit2_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit2_cascode_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit2_gate_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xur3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit3_unit_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xcr3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit3_cascode_code{$code}_mv = $&margin"
-    let margin = (abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtrim.xug3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-    echo "margin_bit3_gate_unit_code{$code}_mv = $&margin"
-  end
-end
 .endc
 .end

@@ -93,7 +93,7 @@ xp node gatep level well sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 
 xholdvbp xdut.vbp vdd hold_switch hold={hold_vbp} share={share_vbp} offset={offset_vbp}
 xholdvbpc xdut.vbpc vdd hold_switch hold={hold_vbpc} share={share_vbpc} offset={offset_vbpc}
 xholdvbn xdut.vbn vdd hold_switch hold={hold_vbn} share={share_vbn} offset={offset_vbn}
-xholdvbnc xdut.xreference.vbnc vdd hold_switch hold={hold_vbnc} share={share_vbnc} offset={offset_vbnc}
+xholdvbnc xdut.vbnc vdd hold_switch hold={hold_vbnc} share={share_vbnc} offset={offset_vbnc}
 xholdvbias xdut.vbias vdd hold_switch hold={hold_vbias} share={share_vbias} offset={offset_vbias}
 xholdvcas xdut.vcas vdd hold_switch hold={hold_vcas} share={share_vcas} offset={offset_vcas}
 xholdfiltered xdut.vbias_filtered vdd hold_switch hold={hold_filtered} share={share_filtered} offset={offset_filtered}

@@ -2,8 +2,8 @@
 
 .subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss en vbn vbp vbpc gaibias_startup
-xreference vdd vss en vbn vbp vbpc gaibias_reference
-xtrim vdd vss en vbp vbpc trim0 trim1 trim2 trim3 vbias vcas gaibias_trim
+xreference vdd vss en vbn vbp vbnc vbpc gaibias_reference
+xtrim vdd vss en vbn vbp vbnc vbpc trim0 trim1 trim2 trim3 vbias vcas gaibias_trim
 xcore vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 vbiasp vcasp gaibias_core
 xsource vdd vss en vbiasp vcasp src0 src1 src2 src3 src4 src5 src6 src7 gaibias_source
 

@@ -72,14 +72,14 @@ def clamps(nodes):
 
 
 def reference():
-    lines = ["* gaibias beta-multiplier reference",
+    lines = ["* gaibias beta-multiplier reference, nmos half",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
+             "* The pmos mirror (m3, m4) and the cascode-bias sources sit in the trim",
+             "* block's array, so that m4 and every trim group share a centroid.",
              "",
-             ".subckt gaibias_reference vdd vss en vbn vbp vbpc",
+             ".subckt gaibias_reference vdd vss en vbn vbp vbnc vbpc",
              ""]
     lines += enable_inverter()
-    lines += [""]
-    lines += clamp_inverter()
     lines += ["",
               "* m1, four 6 um by 6 um units: inversion coefficient near 3 at 10 uA,",
               "* 144 um2 against threshold mismatch"]
@@ -94,22 +94,10 @@ def reference():
     lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
     lines += [f"xm2c_{i} vbp vbnc n2 vss {NMOS_CASCODE}" for i in range(4)]
     lines += ["",
-              "* pmos mirror, one trim unit per 0.31 uA, long for a low gm/I against",
-              "* the lvt device's threshold mismatch"]
-    lines += [f"xm3_{i} n3_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
-    lines += [f"xm4_{i} n4_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
-    lines += ["",
-              "* low-voltage cascodes, one per unit as in the trim mirror"]
-    lines += [f"xm3c_{i} vbn vbpc n3_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
-    lines += [f"xm4c_{i} vbp vbpc n4_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
-    lines += ["",
-              "* cascode bias current, eight units from vbp",
               "* Each cascode bias is a diode at its cascodes' density over a resistor.",
               "* The resistor drop goes as I R, which tracks the overdrive of every",
               "* device biased by this constant-gm loop, so the margin above Vdsat holds",
-              "* from slow_cold to fast_hot."]
-    lines += [f"xmbp_{i} vbnc vbp vdd vdd {UNIT}" for i in range(BIAS_UNITS)]
-    lines += ["",
+              "* from slow_cold to fast_hot.",
               "* nmos cascode bias, m1 drain at about 0.22 V at typical",
               f"xmbn1 vbnc vbnc sbn1 vss {NMOS_CASCODE}",
               f"xrbn1 sbn1 vss vss {RES} w=0.69 l=180",
@@ -117,23 +105,21 @@ def reference():
               "* copy of the nmos bias current for the pmos bias",
               f"xmbn2 vbpc vbnc sbn2 vss {NMOS_CASCODE}",
               f"xrbn2 sbn2 vss vss {RES} w=0.69 l=180",
-              "",
-              "* pmos cascode bias, unit drains at about 0.33 V below vdd at typical"]
-    lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
-    lines += [f"xrbp vdd sbp vss {RES} w=0.69 l=330",
               ""]
-    lines += clamps([("vbp", "vdd"), ("vbpc", "vdd"), ("vbn", "vss"), ("vbnc", "vss")])
+    lines += clamps([("vbn", "vss"), ("vbnc", "vss")])
     lines.append(".ends")
     return lines
 
 
 def trim():
-    lines = ["* gaibias trim mirror",
+    lines = ["* gaibias pmos mirror and trim mirror",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
              "",
-             ".subckt gaibias_trim vdd vss en vbp vbpc trim0 trim1 trim2 trim3 vbias vcas",
+             ".subckt gaibias_trim vdd vss en vbn vbp vbnc vbpc trim0 trim1 trim2 trim3 vbias vcas",
              "",
-             "* Units are the reference mirror's unit, each its own instance, so that",
+             "* The reference's pmos mirror (m3, m4) and its cascode-bias sources share",
+             "* one array with the trim units, so that m4 and every trim group have a",
+             "* common centroid. Units are all one size, each its own instance, so that",
              "* each draws its own mismatch. A switched group's gates go to vbp through",
              "* a transmission gate when its bit is high and to vdd when it is low, and",
              "* its drains stay on vbias, so no switch drop ever reaches a unit.",
@@ -141,12 +127,32 @@ def trim():
              "* device. They need no cascode, since vcas sets only the output cascodes.",
              ""]
     lines += enable_inverter()
+    lines += [""]
+    lines += clamp_inverter()
     lines += ["",
               "* bit inverters, active-high pins, as long as the enable inverter"]
     for bit in range(BITS):
         lines.append(f"xinvp{bit} trimb{bit} trim{bit} vdd vdd {INVERTER_PMOS}")
         lines.append(f"xinvn{bit} trimb{bit} trim{bit} vss vss {INVERTER_NMOS}")
     lines += ["",
+              "* reference mirror, one trim unit per 0.31 uA, long for a low gm/I",
+              "* against the lvt device's threshold mismatch"]
+    lines += [f"xm3_{i} n3_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
+    lines += [f"xm4_{i} n4_{i} vbp vdd vdd {UNIT}" for i in range(MIRROR_UNITS)]
+    lines += ["",
+              "* low-voltage cascodes, one per unit as in the trim groups"]
+    lines += [f"xm3c_{i} vbn vbpc n3_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
+    lines += [f"xm4c_{i} vbp vbpc n4_{i} vdd {UNIT_CASCODE}" for i in range(MIRROR_UNITS)]
+    lines += ["",
+              "* cascode bias current, eight units from vbp into the reference's",
+              "* nmos cascode-bias diode"]
+    lines += [f"xmbp_{i} vbnc vbp vdd vdd {UNIT}" for i in range(BIAS_UNITS)]
+    lines += ["",
+              "* pmos cascode bias, a diode at the cascodes' density over a resistor,",
+              "* unit drains at about 0.33 V below vdd at typical"]
+    lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
+    lines += [f"xrbp vdd sbp vss {RES} w=0.69 l=330",
+              "",
               "* fixed units, code 0 at 24 of 32"]
     lines += group("n", FIXED_UNITS, "vbp")
     for bit in range(BITS):
@@ -157,7 +163,7 @@ def trim():
     lines.append("")
     lines += decoupling()
     lines.append("")
-    lines += clamps([("vbias", "vss"), ("vcas", "vss")])
+    lines += clamps([("vbp", "vdd"), ("vbpc", "vdd"), ("vbias", "vss"), ("vcas", "vss")])
     lines.append(".ends")
     return lines
 
