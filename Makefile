@@ -6,7 +6,9 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all op netlist layout test benches-test signoff signoff-core signoff-source crossings margins model datasheet mismatch clean
+CELLS = gaibias_core gaibias_source gaibias_reference gaibias_trim gaibias_startup
+
+.PHONY: all op netlist layout test benches-test signoff signoff-cells crossings margins model datasheet mismatch clean
 
 all: op
 
@@ -16,16 +18,20 @@ op: netlist layout
 
 netlist:
 	python3 scripts/mirror_netlists.py
-	git diff --quiet netlist/gaibias_reference.spice netlist/gaibias_trim.spice && echo "netlists unchanged"
+	git diff --quiet netlist/gaibias_reference.spice netlist/gaibias_trim.spice benches/reference_resistor.spice && echo "netlists unchanged"
 
-# Magic exits 0 after a script error, so a missing GDS is the failure
+# Magic exits 0 after a script error, so a missing GDS is the failure. The
+# scripts share the generated device cells in build/layout, so they run one
+# at a time.
 layout:
-	rm -f build/layout/gaibias_core.gds build/layout/gaibias_source.gds
-	$(MAGIC) layout/gaibias_core.tcl </dev/null
-	test -f build/layout/gaibias_core.gds
-	$(MAGIC) layout/gaibias_source.tcl </dev/null
-	test -f build/layout/gaibias_source.gds
-	$(PYTHON_EXE) layout/render.py gaibias_core gaibias_source
+	rm -f $(CELLS:%=build/layout/%.gds)
+	@status=0; \
+	for cell in $(CELLS); do \
+	  $(MAGIC) layout/$$cell.tcl </dev/null; \
+	  test -f build/layout/$$cell.gds || { echo "no GDS for $$cell"; status=1; }; \
+	done; \
+	$(PYTHON_EXE) layout/render.py $(CELLS) || status=1; \
+	exit $$status
 
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.
@@ -35,8 +41,7 @@ test:
 	$(MAKE) --no-print-directory netlist || status=1; \
 	$(MAKE) --no-print-directory layout || status=1; \
 	{ $(MAKE) --no-print-directory benches-test > build/benches-test.log 2>&1; echo $$? > build/benches-test.status; } & \
-	$(MAKE) --no-print-directory signoff-core || status=1; \
-	$(MAKE) --no-print-directory signoff-source || status=1; \
+	$(MAKE) --no-print-directory signoff-cells || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait; \
 	cat build/benches-test.log; \
@@ -78,11 +83,13 @@ crossings: layout
 	echo "wrote doc/crossings.rst"; \
 	exit $$status
 
-signoff-core:
-	$(SIGNOFF) run signoff/gaibias_core.toml
-
-signoff-source:
-	$(SIGNOFF) run signoff/gaibias_source.toml
+# each drawn cell alone, in its own configuration
+signoff-cells:
+	@status=0; \
+	for cell in $(CELLS); do \
+	  $(SIGNOFF) run signoff/$$cell.toml || status=1; \
+	done; \
+	exit $$status
 
 # device margins of the drawn core, on its schematic, outside CI
 margins:

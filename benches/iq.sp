@@ -49,13 +49,13 @@ set num_threads=1
 * Use gear integration, because the trapezoidal rule rings on the output
 * currents for hundreds of microseconds after a fast edge.
 option method=gear
-save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) v(xdut.xstartup.gate)
 tran 20n 60u
 
 * prove the working state at the end of the run
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let last = length(injector) - 1
-let working = abs(injector[last]) lt 1e-7
+let injector_gate = v(xdut.xstartup.gate)
+let last = length(injector_gate) - 1
+let working = injector_gate[last] lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
   let current_ua = current[last] * 1e6

@@ -72,8 +72,8 @@ option temp=$run_temp_text
 op
 
 * prove the working state at 1.8 V and keep each output's current
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 set nominals = ( )
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)

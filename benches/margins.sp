@@ -1,4 +1,4 @@
-* gaibias margins of the core devices, schematic runs only
+* gaibias device margins, schematic runs only
 
 .include $ROOT/netlist/gaibias.spice
 .include $ROOT/benches/fixture.spice
@@ -43,13 +43,12 @@ xsl5 sload5 vsink source_load
 xsl6 sload6 vsink source_load
 xsl7 sload7 vsink source_load
 
-* The core is drawn and its extracted devices are renumbered, and the
-* source array is drawn later, so no row reads this bench. make margins
-* runs it with --schematic at the three corners and prints the drain
-* voltage beyond saturation of each device of the core and the source
-* array, in mV, at both ends and the middle of the trim range. The pfets
-* print |Vds| - |Vdsat|. The triode copy is meant to sit below its knee and
-* prints its Vds over Vdsat instead.
+* Every block is drawn and extracted devices are renumbered, so no row reads
+* this bench. make margins runs it with --schematic at the three corners and
+* prints the drain voltage beyond saturation of the devices of every block,
+* in mV, at both ends and the middle of the trim range. The pfets print
+* |Vds| - |Vdsat|. The triode copy is meant to sit below its knee and prints
+* its Vds over Vdsat instead.
 .control
 set num_threads=1
 foreach code 8 0 15

@@ -48,8 +48,8 @@ set num_threads=1
 op
 
 * prove the working state
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
   if current lt 5 or current gt 20

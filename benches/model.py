@@ -80,8 +80,13 @@ def need(figures, name, count=None):
 def block_parameters(env, corner_temp):
     """Take each factor's parameters from its block simulation."""
     reference = simulate(env, "reference")
-    reference = {name: need(reference, name, 8)
-                 for name in ("temp", "iref", "resistance", "m1_gm", "m2_gm", "m2_gmb")}
+    reference = {name: need(reference, name, 8) for name in ("temp", "iref", "resistance")}
+
+    # device parameters from the schematic, at the same temperatures
+    devices = simulate(env, "devices")
+    if need(devices, "device_temp", 8) != reference["temp"]:
+        raise SimulationError("the device deck ran other temperatures")
+    reference.update({name: need(devices, name, 8) for name in ("m1_gm", "m2_gm", "m2_gmb")})
 
     # ratio to the reference alone at the corner's temperature
     trim = simulate(env, "trim")
@@ -90,7 +95,8 @@ def block_parameters(env, corner_temp):
     replicas = need(trim, "irep", 16)
     gates = [igate / irep for igate, irep in zip(need(trim, "igate", 16), replicas)]
     trim = dict(model.fit_trim(codes, [irep / alone for irep in replicas]),
-                gate_ratio=gates[codes.index(8)], unit_gm_id=need(trim, "unit_gm_id", 16)[8])
+                gate_ratio=gates[codes.index(8)],
+                unit_gm_id=need(devices, "unit_gm_id", 1)[0])
 
     replica = alone * model.trim_ratio(trim, 8)
     core = simulate(env, "core", {"irep": replica, "gate_ratio": trim["gate_ratio"]})
@@ -118,7 +124,8 @@ def block_parameters(env, corner_temp):
     currents, load_voltages = read_table(folder / "source_load.txt", 1)
     source_load = {"current": currents, "voltage": load_voltages}
     return {"reference": reference, "trim": trim, "core": core, "load": load,
-            "source": source, "source_load": source_load, "corner_temp": corner_temp}
+            "source": source, "source_load": source_load, "corner_temp": corner_temp,
+            "resistor_noise": need(devices, "resistor_noise_pa", 1)[0] * 1e-12}
 
 
 def circuit_figures(env):
@@ -156,7 +163,7 @@ def circuit_figures(env):
 def noise_figures(env):
     simulate(env, "noise")
     spectrum = pathlib.Path(env["SIGNOFF_DIR"]) / "noise_spectrum.txt"
-    frequencies, output, resistor = read_table(spectrum, 2)
+    frequencies, output = read_table(spectrum, 1)
     if len(frequencies) != 61:
         raise SimulationError("the noise sweep is incomplete")
     power = [density ** 2 for density in output]
@@ -164,7 +171,7 @@ def noise_figures(env):
     # fit the model's terms in the band that the integrated noise covers
     band = model.in_band(frequencies, power)
     fit = model.fit_noise(*band)
-    return {"frequencies": frequencies, "density": output, "resistor": resistor, "fit": fit,
+    return {"frequencies": frequencies, "density": output, "fit": fit,
             "rms": model.spectrum_rms(frequencies, power),
             "fit_error_db": model.fit_error_db(fit, *band)}
 
@@ -199,7 +206,7 @@ def main():
     source_terms = model.source_terms(params, 8, corner_temp)
 
     # check that the reference resistor makes thermal noise
-    resistor_noise = model.interpolate(list(zip(noise["frequencies"], noise["resistor"])), 1e3)
+    resistor_noise = params["resistor_noise"]
     if not resistor_noise > 0:
         raise SimulationError("res_high_po shows no thermal noise")
 

@@ -44,13 +44,37 @@ xsl5 sload5 vsink source_load
 xsl6 sload6 vsink source_load
 xsl7 sload7 vsink source_load
 
+
+* Replicas of the six clamps, for their leakage with en high. The clamps sit
+* in drawn cells whose extracted devices cannot be probed, so each replica
+* has its clamp's size and junctions, its drain held at the node's voltage by
+* a voltage-controlled source, and its gate and source on the rail that en
+* high puts there. They run from their own supply and load no node.
+vreplica_supply replica_vdd 0 {vdd}
+.subckt clamp_replica_p node replica_vdd
+edrive drive 0 node 0 1
+vread drive drain 0
+xclamp drain replica_vdd replica_vdd replica_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+.subckt clamp_replica_n node
+edrive drive 0 node 0 1
+vread drive drain 0
+xclamp drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+xreplicavbp xdut.vbp replica_vdd clamp_replica_p
+xreplicavbpc xdut.vbpc replica_vdd clamp_replica_p
+xreplicavbn xdut.vbn clamp_replica_n
+xreplicavbnc xdut.vbnc clamp_replica_n
+xreplicavbias xdut.vbias clamp_replica_n
+xreplicavcas xdut.vcas clamp_replica_n
+
 .control
 set num_threads=1
 
 * prove the working state at code 8
 op
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-8
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 set finals8 = ( )
 foreach k 0 1 2 3 4 5 6 7
   let final = i(vs$k)
@@ -72,13 +96,23 @@ if working eq 0
   quit 1
 end
 
-* add up the six clamps' drain currents, junctions included
-let leak_vbp = abs(@m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreference.xclampvbp.msky130_fd_pr__pfet_01v8[ibd])
-let leak_vbpc = abs(@m.xdut.xreference.xclampvbpc.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xreference.xclampvbpc.msky130_fd_pr__pfet_01v8[ibd])
-let leak_vbn = abs(@m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xreference.xclampvbn.msky130_fd_pr__nfet_01v8[ibd])
-let leak_vbnc = abs(@m.xdut.xreference.xclampvbnc.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xreference.xclampvbnc.msky130_fd_pr__nfet_01v8[ibd])
-let leak_vbias = abs(@m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xtrim.xclampvbias.msky130_fd_pr__nfet_01v8[ibd])
-let leak_vcas = abs(@m.xdut.xtrim.xclampvcas.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xtrim.xclampvcas.msky130_fd_pr__nfet_01v8[ibd])
+* A node missing from the netlist would be made here by its replica's source
+* alone and would float, so each clamped node must sit inside the supply.
+foreach node vbp vbpc vbn vbnc vbias vcas
+  let level = v(xdut.$node)
+  if level lt 0.1 or level gt v(vdd) - 0.1
+    echo "$node is not at a working level: no figures"
+    quit 1
+  end
+end
+
+* add up the six clamp replicas' drain currents, junctions included
+let leak_vbp = abs(i(v.xreplicavbp.vread))
+let leak_vbpc = abs(i(v.xreplicavbpc.vread))
+let leak_vbn = abs(i(v.xreplicavbn.vread))
+let leak_vbnc = abs(i(v.xreplicavbnc.vread))
+let leak_vbias = abs(i(v.xreplicavbias.vread))
+let leak_vcas = abs(i(v.xreplicavcas.vread))
 let leak = leak_vbp + leak_vbpc + leak_vbn + leak_vbnc + leak_vbias + leak_vcas
 let mean_current = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
 let leak_na = leak * 1e9
@@ -91,8 +125,8 @@ alterparam code=7
 alterparam changed=7
 reset
 op
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-8
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 set finals7 = ( )
 foreach k 0 1 2 3 4 5 6 7
   let final = i(vs$k)
@@ -135,7 +169,7 @@ foreach run 0 1
   * Use gear integration, because the trapezoidal rule rings on the output
   * currents for hundreds of microseconds after a fast edge.
   option method=gear
-  save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  save i(vsupply) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) v(xdut.xstartup.gate)
   tran 20n 120u
 
   * average the supply and output currents over the last 20 us with en low
@@ -165,9 +199,9 @@ foreach run 0 1
   * Prove the working state at the end of the run. A run that ends outside
   * it reports the wake-up window's length for every output, a lower bound
   * of the wake-up time, and no peak.
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-  let last = length(injector) - 1
-  let working = abs(injector[last]) lt 1e-8
+  let injector_gate = v(xdut.xstartup.gate)
+  let last = length(injector_gate) - 1
+  let working = injector_gate[last] lt 0.05
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vs$k)
     let current_ua = current[last] * 1e6

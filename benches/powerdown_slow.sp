@@ -48,8 +48,8 @@ set num_threads=1
 
 * prove the working state
 op
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-8
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 set finals = ( )
 foreach k 0 1 2 3 4 5 6 7
   let final = i(vs$k)
@@ -73,15 +73,15 @@ end
 
 * en falls from 10 to 210 us and rises from 260 to 460 us
 option method=gear
-save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) v(xdut.xstartup.gate)
 tran 50n 520u
 
 * Prove the working state at the end. A run that ends outside it prints
 * the change of every output and no peak, because a circuit that never
 * wakes never peaks.
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let last = length(injector) - 1
-let working = abs(injector[last]) lt 1e-8
+let injector_gate = v(xdut.xstartup.gate)
+let last = length(injector_gate) - 1
+let working = injector_gate[last] lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
   let current_ua = current[last] * 1e6

@@ -28,6 +28,15 @@ xl5 load5 vload standard_load
 xl6 load6 vload standard_load
 xl7 load7 vload standard_load
 vsink vsink 0 0
+
+* The reference is drawn and its devices cannot be probed, so m2's branch
+* is read from a replica of its resistor, its top held at nr's voltage by a
+* voltage-controlled source; m1 carries the same current through the
+* one-to-one mirror.
+.include $ROOT/benches/reference_resistor.spice
+ereplica replica_drive 0 xdut.xreference.nr 0 1
+vreplica replica_drive replica_top 0
+xreplica replica_top 0 reference_resistor
 vsrc0 src0 sload0 0
 vsrc1 src1 sload1 0
 vsrc2 src2 sload2 0
@@ -69,8 +78,8 @@ option temp=$run_temp_text
 op
 
 * prove the working state
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-7
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k) * 1e6
   if current lt 5 or current gt 20
@@ -83,7 +92,7 @@ if working eq 0
 end
 
 * read m1's current, 1% of which the loop-gain run adds at vbn
-let m1_current = @m.xdut.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreference.xm1_3.msky130_fd_pr__nfet_01v8[id]
+let m1_current = i(vreplica)
 let added = 0.01 * m1_current
 set added_text = "$&added"
 
@@ -125,11 +134,11 @@ alterparam added=$added_text
 reset
 option temp=$run_temp_text
 option method=gear
-save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+save i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) v(xdut.xstartup.gate)
 tran 50n 60u
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let last = length(injector) - 1
-let working = abs(injector[last]) lt 1e-7
+let injector_gate = v(xdut.xstartup.gate)
+let last = length(injector_gate) - 1
+let working = injector_gate[last] lt 0.05
 foreach k 0 1 2 3 4 5 6 7
   let current = i(vs$k)
   let current_ua = current[last] * 1e6

@@ -111,8 +111,8 @@ set num_threads=1
 
 * take the operating-point currents, the reference for t90
 op
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-let working = abs(injector) lt 1e-8
+let injector_gate = v(xdut.xstartup.gate)
+let working = injector_gate lt 0.05
 let supply = v(vdd)
 let vbp_working = v(xdut.vbp)
 set supply_value = "$&supply"
@@ -157,18 +157,18 @@ foreach case $cases
   * currents for hundreds of microseconds after a fast edge. A 100 ns step
   * bound moves t90 by 0.05 us at most against 20 ns, in half the time.
   option method=gear
-  save v(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  save v(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7) v(xdut.xstartup.gate)
   tran 100n 60u
   if $case lt 2
     wrdata startup_case{$case}.txt v(vdd) i(vs0)
   end
 
-  * Prove the working state at the end of the run, with the injector within
-  * the injector_off limit. A case that ends outside it reports the run's
-  * length for every output, a lower bound of t90.
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-  let last = length(injector) - 1
-  let working = abs(injector[last]) lt 1e-8
+  * Prove the working state at the end of the run, with the injector's gate
+  * low. A case that ends outside it reports the run's length for every
+  * output, a lower bound of t90.
+  let injector_gate = v(xdut.xstartup.gate)
+  let last = length(injector_gate) - 1
+  let working = injector_gate[last] lt 0.05
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vs$k)
     let current_ua = current[last] * 1e6
@@ -271,11 +271,11 @@ foreach case $cases
 end
 
 * Find the release point. With vbp forced, every branch copies the same
-* mirror current, so out0's current where the injector current crosses half
-* its largest value, over out0's working current, is the share of the
-* working current at which the start-up lets go. Sweep upward from the
-* working vbp, where the current falls, over 0.35 V, which takes the
-* current below a tenth of its working value at every corner.
+* mirror current, so out0's current where the injector's gate rises through
+* half the supply, over out0's working current, is the share of the working
+* current at which the start-up lets go. Sweep upward from the working vbp,
+* where the current falls, over 0.35 V, which takes the current below a
+* tenth of its working value at every corner.
 if $?release_sweep
   alterparam case=0
   alterparam release=1
@@ -284,36 +284,35 @@ if $?release_sweep
   let stop = $vbp_value + 0.35
   set start_value = "$&start"
   set stop_value = "$&stop"
-  save i(vs0) @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let half = $supply_value / 2
+  set half_value = "$&half"
+  save i(vs0) v(xdut.xstartup.gate)
 
   * Sweep in 10 mV steps, then in 1 mV steps 12 mV either side of the
   * crossing. Nearly every point of the sweep needs gmin stepping, and one
   * sweep in 1 mV steps took 100 s at fast_hot and 1.62 V.
   dc vrelease $start_value $stop_value 10m
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let injector_gate = v(xdut.xstartup.gate)
 
-  * An injector still on at the working vbp reports the sweep's first share,
-  * and one never on reports its last share, a bound that fails the row.
-  let half = vecmax(injector) / 2
-  set half_value = "$&half"
+  * A gate already high at the working vbp reports the sweep's first share,
+  * and one never high reports its last share, a bound that fails the row.
   let current = i(vs0)
   let last = length(current) - 1
-  if half lt 1e-8
+  if vecmax(injector_gate) lt $half_value
     echo "injector never on over the sweep"
     let share = current[last] / $finals[1]
   else
-    if injector[0] gt half
+    if injector_gate[0] gt $half_value
       echo "injector on at the working vbp"
       let share = current[0] / $finals[1]
     else
-      meas dc coarse_release when injector=$half_value rise=1
+      meas dc coarse_release when v(xdut.xstartup.gate)=$half_value rise=1
       let fine_start = coarse_release - 0.012
       let fine_stop = coarse_release + 0.012
       set fine_start_value = "$&fine_start"
       set fine_stop_value = "$&fine_stop"
       dc vrelease $fine_start_value $fine_stop_value 1m
-      let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-      meas dc released find i(vs0) when injector=$half_value rise=1
+      meas dc released find i(vs0) when v(xdut.xstartup.gate)=$half_value rise=1
       let share = released / $finals[1]
     end
   end

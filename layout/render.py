@@ -19,6 +19,9 @@ LIMIT_BYTES = 40_000
 IMAGES = {
     "gaibias_core": "core_layout.png",
     "gaibias_source": "source_layout.png",
+    "gaibias_reference": "reference_layout.png",
+    "gaibias_trim": "trim_layout.png",
+    "gaibias_startup": "startup_layout.png",
 }
 
 # GDS layer, datatype, fill and frame colours, dither pattern, drawn bottom first

@@ -3,7 +3,9 @@
 
 import pathlib
 
-NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist"
+BENCHES = ROOT / "benches"
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -71,6 +73,22 @@ def clamps(nodes):
     return lines
 
 
+def resistor_lines(name, top, bottom):
+    """The reference resistor, as equal segments in series."""
+    return [f"{name} {top} {bottom} vss {RES} w=2.85 l=59.6"]
+
+
+def resistor_replica():
+    lines = ["* gaibias reference resistor replica",
+             "* Typed out by scripts/mirror_netlists.py from the reference's resistor; edit",
+             "* the script, not this file.",
+             "",
+             ".subckt reference_resistor top vss"]
+    lines += resistor_lines("xr", "top", "vss")
+    lines.append(".ends")
+    return lines
+
+
 def reference():
     lines = ["* gaibias beta-multiplier reference, nmos half",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
@@ -88,7 +106,7 @@ def reference():
     lines += [f"xm2_{i} n2 vbn nr vss {NMOS_UNIT}" for i in range(16)]
     lines += ["",
               "* sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8",
-              f"xr nr vss vss {RES} w=2.85 l=59.6",
+              *resistor_lines("xr", "nr", "vss"),
               "",
               "* m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode"]
     lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
@@ -203,9 +221,9 @@ def pass_gate(bit):
 
 
 def main():
-    for name, lines in (("gaibias_reference.spice", reference()),
-                        ("gaibias_trim.spice", trim())):
-        target = NETLIST / name
+    for target, lines in ((NETLIST / "gaibias_reference.spice", reference()),
+                          (NETLIST / "gaibias_trim.spice", trim()),
+                          (BENCHES / "reference_resistor.spice", resistor_replica())):
         target.write_text("\n".join(lines) + "\n")
         print(f"wrote {target}")
 

@@ -41,6 +41,11 @@ def simulate(bench, stand_in, params=None, vdd=1.8, temp=27):
     if len(included) != 1:
         raise ValueError(f"{bench} does not include exactly one of {', '.join(NETLISTS)}")
     deck = deck.replace(included[0], str(CASES / stand_in)).replace("$ROOT", str(ROOT))
+    return run_deck(deck, params, vdd, temp)
+
+
+def run_deck(deck, params=None, vdd=1.8, temp=27):
+    """Run a deck at the kit's typical corner and return its exit code and figures."""
     title, body = deck.split("\n", 1)
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from benchsim import CASES, ROOT, simulate
+from benchsim import CASES, ROOT, run_deck, simulate
 
 STAND_IN = "known_outputs.spice"
 
@@ -272,10 +272,10 @@ def test_startup_that_never_arrives_reports_the_run_length(bench, cases):
 # stand-in's late current too, because a B source's time is not zero in a dc
 # sweep that follows a transient.
 @pytest.mark.parametrize("bench, cases", HELD_BENCHES.items())
-@pytest.mark.parametrize("injector, t90", [("5n", 9.0), ("20n", 60.0)])
-def test_startup_case_ends_within_the_injector_limit(bench, cases, injector, t90):
-    # the stand-in's injector carries this current from 30 us, against the 10 nA limit
-    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_late_injector": injector})
+@pytest.mark.parametrize("gate, t90", [("0.02", 9.0), ("0.1", 60.0)])
+def test_startup_case_ends_with_the_injector_gate_low(bench, cases, gate, t90):
+    # the stand-in's injector gate sits at this voltage from 30 us, against 50 mV
+    code, figures = simulate(bench, STAND_IN, {"known_ramp": 1, "known_late_gate": gate})
     assert code == 0
     assert figures["t90_us"] == pytest.approx([t90] * 8 * cases, rel=2e-3)
 
@@ -446,23 +446,46 @@ def test_code_kept_through_power_down_fails():
     assert figures["code_change_pct"] == pytest.approx([100 * (32 / 31 - 1)] * 8, rel=1e-3)
 
 
-CLAMPS = ["vbp", "vbpc", "vbn", "vbnc", "vbias", "vcas"]
+# levels of the clamped nodes in the stand-in, and each clamp's type
+CLAMPS = {"vbp": (1.0, "p"), "vbpc": (1.2, "p"), "vbn": (0.7, "n"), "vbnc": (0.5, "n"),
+          "vbias": (0.6, "n"), "vcas": (0.9, "n")}
 
 
-def test_clamp_leakage_and_share():
-    leaks = {f"known_leak_{node}": f"{index + 1}n" for index, node in enumerate(CLAMPS)}
-    code, figures = simulate("powerdown", POWERDOWN, leaks)
+def clamp_leakage_na():
+    """Leakage of lone clamps at the stand-in's node levels, en high, in nA."""
+    lines = ["* clamp leakage at the stand-in's levels", "vsupply vdd 0 1.8"]
+    for node, (level, kind) in CLAMPS.items():
+        lines.append(f"vdrain{node} drain{node} 0 {level}")
+        if kind == "p":
+            lines.append(f"x{node} drain{node} vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 "
+                         "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+        else:
+            lines.append(f"x{node} drain{node} 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 "
+                         "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    currents = " + ".join(f"abs(i(vdrain{node}))" for node in CLAMPS)
+    lines += [".control", "op", f"let leak = ({currents}) * 1e9", 'echo "leak_na = $&leak"',
+              ".endc", ".end", ""]
+    code, figures = run_deck("\n".join(lines))
     assert code == 0
-    # each clamp of the stand-in also carries about 1 pA of junction current
-    assert figures["clamp_leak_na"] == pytest.approx([21.0], abs=0.01)
-    assert figures["clamp_share_pct"] == pytest.approx([0.21], abs=1e-4)
+    return figures["leak_na"][0]
+
+
+def test_clamp_leakage_reads_replicas_at_the_node_levels():
+    expected = clamp_leakage_na()
+    assert expected > 0
+    code, figures = simulate("powerdown", POWERDOWN)
+    assert code == 0
+    assert figures["clamp_leak_na"] == pytest.approx([expected], rel=1e-3)
+    assert figures["clamp_share_pct"] == pytest.approx([expected * 1e-9 / 10e-6 * 100], rel=1e-3)
 
 
 @pytest.mark.parametrize("node", CLAMPS)
-def test_clamp_leakage_of_each_clamp(node):
-    code, figures = simulate("powerdown", POWERDOWN, {f"known_leak_{node}": "4n"})
-    assert code == 0
-    assert figures["clamp_leak_na"] == pytest.approx([4.0], abs=0.01)
+def test_powerdown_fails_on_a_missing_clamped_node(tmp_path, node):
+    stand_in = (CASES / POWERDOWN).read_text().replace(f"r{node} {node} ", f"r{node} lost{node} ")
+    (tmp_path / POWERDOWN).write_text(stand_in)
+    code, figures = simulate("powerdown", tmp_path / POWERDOWN)
+    assert code != 0
+    assert "clamp_leak_na" not in figures and "clamp_share_pct" not in figures
 
 
 def test_wake_up_that_never_arrives_reports_the_window():
@@ -486,15 +509,6 @@ def test_powerdown_needs_the_working_state(fault):
     code, figures = simulate("powerdown", POWERDOWN, {fault: 1})
     assert code != 0
     assert not figures
-
-
-@pytest.mark.parametrize("node", CLAMPS)
-def test_powerdown_fails_on_a_missing_clamp(tmp_path, node):
-    stand_in = (CASES / POWERDOWN).read_text().replace(f"xclamp{node} {node}", f"xclamp {node}")
-    (tmp_path / POWERDOWN).write_text(stand_in)
-    code, figures = simulate("powerdown", tmp_path / POWERDOWN)
-    assert code != 0
-    assert "clamp_leak_na" not in figures and "clamp_share_pct" not in figures
 
 
 PSR = "known_psr.spice"

@@ -70,9 +70,9 @@ foreach code 0 8 15
     let rest = floor(rest / 2)
   end
   op
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let injector_gate = v(xdut.xstartup.gate)
   let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-  if abs(injector) gt 1e-7 or mean lt 2e-6
+  if injector_gate gt 0.05 or mean lt 2e-6
     echo "working state not reached: no figures"
     quit 1
   end
@@ -101,9 +101,9 @@ end
 foreach celsius -40 -20 0 27 50 75 100 125
   option temp=$celsius
   op
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let injector_gate = v(xdut.xstartup.gate)
   let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-  if abs(injector) gt 1e-7 or mean lt 2e-6
+  if injector_gate gt 0.05 or mean lt 2e-6
     echo "working state not reached: no figures"
     quit 1
   end
@@ -127,9 +127,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let rest = floor(rest / 2)
   end
   op
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let injector_gate = v(xdut.xstartup.gate)
   let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-  if abs(injector) gt 1e-7 or mean lt 2e-6
+  if injector_gate gt 0.05 or mean lt 2e-6
     echo "working state not reached: no figures"
     quit 1
   end
@@ -157,9 +157,9 @@ end
 foreach celsius -40 -20 0 27 50 75 100 125
   option temp=$celsius
   op
-  let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
+  let injector_gate = v(xdut.xstartup.gate)
   let mean = (i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7)) / 8
-  if abs(injector) gt 1e-7 or mean lt 2e-6
+  if injector_gate gt 0.05 or mean lt 2e-6
     echo "working state not reached: no figures"
     quit 1
   end

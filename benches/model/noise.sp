@@ -60,17 +60,16 @@ hsense sense 0 vs0 1
 .control
 set num_threads=1
 op
-let injector = @m.xdut.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-if abs(injector) gt 1e-7 or i(vs0) lt 2e-6
+let injector_gate = v(xdut.xstartup.gate)
+if injector_gate gt 0.05 or i(vs0) lt 2e-6
   echo "working state not reached: no figures"
   quit 1
 end
 
-* output current noise, 10 points a decade, with each device's share
+* output current noise, 10 points a decade
 noise v(sense) vsupply dec 10 10 10meg 1
 setplot noise1
-let resistor = onoise_r.xdut.xreference.xr.rbody_thermal
-wrdata noise_spectrum.txt onoise_spectrum resistor
+wrdata noise_spectrum.txt onoise_spectrum
 let points = length(onoise_spectrum)
 echo "noise_points = $&points"
 .endc

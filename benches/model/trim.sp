@@ -4,7 +4,8 @@
 .include $SIGNOFF_NETLIST
 
 * trim pins through 1 kOhm, and the trim mirror between the reference and its load, the core, read
-* through 0 V sources at vbias and vcas
+* through 0 V sources at vbias and vcas; the m2 branch is read where vbp
+* leaves the mirror
 vsupply vdd 0 {vdd}
 vbit0 bit0 0 0
 vbit1 bit1 0 0
@@ -16,8 +17,9 @@ rbit2 bit2 trim2 1k
 rbit3 bit3 trim3 1k
 renable vdd en 1k
 xstartup vdd 0 en vbn vbp vbpc gaibias_startup
-xreference vdd 0 en vbn vbp vbpc gaibias_reference
-xtrim vdd 0 en vbp vbpc trim0 trim1 trim2 trim3 trim_vbias trim_vcas gaibias_trim
+xreference vdd 0 en vbn vbp vbnc vbpc gaibias_reference
+xtrim vdd 0 en vbn mirror_vbp vbnc vbpc trim0 trim1 trim2 trim3 trim_vbias trim_vcas gaibias_trim
+vbranch mirror_vbp vbp 0
 vrep trim_vbias vbias 0
 vgate trim_vcas vcas 0
 xcore 0 vbias vbias_filtered vcas out out out out out out out out out out gaibias_core
@@ -40,23 +42,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
 
   * prove the working state
-  let injector = @m.xstartup.xinj.msky130_fd_pr__nfet_01v8[id]
-  let branch = 0
-  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let branch = branch + @m.xreference.xm2_{$unit}.msky130_fd_pr__nfet_01v8[id]
-  end
-  if abs(injector) gt 1e-7 or branch lt 2e-6
+  let injector_gate = v(xstartup.gate)
+  let branch = i(vbranch)
+  if injector_gate gt 0.05 or branch lt 2e-6
     echo "working state not reached at code $code"
     quit 1
   end
 
   let replica = i(vrep)
   let gate = i(vgate)
-  let unit_gm_id = abs(@m.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[id])
   echo "code = $code"
   echo "irep = $&replica"
   echo "igate = $&gate"
-  echo "unit_gm_id = $&unit_gm_id"
 end
 .endc
 .end

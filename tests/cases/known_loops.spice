@@ -17,6 +17,11 @@ xm1_2 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 
 xm1_3 vbn vbn m1source vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm1 m1source vss 0
 bshare share vss v=1 + {known_r} * (i(vm1) / 5u - 1)
+
+* nr carries m1's current through a copy of the reference resistor, as m2's
+* branch does in the reference
+fnr vss nr vm1 1
+xresistor nr vss reference_resistor
 .ends
 
 * node of a second-order low-pass impedance, 1 kOhm at dc, 1 MHz, quality q

@@ -4,7 +4,7 @@
 .param known_r0=1e30 known_r1=1e30 known_r2=1e30 known_r3=1e30 known_r4=1e30 known_r5=1e30 known_r6=1e30 known_r7=1e30
 .param known_high0=0 known_high1=0 known_low0=0 known_low1=0 known_extra0=0 known_dead0=0 known_stuck=0
 .param known_dip=0 known_peak=0 known_peak_start=20u known_peak_stop=21u known_ramp_top=1.8
-.param known_release_offset=1 known_release_slope=2 known_settle0=0 known_late_injector=0
+.param known_release_offset=1 known_release_slope=2 known_settle0=0 known_late_gate=0
 .param known_knee0=0 known_knee1=0
 .param known_src_gain=1 known_src_supply_slope=0 known_src_extra0=0 known_src_extra1=0 known_src_dead0=0
 .param known_src_r0=1e30 known_src_r1=1e30 known_src_r2=1e30 known_src_r3=1e30 known_src_r4=1e30 known_src_r5=1e30 known_src_r6=1e30 known_src_r7=1e30
@@ -12,12 +12,10 @@
 .param known_src_dip=0 known_src_settle0=0
 
 * injector from vbp, off unless known_injector is set or vbp is forced more
-* than known_release_offset above vdd, where it turns on over 2 mV; from
-* 30 us it also mirrors known_late_injector from a diode of its own size
+* than known_release_offset above vdd, where its gate rises to vdd over 2 mV;
+* from 30 us its gate also sits at known_late_gate
 .subckt known_startup vdd vss vbp
-blate vdd late i={known_late_injector} * (time > 30u)
-xlate late late vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-binjector gate vss v=v(vdd) * {known_injector} + 0.7 * min(max((v(vbp) - v(vdd) - {known_release_offset}) / 2m + 0.5, 0), 1) + v(late)
+binjector gate vss v=v(vdd) * {known_injector} + v(vdd) * min(max((v(vbp) - v(vdd) - {known_release_offset}) / 2m + 0.5, 0), 1) + {known_late_gate} * (time > 30u)
 xinj vbp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 

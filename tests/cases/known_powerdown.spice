@@ -4,46 +4,11 @@
 .param known_tau=2u known_tau0=2u known_tau1=2u known_bump1=0 known_drift0=0
 .param known_off0=0 known_off1=0 known_stuck=0 known_ignore_en=0 known_latch=0
 .param known_src_tau0=2u known_src_tau1=2u known_src_bump0=0 known_src_off0=0 known_src_off1=0 known_src_ignore_en=0 known_src_dead0=0
-.param known_leak_vbp=0 known_leak_vbpc=0 known_leak_vbn=0 known_leak_vbnc=0 known_leak_vbias=0 known_leak_vcas=0
 
 * injector, off unless known_injector is set
 .subckt known_startup vdd vss
 binjector gate vss v={known_injector} * v(vdd)
 xinj vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-* Each clamp passes a known current from its own source, so that the bench
-* supply sees none of it.
-.subckt known_reference vss
-vhigh high vss 1.8
-vbpbias vbpbias vss 1.0
-rvbp vbp vbpbias 100k
-ileakvbp high sourcevbp {known_leak_vbp}
-xclampvbp vbp vss sourcevbp sourcevbp sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vbpcbias vbpcbias vss 1.2
-rvbpc vbpc vbpcbias 100k
-ileakvbpc high sourcevbpc {known_leak_vbpc}
-xclampvbpc vbpc vss sourcevbpc sourcevbpc sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vbnbias vbnbias vss 0.7
-rvbn vbn vbnbias 100k
-ileakvbn sourcevbn vss {known_leak_vbn}
-xclampvbn vbn high sourcevbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vbncbias vbncbias vss 0.5
-rvbnc vbnc vbncbias 100k
-ileakvbnc sourcevbnc vss {known_leak_vbnc}
-xclampvbnc vbnc high sourcevbnc vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-.subckt known_trim vss
-vhigh high vss 1.8
-vbiasbias vbiasbias vss 0.6
-rvbias vbias vbiasbias 100k
-ileakvbias sourcevbias vss {known_leak_vbias}
-xclampvbias vbias high sourcevbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcasbias vcasbias vss 0.9
-rvcas vcas vcasbias 100k
-ileakvcas sourcevcas vss {known_leak_vcas}
-xclampvcas vcas high sourcevcas vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * state from 0 (off) to 1 (working): follows en up with time constant tau
@@ -56,8 +21,20 @@ cstate state vss 1p
 
 .subckt gaibias vdd vss en trim0 trim1 trim2 trim3 out0 out1 out2 out3 out4 out5 out6 out7 src0 src1 src2 src3 src4 src5 src6 src7
 xstartup vdd vss known_startup
-xreference vss known_reference
-xtrim vss known_trim
+
+* the six clamped nodes, each held at a known level through 100 kOhm
+vbpbias vbpbias vss 1.0
+rvbp vbp vbpbias 100k
+vbpcbias vbpcbias vss 1.2
+rvbpc vbpc vbpcbias 100k
+vbnbias vbnbias vss 0.7
+rvbn vbn vbnbias 100k
+vbncbias vbncbias vss 0.5
+rvbnc vbnc vbncbias 100k
+vbiasbias vbiasbias vss 0.6
+rvbias vbias vbiasbias 100k
+vcasbias vcasbias vss 0.9
+rvcas vcas vcasbias 100k
 
 * output 0 and output 1 have their own wake-up, the rest share one
 xstate0 vdd vss en state0 known_state tau={known_tau0} ignore={known_ignore_en}

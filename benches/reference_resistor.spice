@@ -1,0 +1,7 @@
+* gaibias reference resistor replica
+* Typed out by scripts/mirror_netlists.py from the reference's resistor; edit
+* the script, not this file.
+
+.subckt reference_resistor top vss
+xr top vss vss sky130_fd_pr__res_high_po w=2.85 l=59.6
+.ends
