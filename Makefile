@@ -118,6 +118,7 @@ mismatch: layout
 	rm -rf build/mismatch
 	$(SIGNOFF) sim $(CONFIG) model --corner typical --out build/mismatch/model
 	$(SIGNOFF) sim $(CONFIG) op --corner typical --samples 30 -j 4 --out build/mismatch/op
+	$(SIGNOFF) sim $(CONFIG) op --corner typical --samples 30 --schematic -j 4 --out build/mismatch/op_schematic
 	$(SIGNOFF) sim $(CONFIG) match --corner typical --samples 40 -j 4 --out build/mismatch/match
 	python3 scripts/mismatch_check.py
 	revision=$$(git describe --always --dirty); \

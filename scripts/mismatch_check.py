@@ -12,10 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "mismatch"
 
 
-def sample_currents(figure="iout_ua"):
+def sample_currents(figure="iout_ua", run="op"):
     """Eight output (or source) currents of each op sample."""
     pattern = re.compile(rf"^{figure} = ([-+0-9.eE]+)\s*$")
-    folders = sorted((RUNS / "op" / "spec" / "op").glob("typical_sample_*"))
+    folders = sorted((RUNS / run / "spec" / "op").glob("typical_sample_*"))
     samples = []
     for folder in folders:
         log = (folder / "run.log").read_text()
@@ -68,6 +68,8 @@ def main():
     ratios = [statistics.mean(source) / statistics.mean(sink)
               for source, sink in zip(sources, sinks)]
     measured_sources["feed"] = statistics.stdev(ratios) / statistics.mean(ratios) * 100
+    schematic = spread_sigmas(sample_currents("iout_ua", "op_schematic"))
+    schematic_sources = spread_sigmas(sample_currents("isrc_ua", "op_schematic"))
     matched = match_sigmas()
     matched_sources = match_sigmas("source_mismatch")
     record = json.loads((RUNS / "model" / "spec" / "model" / "typical" / "model.json").read_text())
@@ -98,6 +100,10 @@ def main():
          matched_sources[0], "source match row, 40 samples"),
         ("src0 against the mean of eight, code 15", figures["model_source_match_sigma_pct"],
          matched_sources[15], "source match row, 40 samples"),
+        ("one output, untrimmed, schematic", figures["model_untrimmed_sigma_pct"],
+         schematic["untrimmed"], "op --schematic, 30 samples, 8 outputs each"),
+        ("one source, untrimmed, schematic", figures["model_source_untrimmed_sigma_pct"],
+         schematic_sources["untrimmed"], "op --schematic, 30 samples, 8 sources each"),
     ]
     terms = [(name[len("sigma_"):-len("_pct")].replace("_", " "), value)
              for name, value in figures.items() if name.startswith("sigma_")]
