@@ -30,8 +30,30 @@ xcopy_1 copy_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 
 xcopyc_0 share vbpc copy_0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xcopyc_1 share vbpc copy_1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xdegen share vbn degen vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 525 um of res_high_po (about 250 kOhm) puts the crossing near 0.41
-xrdegen degen vss vss sky130_fd_pr__res_high_po w=0.69 l=525
+* 248 kOhm of res_high_po puts the crossing near 0.41, drawn as 21 equal
+* segments in series. Each segment adds two contact heads, so 21 segments
+* of 23.94 um have the resistance of 525 um in one piece.
+xrdegen_0 degen rdegen_1 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_1 rdegen_1 rdegen_2 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_2 rdegen_2 rdegen_3 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_3 rdegen_3 rdegen_4 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_4 rdegen_4 rdegen_5 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_5 rdegen_5 rdegen_6 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_6 rdegen_6 rdegen_7 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_7 rdegen_7 rdegen_8 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_8 rdegen_8 rdegen_9 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_9 rdegen_9 rdegen_10 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_10 rdegen_10 rdegen_11 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_11 rdegen_11 rdegen_12 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_12 rdegen_12 rdegen_13 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_13 rdegen_13 rdegen_14 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_14 rdegen_14 rdegen_15 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_15 rdegen_15 rdegen_16 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_16 rdegen_16 rdegen_17 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_17 rdegen_17 rdegen_18 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_18 rdegen_18 rdegen_19 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_19 rdegen_19 rdegen_20 vss sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrdegen_20 rdegen_20 vss vss sky130_fd_pr__res_high_po w=0.69 l=23.94
 
 * injector gate, nor of share and enb
 * 1 um long to limit the crowbar current while share passes mid-supply
