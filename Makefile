@@ -33,6 +33,12 @@ layout:
 	$(PYTHON_EXE) layout/render.py $(CELLS) || status=1; \
 	exit $$status
 
+# one cell alone, for the layout faults
+layout-%:
+	rm -f build/layout/$*.gds
+	$(MAGIC) layout/$*.tcl </dev/null
+	test -f build/layout/$*.gds
+
 # Every part runs, so that one failure hides no other. The bench tests run
 # on one core beside the sign-off runs, and their log follows them.
 test:
