@@ -36,7 +36,10 @@ xm2_14 n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.
 xm2_15 n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8
-xr nr vss vss sky130_fd_pr__res_high_po w=2.85 l=59.6
+* drawn as 2 segments in series, each shortened for the head that
+* it adds, so that the total stays that of one 59.6 um resistor
+xr_0 nr nr_1 vss sky130_fd_pr__res_high_po w=2.85 l=29.17
+xr_1 nr_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=29.17
 
 * m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode
 xm1c_0 vbn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,11 +57,23 @@ xm2c_3 vbp vbnc n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd
 * from slow_cold to fast_hot.
 * nmos cascode bias, m1 drain at about 0.22 V at typical
 xmbn1 vbnc vbnc sbn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbn1 sbn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=180
+* drawn as 6 segments in series, with the total of one 180 um resistor
+xrbn1_0 sbn1 sbn1_1 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn1_1 sbn1_1 sbn1_2 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn1_2 sbn1_2 sbn1_3 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn1_3 sbn1_3 sbn1_4 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn1_4 sbn1_4 sbn1_5 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn1_5 sbn1_5 vss vss sky130_fd_pr__res_high_po w=0.69 l=29.07
 
 * copy of the nmos bias current for the pmos bias
 xmbn2 vbpc vbnc sbn2 vss sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbn2 sbn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=180
+* drawn as 6 segments in series, with the total of one 180 um resistor
+xrbn2_0 sbn2 sbn2_1 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn2_1 sbn2_1 sbn2_2 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn2_2 sbn2_2 sbn2_3 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn2_3 sbn2_3 sbn2_4 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn2_4 sbn2_4 sbn2_5 vss sky130_fd_pr__res_high_po w=0.69 l=29.07
+xrbn2_5 sbn2_5 vss vss sky130_fd_pr__res_high_po w=0.69 l=29.07
 
 * power-down clamps
 * vbn to vss, 1 um long like the pull-ups; leaks 23 pA from vbn

@@ -33,6 +33,12 @@ GATE_UNIT = device(LVT, 0.6, 12)
 NMOS_UNIT = device(NFET, 6, 6)
 NMOS_CASCODE = device(NFET, 4, 1.2)
 
+# Segments of the reference resistor and of the cascode-bias resistors
+RESISTOR_SEGMENTS = 2
+RESISTOR_LENGTH = 29.17
+BIAS_SEGMENTS = 6
+BIAS_LENGTH = 29.07
+
 INVERTER_PMOS = device(PFET, 0.84, 0.5)
 INVERTER_NMOS = device(NFET, 0.42, 0.5)
 CLAMP_PMOS = device(PFET, 0.42, 1)
@@ -71,6 +77,12 @@ def clamps(nodes):
     return lines
 
 
+def resistor_chain(name, top, segments, width, length):
+    nodes = [top] + [f"{top}_{index}" for index in range(1, segments)] + ["vss"]
+    return [f"{name}_{index} {nodes[index]} {nodes[index + 1]} vss {RES} w={width:g} l={length:g}"
+            for index in range(segments)]
+
+
 def reference():
     lines = ["* gaibias beta-multiplier reference, nmos half",
              "* Typed out by scripts/mirror_netlists.py; edit the script, not this file.",
@@ -88,8 +100,10 @@ def reference():
     lines += [f"xm2_{i} n2 vbn nr vss {NMOS_UNIT}" for i in range(16)]
     lines += ["",
               "* sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8",
-              f"xr nr vss vss {RES} w=2.85 l=59.6",
-              "",
+              f"* drawn as {RESISTOR_SEGMENTS} segments in series, each shortened for the head that",
+              "* it adds, so that the total stays that of one 59.6 um resistor"]
+    lines += resistor_chain("xr", "nr", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
+    lines += ["",
               "* m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode"]
     lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
     lines += [f"xm2c_{i} vbp vbnc n2 vss {NMOS_CASCODE}" for i in range(4)]
@@ -100,12 +114,14 @@ def reference():
               "* from slow_cold to fast_hot.",
               "* nmos cascode bias, m1 drain at about 0.22 V at typical",
               f"xmbn1 vbnc vbnc sbn1 vss {NMOS_CASCODE}",
-              f"xrbn1 sbn1 vss vss {RES} w=0.69 l=180",
-              "",
+              f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
+    lines += resistor_chain("xrbn1", "sbn1", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += ["",
               "* copy of the nmos bias current for the pmos bias",
               f"xmbn2 vbpc vbnc sbn2 vss {NMOS_CASCODE}",
-              f"xrbn2 sbn2 vss vss {RES} w=0.69 l=180",
-              ""]
+              f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
+    lines += resistor_chain("xrbn2", "sbn2", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += [""]
     lines += clamps([("vbn", "vss"), ("vbnc", "vss")])
     lines.append(".ends")
     return lines
