@@ -30,7 +30,8 @@ set num_threads=1
 set numdgt=9
 op
 
-* prove the working state: branch and bias copy on, vbn above threshold
+* prove the working state, with the branch and the bias copy on and vbn
+* above threshold
 let branch_ua = i(vbranch) * 1e6
 let copy_ua = i(vbpc_read) * 1e6
 let working = 1
