@@ -33,12 +33,6 @@ GATE_UNIT = device(LVT, 0.6, 12)
 NMOS_UNIT = device(NFET, 6, 6)
 NMOS_CASCODE = device(NFET, 4, 1.2)
 
-# Segments of the reference resistor and of the cascode-bias resistors
-RESISTOR_SEGMENTS = 2
-RESISTOR_LENGTH = 29.17
-BIAS_SEGMENTS = 6
-BIAS_LENGTH = 29.07
-
 INVERTER_PMOS = device(PFET, 0.84, 0.5)
 INVERTER_NMOS = device(NFET, 0.42, 0.5)
 CLAMP_PMOS = device(PFET, 0.42, 1)
@@ -75,6 +69,13 @@ def clamps(nodes):
                       "* node down within 1 us",
                       f"xclamp{node} {node} enb vss vss {CLAMP_NMOS}"]
     return lines
+
+
+# Segments of the reference resistor and of the cascode-bias resistors
+RESISTOR_SEGMENTS = 2
+RESISTOR_LENGTH = 29.17
+BIAS_SEGMENTS = 6
+BIAS_LENGTH = 29.07
 
 
 def resistor_chain(name, top, segments, width, length):
