@@ -73,9 +73,17 @@ def clamps(nodes):
     return lines
 
 
-def resistor_lines(name, top, bottom):
-    """The reference resistor, as equal segments in series."""
-    return [f"{name} {top} {bottom} vss {RES} w=2.85 l=59.6"]
+# Segments of the reference resistor and of the cascode-bias resistors
+RESISTOR_SEGMENTS = 2
+RESISTOR_LENGTH = 29.17
+BIAS_SEGMENTS = 6
+BIAS_LENGTH = 29.07
+
+
+def resistor_chain(name, top, segments, width, length):
+    nodes = [top] + [f"{top}_{index}" for index in range(1, segments)] + ["vss"]
+    return [f"{name}_{index} {nodes[index]} {nodes[index + 1]} vss {RES} w={width:g} l={length:g}"
+            for index in range(segments)]
 
 
 def resistor_replica():
@@ -84,7 +92,7 @@ def resistor_replica():
              "* the script, not this file.",
              "",
              ".subckt reference_resistor top vss"]
-    lines += resistor_lines("xr", "top", "vss")
+    lines += resistor_chain("xr", "top", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
     lines.append(".ends")
     return lines
 
@@ -106,8 +114,10 @@ def reference():
     lines += [f"xm2_{i} n2 vbn nr vss {NMOS_UNIT}" for i in range(16)]
     lines += ["",
               "* sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8",
-              *resistor_lines("xr", "nr", "vss"),
-              "",
+              f"* drawn as {RESISTOR_SEGMENTS} segments in series, each shortened for the head that",
+              "* it adds, so that the total stays that of one 59.6 um resistor"]
+    lines += resistor_chain("xr", "nr", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
+    lines += ["",
               "* m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode"]
     lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
     lines += [f"xm2c_{i} vbp vbnc n2 vss {NMOS_CASCODE}" for i in range(4)]
@@ -118,12 +128,14 @@ def reference():
               "* from slow_cold to fast_hot.",
               "* nmos cascode bias, m1 drain at about 0.22 V at typical",
               f"xmbn1 vbnc vbnc sbn1 vss {NMOS_CASCODE}",
-              f"xrbn1 sbn1 vss vss {RES} w=0.69 l=180",
-              "",
+              f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
+    lines += resistor_chain("xrbn1", "sbn1", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += ["",
               "* copy of the nmos bias current for the pmos bias",
               f"xmbn2 vbpc vbnc sbn2 vss {NMOS_CASCODE}",
-              f"xrbn2 sbn2 vss vss {RES} w=0.69 l=180",
-              ""]
+              f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
+    lines += resistor_chain("xrbn2", "sbn2", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += [""]
     lines += clamps([("vbn", "vss"), ("vbnc", "vss")])
     lines.append(".ends")
     return lines

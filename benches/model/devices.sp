@@ -48,10 +48,10 @@ end
 let unit_gm_id = abs(@m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xdut.xtrim.xurn_0.msky130_fd_pr__pfet_01v8_lvt[id])
 echo "unit_gm_id = $&unit_gm_id"
 
-* the reference resistor's thermal noise at out0, 1 kHz
+* the reference resistor's thermal noise at out0, 1 kHz, both segments
 noise v(sense) vsupply dec 1 1k 1k 1
 setplot noise1
-let resistor = onoise_r.xdut.xreference.xr.rbody_thermal
+let resistor = sqrt(onoise_r.xdut.xreference.xr_0.rbody_thermal ^ 2 + onoise_r.xdut.xreference.xr_1.rbody_thermal ^ 2)
 let resistor_pa = resistor * 1e12
 echo "resistor_noise_pa = $&resistor_pa"
 setplot op1
