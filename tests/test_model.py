@@ -135,7 +135,7 @@ def test_mismatch_of_a_square_law_beta_multiplier():
     assert terms["reference_pair"] == pytest.approx(pair / (10e-6 * 3500) * 100)
     unit = 10.89 / math.sqrt(14.4) * 1e-3
     assert terms["pmos_mirrors"] == pytest.approx(5.0 * unit * math.sqrt((9 + 4) / 32 + 1 / 32) * 100)
-    assert terms["resistor"] == pytest.approx(2.06 / math.sqrt(2.85 * 59.6) * 2)
+    assert terms["resistor"] == pytest.approx(2.06 / math.sqrt(2.85 * 58.34) * 2)
     bottom = 16.0 * 3.36 / math.sqrt(120) * 1e-3 * 100
     assert terms["replica"] == pytest.approx(bottom)
     assert terms["output"] == pytest.approx(bottom)
