@@ -193,6 +193,8 @@ Leakage of the hold switches
 Release read at the injector gate
    The first release measurement read the NOR output that drives the injector. Under the planted fault old_release the injector is driven by the zero-current detector instead, and the figure still read 0.41. The bench now reads the injector's own current. A sweep in which the injector never turns on reports the share at the sweep's end, and one in which it is on at the working vbp reports the share at its start, so a release outside the sweep gives a failing figure and no void run.
 
+   Once the start-up was drawn, its extracted devices are renumbered and the injector's current can't be read in the whole circuit. The bench reads the injector's gate net again, as the share at which the gate rises through half the supply (0.4055 at typical against 0.4096 from the injector's current). Under old_release the gate net no longer drives the injectors, so this figure does not see that fault, which startup_vbn_low_supply catches instead (34.6 us at fast_hot with 1.62 V on a patched copy with the drawn start-up). The injector's own current in the working state is the start-up cell's row startup_injector.
+
 Numerical slope of the stand-in
    The stand-in top's outputs first fell with any vbp above vdd. vbp sits a few microvolts above vdd there from junction currents, and that moved every output by about 4 pA between the output-resistance bench's two points, so a flat output read -5 GOhm instead of failing. The stand-in's current now falls only once vbp is forced more than 1 mV above vdd.
 
