@@ -7,15 +7,34 @@ xtrim vdd vss en vbn vbp vbnc vbpc trim0 trim1 trim2 trim3 vbias vcas gaibias_tr
 xcore vss vbias vbias_filtered vcas out0 out1 out2 out3 out4 out5 out6 out7 vbiasp vcasp gaibias_core
 xsource vdd vss en vbiasp vcasp src0 src1 src2 src3 src4 src5 src6 src7 gaibias_source
 
-* estimated wire loads of the blocks not yet drawn, 0.1 fF/um of metal;
-* the core's nets (vbias, vcas, out0 to out7) carry its extracted capacitance
-cvbn vbn vss 10f
-cvbp vbp vss 30f
-cvbpc vbpc vss 30f
+* Wiring between the drawn cells, 0.1 fF/um of metal to vss, with lengths
+* from the floorplan: the start-up and the reference below the trim block,
+* a channel between them, the core right of the trim block and the source
+* array above the core. Every cell's own wiring is in its extracted netlist.
 
-* The source array sits beside the core's feed pins, so each feed net is
-* about 50 um of metal. vbiasp's capacitance to vss carries supply ripple
-* straight out of the replica's current, so keep this wire short.
-cvbiasp vbiasp vss 5f
-cvcasp vcasp vss 5f
+* trim block's left end to the reference, 90 um, and the start-up, 28 um
+cvbp vbp vss 12f
+cvbpc vbpc vss 12f
+
+* trim block's right end along the channel to the reference, 135 um, and
+* on to the start-up, 60 um
+cvbn vbn vss 20f
+
+* trim block's right end to the reference, 131 um
+cvbnc vbnc vss 13f
+
+* trim block's right end to the core's left edge, 48 um
+cvbias vbias vss 5f
+
+* trim block's right end to the core's right edge, 170 um
+cvcas vcas vss 17f
+
+* core's top edge to the source array's right edge, 70 and 84 um; vbiasp's
+* capacitance to vss carries supply ripple straight out of the replica's
+* current, so this wire stays short
+cvbiasp vbiasp vss 7f
+cvcasp vcasp vss 8f
+
+* en to all four cells that take it, 450 um
+cen en vss 45f
 .ends
