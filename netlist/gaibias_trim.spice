@@ -188,7 +188,17 @@ xmbpc_4 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 
 xmbpc_5 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbpc_6 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbpc_7 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xrbp vdd sbp vss sky130_fd_pr__res_high_po w=0.69 l=330
+* nine equal segments in series, each 35.675 um long, so that the
+* chain's eight extra heads leave the 330 um resistor's 156 kOhm
+xrbp_0 vdd nrbp1 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_1 nrbp1 nrbp2 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_2 nrbp2 nrbp3 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_3 nrbp3 nrbp4 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_4 nrbp4 nrbp5 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_5 nrbp5 nrbp6 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_6 nrbp6 nrbp7 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_7 nrbp7 nrbp8 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
+xrbp_8 nrbp8 sbp vss sky130_fd_pr__res_high_po w=0.69 l=35.675
 
 * fixed units, code 0 at 24 of 32
 xurn_0 urn_0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=12 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -15,6 +15,8 @@ FIXED_UNITS = 24
 BITS = 4
 MIRROR_UNITS = FIXED_UNITS + 8
 BIAS_UNITS = 8
+RBP_SEGMENTS = 9
+RBP_LENGTH = 35.675
 
 
 def junctions(width):
@@ -151,8 +153,8 @@ def trim():
               "* pmos cascode bias, a diode at the cascodes' density over a resistor,",
               "* unit drains at about 0.33 V below vdd at typical"]
     lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
-    lines += [f"xrbp vdd sbp vss {RES} w=0.69 l=330",
-              "",
+    lines += rbp_chain()
+    lines += ["",
               "* fixed units, code 0 at 24 of 32"]
     lines += group("n", FIXED_UNITS, "vbp")
     for bit in range(BITS):
@@ -165,6 +167,15 @@ def trim():
     lines.append("")
     lines += clamps([("vbp", "vdd"), ("vbpc", "vdd"), ("vbias", "vss"), ("vcas", "vss")])
     lines.append(".ends")
+    return lines
+
+
+def rbp_chain():
+    nodes = ["vdd"] + [f"nrbp{i}" for i in range(1, RBP_SEGMENTS)] + ["sbp"]
+    lines = ["* nine equal segments in series, each 35.675 um long, so that the",
+             "* chain's eight extra heads leave the 330 um resistor's 156 kOhm"]
+    for i in range(RBP_SEGMENTS):
+        lines.append(f"xrbp_{i} {nodes[i]} {nodes[i + 1]} vss {RES} w=0.69 l={RBP_LENGTH:g}")
     return lines
 
 
