@@ -42,25 +42,32 @@ set rows_gap 0.6
 
 # Heights from the bottom: logic tracks, logic, row 1's tracks and
 # cascodes, both unit rows about the vdd strip, row 2's cascodes and
-# tracks, then the decoupling
+# tracks, then the decoupling. The well ties sit between each cascode row
+# and its units, so that the cascode drains leave the well at once.
 set track_pitch 0.8
 set logic_track0 1.0
 set rail_y 16.0
 set logic_y 16.9
-set cascode1_y 24.6
-set unit1_y [expr {$cascode1_y + 4.41 + $rows_gap}]
+set cascode1_y 26.0
+set tap1_y [expr {$cascode1_y + 4.8}]
+set unit1_y [expr {$tap1_y + 0.9}]
 set middle_tap_y [expr {$unit1_y + $unit_length + 0.3}]
 set unit2_y [expr {$middle_tap_y + 0.8}]
-set cascode2_y [expr {$unit2_y + $unit_length + 0.5}]
-set ptap_top_y [expr {$cascode2_y + 4.41 + 6.4}]
+set tap2_y [expr {$unit2_y + $unit_length + 0.3}]
+set cascode2_y [expr {$tap2_y + 0.9}]
+set ptap_top_y [expr {$cascode2_y + 4.41 + 8.3}]
 set decap_y [expr {$ptap_top_y + 0.9}]
-set top_edge 80.1
+set top_edge [expr {$decap_y + 11.3}]
 
-# Tracks under row 1 and over row 2, counted outwards from the cascodes
-set row_tracks {vbn vbp vbias vbnc sbp vcas}
-foreach net $row_tracks k {0 1 2 3 4 5} {
-    set row1_track($net) [expr {$cascode1_y - 1.5 - $k * $track_pitch}]
-    set row2_track($net) [expr {$cascode2_y + 4.41 + 1.5 + $k * $track_pitch}]
+# Tracks under row 1 and over row 2, counted outwards from the cascodes.
+# The quiet tracks lie between two vss shields, one along the well's edge.
+# sbp and vbp follow the supply, so they run outermost and only their own
+# drains cross the quiet tracks. vbp keeps sbp between itself and the
+# shield, since every fF from vbp to vss costs supply rejection.
+set row_tracks {shield vbn vbias vbnc vcas vss sbp vbp}
+foreach net $row_tracks k {0 1 2 3 4 5 6 7} {
+    set row1_track($net) [expr {$cascode1_y - 0.6 - $k * $track_pitch}]
+    set row2_track($net) [expr {$cascode2_y + 4.41 + 0.6 + $k * $track_pitch}]
 }
 
 # Gate buses over each unit row
@@ -127,6 +134,22 @@ proc long_unit {name x y w} {
     select clear
 }
 
+# Draw a cascode with its gate contact towards the units: as drawn in row
+# 1, turned upside down in row 2, so that no drain line crosses the vbpc
+# strap on its way out to the tracks
+proc cascode {name x y row} {
+    device pfet_01v8_lvt $name $x $y 3.6 1.2 1
+    if {$row == 2} {
+        select cell $name
+        upsidedown
+        select cell $name
+        if {abs([magic::i2u [lindex [box values] 0]] - $x) > 0.003 || abs([magic::i2u [lindex [box values] 1]] - $y) > 0.003} {
+            error "$name left its place when turned"
+        }
+        select clear
+    }
+}
+
 cellname create gaibias_trim
 load gaibias_trim
 cellname delete "(UNNAMED)"
@@ -158,20 +181,47 @@ puts "unit counts: [array get units]"
 set array_right [expr {$array_left + $places * $pitch}]
 set bus_end [expr {$array_right + 0.6}]
 set channel_x0 [expr {$bus_end + 1.4}]
-set channel_nets {vbias vcas vbp vbpc vbn vbnc g0 g1 g2 g3}
-foreach net $channel_nets k {0 1 2 3 4 5 6 7 8 9} {
+# Channel lines, the quiet ones apart from the supply-side ones by a vss
+# line, and vbp among the bit gates
+set channel_nets {vbn vbias vbnc vcas vss vbpc g0 g1 vbp g2 g3}
+foreach net $channel_nets k {0 1 2 3 4 5 6 7 8 9 10} {
     set channel($net) [expr {$channel_x0 + $k * $track_pitch}]
 }
 set vss_x [expr {$channel($net) + 1.2}]
 set right_edge [expr {$vss_x + 1.0}]
 set vdd_x 12.5
 
-# Draw the array's n-well, the vdd strip between the unit rows and the
-# strips outside the cascode rows, which keep every cascode within 15 um
-# of a well tie
+# Draw the array's n-well over the units and the vdd strips, between the
+# unit rows and beside each cascode row. In the cascode rows the well
+# covers the cascodes alone, so that the gate units' drain lines pass
+# over the substrate rather than the well, which would couple the supply
+# into vcas.
 puts "drawing the unit array, $places places a row"
-rect nwell [expr {$array_left - 0.5}] [expr {$cascode1_y - 1.0}] [expr {$array_right + 0.5}] [expr {$cascode2_y + 5.5}]
-foreach tap_y [list [expr {$cascode1_y - 0.75}] $middle_tap_y [expr {$cascode2_y + 4.76}]] {
+set well_bottom [expr {$tap1_y - 0.3}]
+set well_top [expr {$tap2_y + 0.8}]
+rect nwell [expr {$array_left - 0.5}] $well_bottom [expr {$array_right + 0.5}] $well_top
+foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
+    if {$row == 1} {
+        set y1 $cascode1_y
+        set y2 $well_bottom
+    } else {
+        set y1 $well_top
+        set y2 [expr {$cascode2_y + 4.41}]
+    }
+    set start ""
+    for {set k 0} {$k <= $places} {incr k} {
+        set symbol [string index $pattern $k]
+        set x [expr {$array_left + $k * $pitch}]
+        set filled [expr {$k < $places && ([info exists cascode_name($symbol)] || $symbol eq "p")}]
+        if {$filled && $start eq ""} {
+            set start [expr {$x + 0.885}]
+        } elseif {!$filled && $start ne ""} {
+            rect nwell $start $y1 [expr {$x - $pitch + 3.025}] $y2
+            set start ""
+        }
+    }
+}
+foreach tap_y [list $tap1_y $middle_tap_y $tap2_y] {
     tap n [expr {$array_left - 0.2}] $tap_y [expr {$array_right + 0.2}] [expr {$tap_y + 0.5}]
     rect m1 $vdd_x $tap_y [expr {$array_left - 0.2}] [expr {$tap_y + 0.5}]
 }
@@ -240,16 +290,12 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         if {[info exists cascode_name($symbol)]} {
             set index [expr {[dict exists $count_cascode $symbol] ? [dict get $count_cascode $symbol] : 0}]
             dict set count_cascode $symbol [expr {$index + 1}]
-            device pfet_01v8_lvt $cascode_name($symbol)_$index $cascode_x $cy 3.6 1.2 1
-            if {$row == 1} {
-                via1 $left $drain_y
-                via1 $left [expr {$cy + 3.4}]
-                vline $left $drain_y [expr {$cy + 3.4}]
-                set out_y [expr {$cy + 0.7}]
-            } else {
-                rect m1 [expr {$left - 0.115}] [expr {$drain_y - 0.115}] [expr {$left + 0.115}] [expr {$cy + 0.6}]
-                set out_y [expr {$cy + 3.4}]
-            }
+            cascode $cascode_name($symbol)_$index $cascode_x $cy $row
+            set join_y [expr {$row == 1 ? $cy + 3.4 : $cy + 1.0}]
+            via1 $left $drain_y
+            via1 $left $join_y
+            vline $left $drain_y $join_y
+            set out_y [expr {$row == 1 ? $cy + 0.7 : $cy + 3.6}]
             set net $drain_net($symbol)
             set track [set row${row}_track($net)]
             via1 $right $out_y
@@ -270,10 +316,15 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         # Draw a bias diode in mbp's cascode place, drain and gate on the
         # vbpc strap, source on the sbp track
         if {$symbol eq "p"} {
-            device pfet_01v8_lvt xmbpc_$mbpc_index $cascode_x $cy 3.6 1.2 1
+            cascode xmbpc_$mbpc_index $cascode_x $cy $row
             incr mbpc_index
-            rect m1 [expr {$left - 0.115}] [expr {$cy + 3.8}] [expr {$left + 0.2}] [expr {$cy + 4.345}]
-            set out_y [expr {$row == 1 ? $cy + 0.7 : $cy + 3.4}]
+            if {$row == 1} {
+                rect m1 [expr {$left - 0.115}] [expr {$cy + 3.8}] [expr {$left + 0.2}] [expr {$cy + 4.345}]
+                set out_y [expr {$cy + 0.7}]
+            } else {
+                rect m1 [expr {$left - 0.115}] [expr {$cy + 0.065}] [expr {$left + 0.2}] [expr {$cy + 0.61}]
+                set out_y [expr {$cy + 3.6}]
+            }
             via1 $right $out_y
             set track [set row${row}_track(sbp)]
             vline $right $out_y $track
@@ -282,8 +333,8 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         }
     }
 
-    # Draw the vbpc strap over the cascode gates and take it to the channel
-    set strap_y [expr {$cy + 4.23}]
+    # Draw the vbpc strap along the cascode gates and take it to the channel
+    set strap_y [expr {$row == 1 ? $cy + 4.23 : $cy + 0.18}]
     rect m1 [expr {$array_left + $pitch + 1.375}] [expr {$strap_y - 0.115}] [expr {$bus_end + 0.18}] [expr {$strap_y + 0.115}]
     via1 $bus_end $strap_y
     via2 $bus_end $strap_y
@@ -303,10 +354,20 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
 foreach row {1 2} {
     foreach net $row_tracks {
         set y [set row${row}_track($net)]
+        if {$net in {shield vss}} {
+            track $y [expr {$array_left - 0.2}] [expr {$channel(vss) + 0.2}]
+            via2 $channel(vss) $y
+            continue
+        }
         set xs [lsort -real $track_x($row,$net)]
         if {$net eq "sbp"} {
             track $y 0.2 [expr {[lindex $xs end] + 0.2}]
         } else {
+            # Lay vbp over a vdd strip in metal1 rather than the substrate,
+            # so that it follows the supply
+            if {$net eq "vbp"} {
+                rect m1 $vdd_x [expr {$y - 0.4}] [expr {$channel($net) + 0.6}] [expr {$y + 0.4}]
+            }
             track $y [expr {[lindex $xs 0] - 0.2}] [expr {$channel($net) + 0.2}]
             via2 $channel($net) $y
             lappend channel_y($net) $y
@@ -418,7 +479,10 @@ set logic {
     {xclampvbias nfet_01v8 0.42 1 vbias enb vss}
     {xclampvcas nfet_01v8 0.42 1 vcas enb vss}
 }
-set logic_nets {en enb enbuf trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 g0 g1 g2 g3 vbp vbpc vbias vcas}
+# Logic tracks from the bottom. vbias and vcas lie below enb, which sits
+# at vss while the cell runs, and away from every net that follows vdd;
+# vbp lies among the bit gates.
+set logic_nets {vbias vcas enb en enbuf trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 g0 g1 vbp g2 g3 vbpc}
 set k 0
 foreach net $logic_nets {
     set logic_track($net) [expr {$logic_track0 + $k * $track_pitch}]
@@ -487,7 +551,8 @@ foreach entry $logic {
 tap p $ptap_left $rail_y [expr {$vss_x + 0.3}] [expr {$rail_y + 0.5}]
 
 # Draw the logic tracks: pins run to the left edge, block nets into the
-# channel
+# channel. vbp runs over a vdd strip, as in the rows.
+rect m1 $vdd_x [expr {$logic_track(vbp) - 0.4}] [expr {$channel(vbp) + 0.6}] [expr {$logic_track(vbp) + 0.4}]
 foreach net $logic_nets {
     set y $logic_track($net)
     set xs [lsort -real $logic_x($net)]
@@ -505,6 +570,12 @@ foreach net $logic_nets {
 # Draw the channel lines; the ports among them run down to the bottom edge
 puts "drawing the channel"
 foreach net $channel_nets {
+    if {$net eq "vss"} {
+        vline $channel($net) [expr {$rail_y + 0.25}] [expr {$ptap_top_y - 0.25}]
+        via1 $channel($net) [expr {$rail_y + 0.25}]
+        via1 $channel($net) [expr {$ptap_top_y - 0.25}]
+        continue
+    }
     set ys [lsort -real $channel_y($net)]
     if {$net in {g0 g1 g2 g3}} {
         vline $channel($net) [lindex $ys 0] [lindex $ys end]
@@ -514,7 +585,7 @@ foreach net $channel_nets {
 }
 
 # Draw the rails: vdd up the left of the array, vss up the right edge
-rect m1 $vdd_x $rail_y [expr {$vdd_x + 0.6}] $top_edge
+rect m1 $vdd_x [expr {$logic_track(vbp) - 0.4}] [expr {$vdd_x + 0.6}] $top_edge
 rect m1 $vss_x $rail_y [expr {$vss_x + 0.6}] $top_edge
 
 # Label the ports on metal, in the schematic's order, and the bit gates
