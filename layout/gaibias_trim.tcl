@@ -37,7 +37,7 @@ array set drain_net {a vbn b vbp f vbias 0 vbias 1 vbias 2 vbias 3 vbias p vbnc 
 
 set pitch 2.6
 set unit_length 12.94
-set array_left 14.5
+set array_left 20.0
 set rows_gap 0.6
 
 # Heights from the bottom: logic tracks, logic, row 1's tracks and
@@ -48,32 +48,37 @@ set track_pitch 0.8
 set logic_track0 1.0
 set rail_y 16.0
 set logic_y 16.9
-set cascode1_y 26.0
+set cascode1_y 24.2
 set tap1_y [expr {$cascode1_y + 4.8}]
 set unit1_y [expr {$tap1_y + 0.9}]
 set middle_tap_y [expr {$unit1_y + $unit_length + 0.3}]
 set unit2_y [expr {$middle_tap_y + 0.8}]
 set tap2_y [expr {$unit2_y + $unit_length + 0.3}]
 set cascode2_y [expr {$tap2_y + 0.9}]
-set ptap_top_y [expr {$cascode2_y + 4.41 + 8.3}]
+set ptap_top_y [expr {$cascode2_y + 4.41 + 6.1}]
 set decap_y [expr {$ptap_top_y + 0.9}]
 set top_edge [expr {$decap_y + 11.3}]
 
-# Tracks under row 1 and over row 2, counted outwards from the cascodes.
-# The quiet tracks lie between two vss shields, one along the well's edge.
-# sbp and vbp follow the supply, so they run outermost and only their own
-# drains cross the quiet tracks. vbp keeps sbp between itself and the
-# shield, since every fF from vbp to vss costs supply rejection.
-set row_tracks {shield vbn vbias vbnc vcas vss sbp vbp}
-foreach net $row_tracks k {0 1 2 3 4 5 6 7} {
+# Quiet tracks under row 1 and over row 2, counted outwards from the
+# cascodes, between two vss shields. vbp and sbp follow the supply: they
+# run on metal3 over the drain ends of the units and their well instead,
+# where no quiet line crosses them, and they leave the array at its left
+# end, the quiet nets at its right end.
+set row_tracks {shield vbn vbias vbnc vcas vss}
+foreach net $row_tracks k {0 1 2 3 4 5} {
     set row1_track($net) [expr {$cascode1_y - 0.6 - $k * $track_pitch}]
     set row2_track($net) [expr {$cascode2_y + 4.41 + 0.6 + $k * $track_pitch}]
 }
+set row1_track(vbp) [expr {$unit1_y + 1.1}]
+set row1_track(sbp) [expr {$unit1_y + 2.1}]
+set row2_track(vbp) [expr {$unit2_y + 10.8}]
+set row2_track(sbp) [expr {$unit2_y + 11.8}]
 
-# Gate buses over each unit row
+# Gate buses over each unit row, clear of the drain ends
 set gate_buses {vbp g0 g1 g2 g3}
 foreach net $gate_buses k {0 1 2 3 4} {
-    set bus_offset($net) [expr {2.0 + 2.0 * $k}]
+    set bus_offset(1,$net) [expr {3.0 + 2.0 * $k}]
+    set bus_offset(2,$net) [expr {1.5 + 2.0 * $k}]
 }
 
 source [file join $root layout draw.tcl]
@@ -178,18 +183,22 @@ foreach symbol [array names unit_name] {
 }
 puts "unit counts: [array get units]"
 
+# Channels: supply-side nets in metal2 lines left of the array, over a
+# strip of the well, quiet nets and vss right of it
 set array_right [expr {$array_left + $places * $pitch}]
-set bus_end [expr {$array_right + 0.6}]
-set channel_x0 [expr {$bus_end + 1.4}]
-# Channel lines, the quiet ones apart from the supply-side ones by a vss
-# line, and vbp among the bit gates
-set channel_nets {vbn vbias vbnc vcas vss vbpc g0 g1 vbp g2 g3}
-foreach net $channel_nets k {0 1 2 3 4 5 6 7 8 9 10} {
-    set channel($net) [expr {$channel_x0 + $k * $track_pitch}]
-}
-set vss_x [expr {$channel($net) + 1.2}]
-set right_edge [expr {$vss_x + 1.0}]
+set bus_start [expr {$array_left - 0.6}]
 set vdd_x 12.5
+set left_nets {vbp vbpc g0 g1 g2 g3}
+set right_nets {vbn vbias vbnc vcas vss}
+foreach net $left_nets k {0 1 2 3 4 5} {
+    set channel($net) [expr {14.0 + $k * $track_pitch}]
+}
+foreach net $right_nets k {0 1 2 3 4} {
+    set channel($net) [expr {$array_right + 2.0 + $k * $track_pitch}]
+}
+set channel_nets [concat $left_nets $right_nets]
+set vss_x [expr {$channel(vss) + 1.2}]
+set right_edge [expr {$vss_x + 1.0}]
 
 # Draw the array's n-well over the units and the vdd strips, between the
 # unit rows and beside each cascode row. In the cascode rows the well
@@ -222,8 +231,34 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
     }
 }
 foreach tap_y [list $tap1_y $middle_tap_y $tap2_y] {
-    tap n [expr {$array_left - 0.2}] $tap_y [expr {$array_right + 0.2}] [expr {$tap_y + 0.5}]
     rect m1 $vdd_x $tap_y [expr {$array_left - 0.2}] [expr {$tap_y + 0.5}]
+}
+tap n [expr {$array_left - 0.2}] $middle_tap_y [expr {$array_right + 0.2}] [expr {$middle_tap_y + 0.5}]
+
+# Break the strips beside the cascode rows at every gate unit, and notch
+# the well there, so that the gate units' drain lines to vcas cross no vdd
+# metal and leave the well at the units' ends. The pieces between share
+# the well with the middle strip.
+foreach row {1 2} pattern [list $row1_pattern $row2_pattern] tap_y [list $tap1_y $tap2_y] {
+    if {$row == 1} {
+        set notch_y1 $well_bottom
+        set notch_y2 $unit1_y
+    } else {
+        set notch_y1 [expr {$unit2_y + $unit_length}]
+        set notch_y2 $well_top
+    }
+    set start [expr {$array_left - 0.2}]
+    for {set k 0} {$k < $places} {incr k} {
+        if {$kind([string index $pattern $k]) ne "gate"} continue
+        set x [expr {$array_left + $k * $pitch}]
+        if {$x + 0.225 - $start > 0.5} {
+            tap n $start $tap_y [expr {$x + 0.225}] [expr {$tap_y + 0.5}]
+        }
+        set start [expr {$x + 3.685}]
+        box values [grid [expr {$x + 0.425}]] [grid $notch_y1] [grid [expr {$x + 3.485}]] [grid $notch_y2]
+        erase nwell
+    }
+    tap n $start $tap_y [expr {$array_right + 0.2}] [expr {$tap_y + 0.5}]
 }
 
 # Draw both rows. Row 1's units drain at their bottom ends into the
@@ -279,7 +314,7 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         }
 
         # Take the gate to its bus
-        via1 [expr {$x + 1.83}] [expr {$y + $bus_offset($gate_net($symbol))}]
+        via1 [expr {$x + 1.83}] [expr {$y + $bus_offset($row,$gate_net($symbol))}]
         lappend bus_x($row,$gate_net($symbol)) [expr {$x + 1.83}]
 
         # Draw the cascode beside a mirror or trim unit, joined to the
@@ -295,12 +330,19 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
             via1 $left $drain_y
             via1 $left $join_y
             vline $left $drain_y $join_y
-            set out_y [expr {$row == 1 ? $cy + 0.7 : $cy + 3.6}]
             set net $drain_net($symbol)
             set track [set row${row}_track($net)]
-            via1 $right $out_y
-            vline $right $out_y $track
-            via2 $right $track
+            if {$net eq "vbp"} {
+                set out_y [expr {$row == 1 ? $cy + 3.4 : $cy + 1.0}]
+                via1 $right $out_y
+                vline $right $out_y $track
+                via2 $right $track
+            } else {
+                set out_y [expr {$row == 1 ? $cy + 0.7 : $cy + 3.6}]
+                via1 $right $out_y
+                vline $right $out_y $track
+                via2 $right $track
+            }
             lappend track_x($row,$net) $right
             continue
         }
@@ -320,13 +362,12 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
             incr mbpc_index
             if {$row == 1} {
                 rect m1 [expr {$left - 0.115}] [expr {$cy + 3.8}] [expr {$left + 0.2}] [expr {$cy + 4.345}]
-                set out_y [expr {$cy + 0.7}]
             } else {
                 rect m1 [expr {$left - 0.115}] [expr {$cy + 0.065}] [expr {$left + 0.2}] [expr {$cy + 0.61}]
-                set out_y [expr {$cy + 3.6}]
             }
-            via1 $right $out_y
             set track [set row${row}_track(sbp)]
+            set out_y [expr {$row == 1 ? $cy + 3.4 : $cy + 1.0}]
+            via1 $right $out_y
             vline $right $out_y $track
             via2 $right $track
             lappend track_x($row,sbp) $right
@@ -335,24 +376,25 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
 
     # Draw the vbpc strap along the cascode gates and take it to the channel
     set strap_y [expr {$row == 1 ? $cy + 4.23 : $cy + 0.18}]
-    rect m1 [expr {$array_left + $pitch + 1.375}] [expr {$strap_y - 0.115}] [expr {$bus_end + 0.18}] [expr {$strap_y + 0.115}]
-    via1 $bus_end $strap_y
-    via2 $bus_end $strap_y
+    rect m1 [expr {$bus_start - 0.18}] [expr {$strap_y - 0.115}] [expr {$array_right - $pitch + 0.065}] [expr {$strap_y + 0.115}]
+    via1 $bus_start $strap_y
+    via2 $bus_start $strap_y
     lappend stubs(vbpc) $strap_y
 
     # Draw the gate buses and take them to the channel
     foreach net $gate_buses {
-        set bus_y [expr {$y + $bus_offset($net)}]
+        set bus_y [expr {$y + $bus_offset($row,$net)}]
         set xs [lsort -real $bus_x($row,$net)]
-        hline $bus_y [lindex $xs 0] $bus_end
-        via2 $bus_end $bus_y
+        hline $bus_y $bus_start [lindex $xs end]
+        via2 $bus_start $bus_y
         lappend stubs($net) $bus_y
     }
 }
 
-# Draw the row tracks; all but sbp run on into the channel
+# Draw the row tracks: quiet nets and shields into the right channel,
+# vbp into the left one, sbp on to rbp at the left edge
 foreach row {1 2} {
-    foreach net $row_tracks {
+    foreach net [concat $row_tracks vbp sbp] {
         set y [set row${row}_track($net)]
         if {$net in {shield vss}} {
             track $y [expr {$array_left - 0.2}] [expr {$channel(vss) + 0.2}]
@@ -362,12 +404,11 @@ foreach row {1 2} {
         set xs [lsort -real $track_x($row,$net)]
         if {$net eq "sbp"} {
             track $y 0.2 [expr {[lindex $xs end] + 0.2}]
+        } elseif {$net eq "vbp"} {
+            track $y [expr {$channel($net) - 0.2}] [expr {[lindex $xs end] + 0.2}]
+            via2 $channel($net) $y
+            lappend channel_y($net) $y
         } else {
-            # Lay vbp over a vdd strip in metal1 rather than the substrate,
-            # so that it follows the supply
-            if {$net eq "vbp"} {
-                rect m1 $vdd_x [expr {$y - 0.4}] [expr {$channel($net) + 0.6}] [expr {$y + 0.4}]
-            }
             track $y [expr {[lindex $xs 0] - 0.2}] [expr {$channel($net) + 0.2}]
             via2 $channel($net) $y
             lappend channel_y($net) $y
@@ -375,10 +416,10 @@ foreach row {1 2} {
     }
 }
 
-# Take the bus and strap stubs across the channel on metal3
+# Take the bus and strap stubs across the left channel on metal3
 foreach net [array names stubs] {
     foreach y $stubs($net) {
-        track $y [expr {$bus_end - 0.2}] [expr {$channel($net) + 0.2}]
+        track $y [expr {$channel($net) - 0.2}] [expr {$bus_start + 0.2}]
         via2 $channel($net) $y
         lappend channel_y($net) $y
     }
@@ -416,7 +457,7 @@ set head_x [expr {$rbp_x($last) + 0.345}]
 set head_y [expr {$rbp_top - 1.0}]
 via1 $head_x $head_y
 hline $head_y 0.4 $head_x
-vline 0.4 $row1_track(sbp) $row2_track(sbp)
+vline 0.4 $row1_track(sbp) [expr {max($row2_track(sbp), $head_y)}]
 via2 0.4 $row1_track(sbp)
 via2 0.4 $row2_track(sbp)
 
@@ -498,6 +539,7 @@ foreach entry $logic {
     if {!$p_type && !$well_done} {
         set well_right $x
         rect nwell [expr {$vdd_x - 0.3}] [expr {$rail_y - 0.4}] $well_right [expr {$logic_y + 2.9}]
+        rect nwell [expr {$channel(vbp) - 0.6}] [expr {$rail_y - 0.4}] [expr {$array_left - 0.5}] $well_top
         tap n $vdd_x $rail_y [expr {$well_right - 0.3}] [expr {$rail_y + 0.5}]
         set x [expr {$x + 1.5}]
         set ptap_left $x
@@ -550,15 +592,21 @@ foreach entry $logic {
 }
 tap p $ptap_left $rail_y [expr {$vss_x + 0.3}] [expr {$rail_y + 0.5}]
 
-# Draw the logic tracks: pins run to the left edge, block nets into the
-# channel. vbp runs over a vdd strip, as in the rows.
-rect m1 $vdd_x [expr {$logic_track(vbp) - 0.4}] [expr {$channel(vbp) + 0.6}] [expr {$logic_track(vbp) + 0.4}]
+# Draw the logic tracks: pins run to the left edge, block nets into their
+# channel. vbp runs over a vdd strip in metal1 rather than the substrate,
+# so that it follows the supply.
+set xs [lsort -real $logic_x(vbp)]
+rect m1 $vdd_x [expr {$logic_track(vbp) - 0.4}] [expr {[lindex $xs end] + 0.6}] [expr {$logic_track(vbp) + 0.4}]
 foreach net $logic_nets {
     set y $logic_track($net)
     set xs [lsort -real $logic_x($net)]
     if {$net in {en trim0 trim1 trim2 trim3}} {
         track $y 0 [expr {[lindex $xs end] + 0.2}]
-    } elseif {[info exists channel($net)]} {
+    } elseif {$net in $left_nets} {
+        track $y [expr {$channel($net) - 0.2}] [expr {[lindex $xs end] + 0.2}]
+        via2 $channel($net) $y
+        lappend channel_y($net) $y
+    } elseif {$net in $right_nets} {
         track $y [expr {[lindex $xs 0] - 0.2}] [expr {$channel($net) + 0.2}]
         via2 $channel($net) $y
         lappend channel_y($net) $y
