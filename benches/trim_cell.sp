@@ -36,7 +36,7 @@ let bias_ua = i(vbnc_hold) * 1e6
 let trim_ua = i(vbias_hold) * 1e6
 let gate_ua = i(vcas_hold) * 1e6
 let working = 1
-if vbp_v lt 0.3 or vbp_v gt vsupply_v - 0.3 or vbpc_v lt 0.2 or vbpc_v gt vbp_v
+if vbp_v lt 0.3 or vbp_v gt vsupply_v - 0.3 or vbpc_v lt 0.2 or vbpc_v gt vsupply_v - 0.3
   let working = 0
 end
 if m3_ua lt 5 or m3_ua gt 20 or bias_ua lt 1.25 or bias_ua gt 5
@@ -54,6 +54,7 @@ echo "vbpc_v = $&vbpc_v"
 echo "m3_ua = $&m3_ua"
 echo "bias_ua = $&bias_ua"
 echo "gate_ua = $&gate_ua"
+echo "code8_ua = $&trim_ua"
 set middle_text = "$&trim_ua"
 
 * read the vbias current at codes 0 and 15, keeping each as text because

@@ -38,7 +38,6 @@ array set drain_net {a vbn b vbp f vbias 0 vbias 1 vbias 2 vbias 3 vbias p vbnc 
 set pitch 2.6
 set unit_length 12.94
 set array_left 20.0
-set rows_gap 0.6
 
 # Heights from the bottom: logic tracks, logic, row 1's tracks and
 # cascodes, both unit rows about the vdd strip, row 2's cascodes and
@@ -130,11 +129,15 @@ proc long_unit {name x y w} {
     device pfet_01v8_lvt $name $x $y $w 12 1
     select cell $name
     clockwise 90
+    check_place $name $x $y
+}
+
+# Stop if a turned instance has left its lower left corner
+proc check_place {name x y} {
     select cell $name
-    set expected [list [grid $x] [grid $y]]
-    set found [list [magic::i2u [lindex [box values] 0]]um [magic::i2u [lindex [box values] 1]]um]
-    if {[expr {abs([magic::i2u [lindex [box values] 0]] - $x) > 0.003 || abs([magic::i2u [lindex [box values] 1]] - $y) > 0.003}]} {
-        error "$name turned away from its place: $found, not $expected"
+    lassign [box values] x1 y1
+    if {abs([magic::i2u $x1] - $x) > 0.003 || abs([magic::i2u $y1] - $y) > 0.003} {
+        error "$name left its place when turned"
     }
     select clear
 }
@@ -147,11 +150,7 @@ proc cascode {name x y row} {
     if {$row == 2} {
         select cell $name
         upsidedown
-        select cell $name
-        if {abs([magic::i2u [lindex [box values] 0]] - $x) > 0.003 || abs([magic::i2u [lindex [box values] 1]] - $y) > 0.003} {
-            error "$name left its place when turned"
-        }
-        select clear
+        check_place $name $x $y
     }
 }
 
@@ -160,7 +159,7 @@ load gaibias_trim
 cellname delete "(UNNAMED)"
 snap internal
 
-# Build row 2 from row 1 and check that every group shares the centre
+# Build row 2 and check the centroids
 set row2_pattern [string reverse $row1_pattern]
 set middle [expr {[string length $row1_pattern] / 2}]
 set row2_pattern [string replace $row2_pattern $middle $middle [lindex $centre_swap 1]]
@@ -374,14 +373,14 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         }
     }
 
-    # Draw the vbpc strap along the cascode gates and take it to the channel
+    # Draw the vbpc strap
     set strap_y [expr {$row == 1 ? $cy + 4.23 : $cy + 0.18}]
     rect m1 [expr {$bus_start - 0.18}] [expr {$strap_y - 0.115}] [expr {$array_right - $pitch + 0.065}] [expr {$strap_y + 0.115}]
     via1 $bus_start $strap_y
     via2 $bus_start $strap_y
     lappend stubs(vbpc) $strap_y
 
-    # Draw the gate buses and take them to the channel
+    # Draw the gate buses
     foreach net $gate_buses {
         set bus_y [expr {$y + $bus_offset($row,$net)}]
         set xs [lsort -real $bus_x($row,$net)]
@@ -416,7 +415,7 @@ foreach row {1 2} {
     }
 }
 
-# Take the bus and strap stubs across the left channel on metal3
+# Draw the stubs into the left channel
 foreach net [array names stubs] {
     foreach y $stubs($net) {
         track $y [expr {$channel($net) - 0.2}] [expr {$bus_start + 0.2}]
@@ -462,7 +461,7 @@ via2 0.4 $row1_track(sbp)
 via2 0.4 $row2_track(sbp)
 
 # Draw the decoupling on the substrate above row 2's tracks, gates on
-# metal1 straps that run into the channel on metal3
+# metal1 straps that run into the right channel on metal3
 puts "drawing decoupling"
 tap p [expr {$vdd_x + 1.1}] [expr {$ptap_top_y - 0.5}] [expr {$vss_x + 0.3}] $ptap_top_y
 set x [expr {$array_left}]
@@ -567,7 +566,7 @@ foreach entry $logic {
     via2 $via_x $logic_track($drain)
     lappend logic_x($drain) $via_x
 
-    # Tie the source to the rail, or drop it to its track
+    # Tie or drop the source
     if {$source in {vdd vss}} {
         rect m1 [expr {$col0 - 0.115}] $rail_y [expr {$col0 + 0.115}] [expr {$bottom + 0.2}]
     } else {
@@ -579,7 +578,7 @@ foreach entry $logic {
         lappend logic_x($source) $via_x
     }
 
-    # Lift the gate contact to a via and drop it across the device
+    # Drop the gate across the device
     set gx [expr {($col0 + $col1) / 2.0}]
     set gy [expr {$strip + 0.23 + 0.5}]
     rect m1 [expr {$gx - 0.18}] $strip [expr {$gx + 0.18}] [expr {$gy + 0.21}]
