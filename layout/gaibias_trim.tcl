@@ -59,25 +59,27 @@ set decap_y [expr {$ptap_top_y + 0.9}]
 set top_edge [expr {$decap_y + 11.3}]
 
 # Quiet tracks under row 1 and over row 2, counted outwards from the
-# cascodes, between two vss shields. vbp and sbp follow the supply: they
-# run on metal3 over the drain ends of the units and their well instead,
-# where no quiet line crosses them, and they leave the array at its left
-# end, the quiet nets at its right end.
+# cascodes, between two vss shields. vbp, sbp and vbpc follow the supply:
+# they run on metal3 over the drain ends of the units and their well
+# instead, where no quiet line crosses them, and they leave the array at
+# its left end, the quiet nets at its right end.
 set row_tracks {shield vbn vbias vbnc vcas vss}
 foreach net $row_tracks k {0 1 2 3 4 5} {
     set row1_track($net) [expr {$cascode1_y - 0.6 - $k * $track_pitch}]
     set row2_track($net) [expr {$cascode2_y + 4.41 + 0.6 + $k * $track_pitch}]
 }
-set row1_track(vbp) [expr {$unit1_y + 1.1}]
-set row1_track(sbp) [expr {$unit1_y + 2.1}]
-set row2_track(vbp) [expr {$unit2_y + 10.8}]
-set row2_track(sbp) [expr {$unit2_y + 11.8}]
+set row1_track(vbp) [expr {$unit1_y + 1.5}]
+set row1_track(sbp) [expr {$unit1_y + 2.5}]
+set row1_track(vbpc) [expr {$unit1_y + 3.5}]
+set row2_track(vbp) [expr {$unit2_y + 11.44}]
+set row2_track(sbp) [expr {$unit2_y + 10.44}]
+set row2_track(vbpc) [expr {$unit2_y + 9.44}]
 
 # Gate buses over each unit row, clear of the drain ends
 set gate_buses {vbp g0 g1 g2 g3}
 foreach net $gate_buses k {0 1 2 3 4} {
-    set bus_offset(1,$net) [expr {3.0 + 2.0 * $k}]
-    set bus_offset(2,$net) [expr {1.5 + 2.0 * $k}]
+    set bus_offset(1,$net) [expr {4.4 + 1.8 * $k}]
+    set bus_offset(2,$net) [expr {1.0 + 1.8 * $k}]
 }
 
 source [file join $root layout draw.tcl]
@@ -373,12 +375,36 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
         }
     }
 
-    # Draw the vbpc strap
+    # Draw the vbpc strap in pieces that stop short of each gate unit's
+    # drain line, which would otherwise cross it, and lift each piece to
+    # the vbpc track between two cascodes
     set strap_y [expr {$row == 1 ? $cy + 4.23 : $cy + 0.18}]
-    rect m1 [expr {$bus_start - 0.18}] [expr {$strap_y - 0.115}] [expr {$array_right - $pitch + 0.065}] [expr {$strap_y + 0.115}]
-    via1 $bus_start $strap_y
-    via2 $bus_start $strap_y
-    lappend stubs(vbpc) $strap_y
+    set track [set row${row}_track(vbpc)]
+    set piece_start [expr {$array_left + $pitch + 1.375}]
+    set riser ""
+    for {set k 1} {$k < $places} {incr k} {
+        set x [expr {$array_left + $k * $pitch}]
+        set here [string index $pattern $k]
+        set next [string index $pattern [expr {$k + 1}]]
+        if {$kind($here) eq "gate" || $kind($here) eq "dummy"} {
+            if {$piece_start < $x} {
+                if {$riser eq ""} {
+                    error "the vbpc strap piece before place $k of row $row has no room for its riser"
+                }
+                rect m1 $piece_start [expr {$strap_y - 0.115}] [expr {$x + 0.3}] [expr {$strap_y + 0.115}]
+                set riser ""
+            }
+            set piece_start [expr {$x + 3.5}]
+            continue
+        }
+        if {$riser eq "" && $kind($next) ne "gate" && $kind($next) ne "dummy"} {
+            set riser [expr {$x + 3.255}]
+            via1 $riser $strap_y
+            vline $riser $strap_y $track
+            via2 $riser $track
+            lappend track_x($row,vbpc) $riser
+        }
+    }
 
     # Draw the gate buses
     foreach net $gate_buses {
@@ -393,7 +419,7 @@ foreach row {1 2} pattern [list $row1_pattern $row2_pattern] {
 # Draw the row tracks: quiet nets and shields into the right channel,
 # vbp into the left one, sbp on to rbp at the left edge
 foreach row {1 2} {
-    foreach net [concat $row_tracks vbp sbp] {
+    foreach net [concat $row_tracks vbp sbp vbpc] {
         set y [set row${row}_track($net)]
         if {$net in {shield vss}} {
             track $y [expr {$array_left - 0.2}] [expr {$channel(vss) + 0.2}]
@@ -403,7 +429,7 @@ foreach row {1 2} {
         set xs [lsort -real $track_x($row,$net)]
         if {$net eq "sbp"} {
             track $y 0.2 [expr {[lindex $xs end] + 0.2}]
-        } elseif {$net eq "vbp"} {
+        } elseif {$net in {vbp vbpc}} {
             track $y [expr {$channel($net) - 0.2}] [expr {[lindex $xs end] + 0.2}]
             via2 $channel($net) $y
             lappend channel_y($net) $y
