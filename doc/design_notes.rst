@@ -137,7 +137,9 @@ Sources' trimmed current under mismatch
    2. Feed and replica at a full output's and a full source's size and current (four fingers each): shared sigma 0.97% over the same draw, 9.582 to 10.346 uA, but the supply current rises by 6.1 uA at code 15, to about 59 uA against the project's 54 uA and the specification's 60 uA.
    3. Source bottoms, replica and triode copy 1.5 times as long and two thirds as wide (the same area at a higher overdrive): shared sigma 1.21% and own 0.45%, 9.584 to 10.355 uA, with the cascodes' headroom cut by the bottoms' larger saturation voltage.
 
-   None brings the shared error near the 0.5% that the plan's stacked units promised (see "Stacked feed and replica"), and only attempt 2 moves it by a quarter, at a supply current that the budget does not allow. The row stays in ``signoff/pending`` with its best figure of the present design. A feed and replica that share less error would need more current or several times the source array's area.
+   None brings the shared error near the 0.5% that the plan's stacked units promised (see "Stacked feed and replica"), and only attempt 2 moves it by a quarter, at a supply current that the budget does not allow. A feed and replica that share less error would need more current or several times the source array's area.
+
+   Once every block was drawn, the extracted netlists renumber every device and each sample draws new values. The present draw meets the row, 9.535 to 10.400 uA (fast_hot, sample 19, at the low end), so the row has left ``signoff/pending``. The design is unchanged, and a draw of 30 samples still misses about one time in five.
 
 Feed tracks beside out7
    The drawn core first took the feed's and the gate branch's cascode drains out on metal3 tracks beside the output and vbias tracks. Both nets are gates of the source array and follow vdd, and the feed track coupled 3.0 fF into out7, so the first whole-circuit run with the sources missed psr_peak with 25.6 %/V on out7 at slow_cold against 5 %/V. Each feed drain now leaves on a metal2 stub about 1.7 um long straight up to the top edge, which crosses only the vcas strap and the top tie strip. The feed couples 0.022 fF into out7 (``doc/core_layout.rst``), and psr_peak is 2.71 %/V at slow_cold (``signoff run signoff/gaibias.toml`` of 2026-12-26, run by ``make test``).
@@ -147,6 +149,47 @@ Sources' supply rejection at high frequency
 
 Source compliance in the outputs' sweep
    The compliance bench first swept the sources after the outputs, in a second sweep with its own operating points, and took 192 s at slow_cold in a whole sign-off run, against the 2 minutes that a bench may take. The sources are now swept in the outputs' sweep, by a behavioural source that takes each source from 0 V to 0.4 V below vdd as the outputs go from 0.4 to 1.5 V, and the bench takes 77 s at slow_cold on its own (``signoff sim signoff/gaibias.toml compliance --corner slow_cold``).
+
+
+Drawn blocks
+------------
+
+The reference, the PMOS and trim mirror and the start-up were drawn last, each by its own Magic script, and the whole circuit now simulates extracted netlists only.
+
+PMOS mirror in the trim block
+   M4 and every trim group must share a centroid, which two cells can't give. M3, M4, their cascodes, the cascode-bias sources and the PMOS cascode-bias diode moved from the reference's netlist into the trim block's, and the two units of one size now stand in one array of 154 places with the fixed units, the four switched groups and the gate units. The reference keeps M1, M2, R, the NMOS cascodes and their bias branches. vbnc, which was inside the reference, is now a net between the two cells. The circuit is unchanged, and the operating point at typical gives 10.0074 uA before and after the move on the schematic.
+
+Resistor heads
+   Every res_high_po segment adds a head of about 345 Ohm um of contact resistance, so a resistor split into equal segments grows with their number. R is two segments of 29.17 um in place of one of 59.6 um, rbn1 and rbn2 six of 29.07 um in place of 180 um, rbp nine of 35.675 um in place of 330 um and rdegen 21 of 23.94 um in place of 525 um, each chosen so that the total stays within 0.1% at 27 C. The heads have no temperature coefficient in the kit, so the untrimmed current moves by -0.03% at slow_cold and +0.09% at fast_hot. The release share of the start-up moves by less than 0.0001.
+
+Dummy resistors
+   The reference and the start-up put a dummy segment at each side of each resistor, with both heads on the vss ring. signoff's LVS drops them with no schematic entry.
+
+Latch-up and well rules in the trim block
+   The first trim array had its tie strips only between the unit rows, and the cascodes stood more than 15 um from a well tie (LU.3). A vdd tie strip now runs between each cascode row and its units. The well enclosed one tie strip by 0.15 um (diff/tap.10), the well notches at the gate units did not line up with the gaps between the cascode wells (nwell.1, nwell.2a), and a metal3 jump came within 0.275 um of the vbp track (met3.2). Each was fixed in the script.
+
+Supply rejection of the drawn trim block
+   With the first drawn trim block in the whole circuit, psr_1mhz rose to 5.15 %/V and psr_peak to 9.14 %/V at slow_cold, against 2.03 and 2.71 on the schematic. Deleting coupling capacitors from the extracted netlist one at a time ranked the causes. The vbias track ran beside vbp and vbpc and the vcas track beside sbp, and each of those nets follows vdd. vbp had 59 fF to vss over the substrate, and every fF of vbp to vss cost about 0.011 %/V, because vbp must follow vdd. The cascode drain lines crossed the outer tie strips and the well edges, and the gate units' drain lines to vcas crossed the well, a tie strip and the vbpc strap, where every fF on vcas cost about 0.15 %/V of the peak. The quiet tracks (vbn, vbias, vbnc, vcas) now run between two vss shields. vbp, sbp and vbpc run on metal3 over the units' drains inside the well, and the vbp logic track over a vdd strip. The tie strips sit inside, the well covers only the cascodes in the cascode rows, and it is notched at each gate unit, whose drain line no longer crosses the vbpc strap. The rest is mostly the cascodes' own drain-to-gate wiring, 11 fF from vbias to vbpc and 9 fF from vbn to vbpc. At slow_cold the whole circuit gives psr_1mhz 2.68 %/V and psr_peak 4.43 %/V with the top's first wire estimates (a scratch configuration with the drawn trim block added).
+
+   For the same reason the top's wire estimates put vbp, vbpc, vbiasp and vcasp, the gate lines that must follow vdd, over a vdd strip. At fs, 125 C, 1.62 V with the resistor low, psr_1mhz fell from 3.16 to 3.08 %/V with that change (``signoff sim benches/crossings.toml psr`` on the merged tree).
+
+Routing shorts in the trim block
+   A metal2 track moved down into the logic's gate pads and shorted sbp to trimb2, and after another track moved, the link from sbp to the resistor's end stopped short of it. LVS found both. The array moved up, and the link now reaches the resistor.
+
+Gate vias of 0.5 um devices
+   A gate via at the middle of the start-up's 0.5 um enable inverter put its metal2 line 0.395 um from the drain's line. The gate vias of those devices now sit toward the source, and every gate via 0.1 um above the contact's middle, clear of the source and drain metal1.
+
+Track order in the start-up
+   Lines down from the logic pfets overlapped lines up from the nfet row, and two via2s of one net landed 0.22 to 0.4 um apart. The channel tracks now run with gate below enb and enb below en, and the logic pfet row is shifted 4 um right. The start-up's script checks metal2 and via2 spacing itself and stops on a clash.
+
+Procedure names in Magic
+   A Tcl procedure named ``drop`` replaced Magic's own command of that name, and ``width`` is one too. The start-up's script names them ``to_track`` and ``extent``.
+
+Device probes of the drawn blocks
+   The extracted netlists renumber every device, so a bench that a row reads can no longer probe one. The working-state checks read the injector's gate net (below 50 mV) in place of the injector's current, and the injector's current in the working state is the start-up cell's own row. The clamp-leakage row reads six replicas of the clamps, each with its drain held at its node's voltage by a voltage-controlled source on its own supply, because the clamps themselves are inside drawn cells. The loop-gain run takes M1's current as that of a replica of R held at nr's voltage (``benches/reference_resistor.spice``, typed out by ``scripts/mirror_netlists.py``), which matched the sum of M1's four units within 0.06% on the schematic. The model's device parameters (the gm of M1 and M2, the trim unit's gm over its current and the reference resistor's noise) come from one deck on the schematic, whose operating point is that of the extracted cells, and its reference and trim runs read M2's branch through a 0 V source between the two cells. The margins of every block now come from the margins bench on the schematic.
+
+Resistor fault in the drawn reference
+   The planted fault that drew R 2.58 um wide can't be drawn: the kit's res_high_po comes in five widths only. A length slip of R's segments either opened nr, sbn1 and sbn2, whose routes sit at fixed heights (26.17, 31.17 and 32.17 um), or moved the current too little to fail function_typical (30.17 um gave 9.56 uA). Two M2 units turned into dummies shorted vbn to vss through the dummies' gates under the vbn strap. The fault now draws R as three segments in place of two, which LVS matches and which gives 5.69 uA at typical (``signoff sim signoff/gaibias.toml op`` on a patched copy). The other circuit faults also carry their change into the layout scripts, because a change of the schematic alone leaves the extracted netlists as they were.
 
 Benches
 -------

@@ -94,7 +94,7 @@ slow_cold   4.32 to 4.38      19.08 to 19.46    142.9 to 149.5
 fast_hot    1.34 to 1.36      8.06 to 8.22      60.0 to 62.7
 ==========  ================  ================  ================
 
-With the first drawing's 0.5 um cascodes the same run on revision ``e56b3b4`` gave 2.99 to 3.03, 5.51 to 5.56 and 1.70 to 1.72 %/V at 1 MHz, and peaks of 112.6 to 175.8 %/V. An earlier run of the psr bench on the same day (``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2``) gave 3.88 to 3.91, 6.68 to 6.73 and 2.31 to 2.33 %/V at 1 MHz with that array, on a branch whose core still took the feed and gate-branch drains out on metal3 tracks beside its output tracks (``doc/core_layout.rst``). Above a few megahertz the figures are set by the cascodes' own drain junctions in the n-well and their gate-drain capacitance to vcasp, both of which follow vdd (``doc/design_notes.rst``).
+With the first drawing's 0.5 um cascodes the same run on revision ``e56b3b4`` gave 2.99 to 3.03, 5.51 to 5.56 and 1.70 to 1.72 %/V at 1 MHz, and peaks of 112.6 to 175.8 %/V. An earlier run of the psr bench on the same day (``signoff sim signoff/gaibias.toml psr --corner typical,slow_cold,fast_hot -j 2``) gave 3.88 to 3.91, 6.68 to 6.73 and 2.31 to 2.33 %/V at 1 MHz with that array, on a branch whose core still took the feed and gate-branch drains out on metal3 tracks beside its output tracks (see Core layout). Above a few megahertz the figures are set by the cascodes' own drain junctions in the n-well and their gate-drain capacitance to vcasp, both of which follow vdd (see the design notes, section "Source array").
 
 Rebuilding
 ----------

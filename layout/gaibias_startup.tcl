@@ -35,9 +35,7 @@ set well_top 25.5
 # from row n1 or from the copy units
 set logic_shift 4.0
 
-# Tracks from the bottom of the channel. A line from row p2 must end above
-# any line from row n1 that it passes within the spacing rule, which sets
-# gate below enb and enb below en.
+# Tracks from the bottom of the channel
 set track_order {degen vbn zero gate enb en share vbp vbpc}
 set track_y0 10.0
 set track_pitch 0.8

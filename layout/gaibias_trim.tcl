@@ -1,7 +1,8 @@
 # gaibias_trim layout
 
 # Supply-side resistor of the pmos cascode bias. Change these together with
-# the xrbp lines of netlist/gaibias_trim.spice, one line a segment.
+# the segment constants in scripts/mirror_netlists.py, which types out the
+# xrbp lines.
 set rbp_segments 9
 set rbp_length 35.675
 
@@ -199,7 +200,6 @@ foreach net $right_nets k {0 1 2 3 4} {
 }
 set channel_nets [concat $left_nets $right_nets]
 set vss_x [expr {$channel(vss) + 1.2}]
-set right_edge [expr {$vss_x + 1.0}]
 
 # Draw the array's n-well over the units and the vdd strips, between the
 # unit rows and beside each cascode row. In the cascode rows the well
