@@ -173,6 +173,8 @@ Supply rejection of the drawn trim block
 
    For the same reason the top's wire estimates put vbp, vbpc, vbiasp and vcasp, the gate lines that must follow vdd, over a vdd strip. At fs, 125 C, 1.62 V with the resistor low, psr_1mhz fell from 3.16 to 3.08 %/V with that change (``signoff sim benches/crossings.toml psr`` on the merged tree).
 
+   That crossing still missed psr_1mhz (3.08 against 3 %/V). A scratch copy of the psr bench that also printed the ripple of the bias nets at 1 MHz gave 53 mV/V on vcas there, against 12 mV/V at slow_cold, and 2.39 mV/V on vbias_filtered where the filter alone would leave about 0.75. vbp follows vdd to within 1.4% at 1 MHz, so every pmos unit's current carries a little ripple, and the gate units put theirs into vcas, whose impedance is highest at the hot corners. The cascodes' source nodes follow vcas, and the bottoms' drain overlap couples them into vbias_filtered behind the filter. 2 pF more on vbias alone in the top left the figure at 3.02 %/V, and 2 pF more on vcas brought it to 2.72. The trim block's decoupling is now 4 pF on vcas and 11.5 pF on vbias (the same units drawn taller), which keeps vcas below half of vbias at start-up. psr_1mhz is 2.60 %/V at that crossing, the trim block 10 um taller (20627 um2), and the slowest start-up 17.80 us for the sinks and 17.97 us for the sources at ss, 125 C, 1.62 V, where they were 17.37 and 17.54 us (``signoff sim benches/crossings.toml psr startup startup_vbias powerdown`` at the three corners and three crossings).
+
 Routing shorts in the trim block
    A metal2 track moved down into the logic's gate pads and shorted sbp to trimb2, and after another track moved, the link from sbp to the resistor's end stopped short of it. LVS found both. The array moved up, and the link now reaches the resistor.
 

@@ -57,7 +57,7 @@ set tap2_y [expr {$unit2_y + $unit_length + 0.3}]
 set cascode2_y [expr {$tap2_y + 0.9}]
 set ptap_top_y [expr {$cascode2_y + 4.41 + 6.1}]
 set decap_y [expr {$ptap_top_y + 0.9}]
-set top_edge [expr {$decap_y + 11.3}]
+set top_edge [expr {$decap_y + 21.3}]
 
 # Quiet tracks under row 1 and over row 2, counted outwards from the
 # cascodes, between two vss shields. vbp, sbp and vbpc follow the supply:
@@ -490,8 +490,9 @@ via2 0.4 $row2_track(sbp)
 # metal1 straps that run into the right channel on metal3
 puts "drawing decoupling"
 tap p [expr {$vdd_x + 1.1}] [expr {$ptap_top_y - 0.5}] [expr {$vss_x + 0.3}] $ptap_top_y
+tap p [expr {$vdd_x + 1.1}] [expr {$top_edge - 1.0}] [expr {$vss_x + 0.3}] [expr {$top_edge - 0.5}]
 set x [expr {$array_left}]
-foreach net {vbias vcas} count {8 4} w {10 8} l {11.5 8} {
+foreach net {vbias vcas} count {8 4} w {19 16} l {11.5 8} {
     set first $x
     for {set i 0} {$i < $count} {incr i} {
         device nfet_01v8 xdecap${net}_$i $x $decap_y $w $l 1

@@ -357,24 +357,25 @@ xug3_7 vcas g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=12 nf=1 ad=0.174 as=0
 
 * vbias and vcas decoupling
 * nfet gates with drain, source and body on vss, 6.4 to 6.8 fF/um2 at
-* vbias and 7.5 fF/um2 at vcas over the corners. vcas takes 2 pF, because
-* the gate units' drains in the vdd n-well couple the supply into it, and
-* vcas ripple reaches the outputs through the cascodes' source nodes near
-* 100 MHz. vbias takes 6 pF, so that vcas (3.6 pF with the cascode gates)
-* stays below half of vbias and leads it at start-up; otherwise the
-* replica node runs ahead of its cascode and the outputs overshoot.
-xdecapvcas_0 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdecapvcas_1 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdecapvcas_2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdecapvcas_3 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdecapvbias_0 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_1 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_2 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_3 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_4 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_5 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_6 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecapvbias_7 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=11.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbias and 7.5 fF/um2 at vcas over the corners. vcas takes 4 pF, because
+* the gate units' current ripple and the drawn wiring couple the supply
+* into it, and vcas ripple reaches the output gates through the bottoms'
+* drain overlap, which set psr_1mhz at fs, 125 C and 1.62 V. vbias takes
+* 11.5 pF, so that vcas (5.6 pF with the cascode gates) stays below half
+* of vbias and leads it at start-up; otherwise the replica node runs
+* ahead of its cascode and the outputs overshoot.
+xdecapvcas_0 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdecapvcas_1 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdecapvcas_2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdecapvcas_3 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdecapvbias_0 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_1 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_2 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_3 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_4 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_5 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_6 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xdecapvbias_7 vss vbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=11.5 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 * power-down clamps
 * vbp to vdd, 1 um long because a 0.15 um pfet_01v8 leaks 15 nA at

@@ -222,14 +222,15 @@ def group(name, count, gate):
 def decoupling():
     lines = ["* vbias and vcas decoupling",
              "* nfet gates with drain, source and body on vss, 6.4 to 6.8 fF/um2 at",
-             "* vbias and 7.5 fF/um2 at vcas over the corners. vcas takes 2 pF, because",
-             "* the gate units' drains in the vdd n-well couple the supply into it, and",
-             "* vcas ripple reaches the outputs through the cascodes' source nodes near",
-             "* 100 MHz. vbias takes 6 pF, so that vcas (3.6 pF with the cascode gates)",
-             "* stays below half of vbias and leads it at start-up; otherwise the",
-             "* replica node runs ahead of its cascode and the outputs overshoot."]
-    lines += [f"xdecapvcas_{i} vss vcas vss vss {device(NFET, 8, 8)}" for i in range(4)]
-    lines += [f"xdecapvbias_{i} vss vbias vss vss {device(NFET, 10, 11.5)}" for i in range(8)]
+             "* vbias and 7.5 fF/um2 at vcas over the corners. vcas takes 4 pF, because",
+             "* the gate units' current ripple and the drawn wiring couple the supply",
+             "* into it, and vcas ripple reaches the output gates through the bottoms'",
+             "* drain overlap, which set psr_1mhz at fs, 125 C and 1.62 V. vbias takes",
+             "* 11.5 pF, so that vcas (5.6 pF with the cascode gates) stays below half",
+             "* of vbias and leads it at start-up; otherwise the replica node runs",
+             "* ahead of its cascode and the outputs overshoot."]
+    lines += [f"xdecapvcas_{i} vss vcas vss vss {device(NFET, 16, 8)}" for i in range(4)]
+    lines += [f"xdecapvbias_{i} vss vbias vss vss {device(NFET, 19, 11.5)}" for i in range(8)]
     return lines
 
 
