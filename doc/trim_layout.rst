@@ -40,7 +40,7 @@ Row 1's units drain at their bottom ends into the cascodes below them, row 2's a
 
 rbp stands left of the array as nine res_high_po segments, 0.69 um wide and 35.675 um long, at a pitch of 1.2 um. Metal1 joins the heads of neighbouring segments at the top and the bottom in turn. The chain starts at vdd at the bottom of the segment next to the array and ends at sbp at the top of the outermost segment.
 
-The logic is one row of devices below row 1's tracks. The 16 pfets (the two enable inverters' and the four bit inverters' pfets, the pass-gate pfets, the pull-ups and the vbp and vbpc clamps) stand in a separate well at the left and the 12 nfets (inverter nfets, lvt pass-gate nfets and the vbias and vcas clamps) on the substrate at the right. A tie strip under the row carries vdd under the pfets and vss under the nfets. The decoupling stands on the substrate above row 2's tracks: eight 10 by 11.5 um nfet_01v8 gates on vbias and four 8 by 8 um gates on vcas, with drain and source on a vss tie strip below them.
+The logic is one row of devices below row 1's tracks. The 16 pfets (the two enable inverters' and the four bit inverters' pfets, the pass-gate pfets, the pull-ups and the vbp and vbpc clamps) stand in a separate well at the left and the 12 nfets (inverter nfets, lvt pass-gate nfets and the vbias and vcas clamps) on the substrate at the right. A tie strip under the row carries vdd under the pfets and vss under the nfets. The decoupling stands on the substrate above row 2's tracks: eight 19 by 11.5 um nfet_01v8 gates on vbias (11.5 pF) and four 16 by 8 um gates on vcas (4 pF), with drain and source on a vss tie strip below them and a second vss tie strip above them, which keeps every diffusion within 15 um of a tap (LU.2).
 
 Routing
 -------
@@ -80,12 +80,12 @@ The bit gates g0 to g3 are labelled on their channel lines but are not ports.
 Results
 -------
 
-The figures come from ``signoff run signoff/gaibias_trim.toml`` on 2026-12-26 on revision ``8d2dc20``, with the GDS built by ``make layout-gaibias_trim`` on the same revision. The row ran on the extracted netlist with wiring capacitance (2571.6 fF in all) and without mismatch.
+The figures come from ``signoff run signoff/gaibias_trim.toml`` on 2026-12-26 on revision ``f75ead7``, with the GDS built by ``make layout-gaibias_trim`` on the same revision. The row ran on the extracted netlist with wiring capacitance (2594.3 fF in all) and without mismatch.
 
 ==========================================  ===========  ============================================
 check                                       limit        result
 ==========================================  ===========  ============================================
-size                                                     227.2 um by 80.79 um (18355.5 um2)
+size                                                     227.2 um by 90.79 um (20627 um2)
 Magic DRC (full rules) and kit KLayout DRC  no errors    no errors
 LVS against the schematic                   match        310 devices and 13 ports match
 trim ratio error, typical                   1%           0.00033%
@@ -118,8 +118,8 @@ to vbp                      0.16 fF     2.54 fF
 to vbpc                     11.41 fF    1.92 fF
 to sbp                      0.01 fF     0.82 fF
 to g0 to g3 together        0.03 fF     1.22 fF
-to vss                      75.39 fF    95.60 fF
-all nets                    211.55 fF   178.26 fF
+to vss                      91.75 fF    101.86 fF
+all nets                    226.99 fF   183.60 fF
 ==========================  ==========  ==========
 
 vbias couples to vbpc by 0.29 fF for each of its 39 trim cascodes, and vbn by 0.27 fF for each of M3's 32. The generator's cascode cell, extracted alone in Magic, gives 0.21 fF between its drain and its gate, so most of this coupling lies within the cascodes and no routing can remove it.

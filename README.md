@@ -127,12 +127,12 @@ On a fresh machine you need ngspice, the sky130A PDK under `$PDK_ROOT` and the `
 | command | what it does |
 |---|---|
 | `make` | simulates the operating point at the typical corner and prints the eight output currents |
-| `make layout` | draws the core and the source array in Magic into `build/layout/` and renders `doc/core_layout.png` and `doc/source_layout.png` |
-| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the core and the source array, then runs `signoff run` on `signoff/gaibias_core.toml`, `signoff/gaibias_source.toml` and `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
-| `make margins` | prints the drawn core's device margins from its schematic at the three corners and writes `doc/margins.rst` (outside CI) |
+| `make layout` | draws the five cells (core, source array, reference, trim block and start-up) in Magic into `build/layout/` and renders their images into `doc/` |
+| `make test` | regenerates the mirror netlists and checks they are unchanged, draws the five cells, then runs `signoff run` on each cell's own configuration (`signoff/gaibias_core.toml`, `gaibias_source.toml`, `gaibias_reference.toml`, `gaibias_trim.toml`, `gaibias_startup.toml`) and on `signoff/gaibias.toml`, with the known-answer tests of the bench measurements beside them on one core |
+| `make margins` | prints the device margins of every block from the schematic at the three corners and writes `doc/margins.rst` (outside CI) |
 | `make model` | runs the model bench at the three corners: block simulations, the Python model and the whole circuit |
 | `make datasheet` | runs the model, start-up, compliance, low-supply and supply-rejection benches for the datasheet, the last also with the loads on the driven vdd, and draws its plots into `doc/` (needs matplotlib, outside CI) |
-| `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
+| `make mismatch` | compares the model's mismatch sigmas with 30 seeds of op (extracted and schematic) and 40 of match at typical and writes `doc/mismatch.rst` (outside CI) |
 | `make crossings` | runs `signoff run benches/crossings.toml --only spec -j 7`, which judges every row at the 15 crossings of that file and at the three corners, and writes signoff's table into `doc/crossings.rst` (outside CI); the target fails when a row misses |
 
 `.ci/run` installs what the checks use, runs `make test`, prints `signoff/pending` and ends with the count of passed and failed checks.
@@ -143,27 +143,29 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 
 | path | contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit for each block, and the top that wires them with estimated wire loads |
-| `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat |
+| `netlist/` | one SPICE subcircuit for each drawn cell, and the top that wires them with the wiring between cells estimated from the floorplan |
+| `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat, and the reference resistor's replica `benches/reference_resistor.spice` |
 | `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white, 1/f and filtered noise terms |
 | `benches/model.py`, `benches/model/` | the model bench: its block and whole-circuit decks, run through signoff's header and netlist |
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
 | `scripts/crossings_list.py` | lists the crossings of `benches/crossings.toml` for `doc/crossings.rst` |
 | `scripts/margins.py` | tabulates the margins bench's figures for `doc/margins.rst` |
-| `layout/` | one Magic script for each drawn cell (`gaibias_core.tcl` draws the core and `gaibias_source.tcl` the source array, both from the kit's device generators), the drawing procedures that both source (`draw.tcl`), and `render.py`, which renders every drawn cell's image into `doc/` |
+| `layout/` | one Magic script for each cell (`gaibias_core.tcl`, `gaibias_source.tcl`, `gaibias_reference.tcl`, `gaibias_trim.tcl` and `gaibias_startup.tcl`, all from the kit's device generators), the drawing procedures that they share (`draw.tcl`), and `render.py`, which renders every cell's image into `doc/` |
 | `benches/` | the ngspice decks behind the rows, among them `psr.sp` for the supply rejection and `powerdown_slow.sp` for the slow en edges, the shared standard load, standard source load and trim and enable drives (`fixture.spice`), the start cases that the four start-up benches share (`startup_cases.spice`), the trim-code search that six benches share (`trim_search.spice`), and the crossings' corners (`crossings.toml`) |
-| `signoff/` | the configurations, the locked limits and the list of open items |
+| `signoff/` | the whole circuit's configuration, one configuration for each cell, the locked limits and the list of open items |
 | `tests/` | known-answer tests of the bench measurements and the model, the stand-in tops in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plots, the design review table, the design notes, the core and source array layouts, and the generated crossings, core-margins and mismatch tables |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, one layout document for each cell, and the generated crossings, margins and mismatch tables |
 
 ## Planted faults
 
+Every circuit fault changes the layout script of its cell as well as its netlist, because every row simulates the extracted cells, and each fault's build redraws that cell.
+
 | fault | slip | caught by |
 |---|---|---|
-| `no_injector` | start-up injectors left out | startup_vbp_time |
-| `old_release` | injector driven by the zero-current detector, the first start-up, which lets go at about 2% of the working current | startup_vbn_low_supply |
+| `no_injector` | start-up injectors' drains left open | startup_vbp_time |
+| `old_release` | injectors driven by the zero-current detector, close to the first start-up, which lets go at about 2% of the working current | startup_vbn_low_supply |
 | `reversed_trim` | trim switches driven by the inverted bits | trim_step |
-| `resistor_width` | reference resistor drawn 2.58 um wide in place of 2.85 um, so the reference and the model's reference current fall from 10.0 to 8.7 uA at typical | function_typical |
+| `resistor_segments` | reference resistor drawn as three segments in place of two, so the reference current falls to 5.7 uA at typical | function_typical |
 | `core_strap` (core configuration) | vcas strap left out of the core's layout | LVS |
 | `source_strap` (source array configuration) | vbiasp link between the source array's two bottom rows left out | LVS |
 
