@@ -3,6 +3,8 @@ Design review
 
 The plan (gaibias architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with the case that breaks it. A second reading of the plan added T1 and T2. The last column gives the result of the present design at the typical corner, or at the corner named, from ``signoff run signoff/gaibias.toml`` of 2026-12-26 (the run of ``make test``), with the core (cascode generator, supply filter, output array and feeds) and the source array extracted from their layouts and the other blocks on their schematic netlists. A figure from another run names that run.
 
+The sections up to "Source array" give their last column from the runs that they name, made before the reference, the trim block and the start-up were drawn. The section "Drawn blocks" gives the present design, with every block extracted, and the README and the datasheet give every row's present figure.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 7 25 17 18
@@ -379,3 +381,79 @@ Building the PMOS source array (plan, section "PMOS source array") found the fau
      - source_output_resistance at every corner; make crossings
      - 42.6 MOhm worst at the three corners (fast_hot) and 38.1 MOhm over the 15 crossings (fs, 125 C, 1.62 V, ``doc/crossings.rst``), where the 0.5 um cascodes gave 14.8 MOhm
 
+
+Drawn blocks
+------------
+
+Drawing the reference, the PMOS and trim mirror and the start-up (plan, section "Drawn blocks") found the faults below. The last column gives the present design from ``signoff run signoff/gaibias.toml`` and the cells' own configurations, run by ``make test`` on 2026-12-26, with every block extracted, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - D1
+     - M4 in the reference's cell and the trim groups in another can't share a centroid, so the mirror's mismatch and gradients would reach the trim ratio.
+     - high
+     - M3, M4, their cascodes and the cascode-bias sources and diode moved into the trim block's netlist and array, interdigitated with every trim group and the gate units, and the script refuses a pattern whose groups leave the centre.
+     - trim_ratio_error (trim block's configuration); trim_reach_low and trim_reach_high
+     - ratio error 0.064% at fast_hot, 0.0003% at typical and slow_cold; code 0 gives 0.750 and code 15 1.219 of the code 8 current
+   * - D2
+     - Every res_high_po segment adds a contact head, so resistors split into equal segments grow with the number of segments.
+     - medium
+     - Each segment is shortened so that the chain keeps the single resistor's value at 27 C (R two of 29.17 um, rbn1 and rbn2 six of 29.07 um, rbp nine of 35.675 um, rdegen 21 of 23.94 um).
+     - function_typical; branch_error (reference's configuration); startup_release
+     - 10.008 uA at typical against 10.007 before the split; the untrimmed current moves by -0.03% at slow_cold and +0.09% at fast_hot, because the heads have no temperature coefficient
+   * - D3
+     - The first drawn trim block put vbias and vcas beside nets that follow vdd and gave vbp 59 fF to vss: psr_1mhz 5.15 %/V and psr_peak 9.14 %/V at slow_cold.
+     - high
+     - Quiet tracks between vss shields, vbp, sbp and vbpc over the well, tie strips inside, the well notched at the gate units and the vbpc strap lifted over them (design notes, "Supply rejection of the drawn trim block").
+     - psr_1mhz and psr_peak at every corner
+     - see D5
+   * - D4
+     - With the top's wiring estimates on vss, vbp and vbpc lose their tracking of vdd, and every fF of vbp to vss costs about 0.011 %/V at 1 MHz.
+     - medium
+     - The PMOS gate lines between cells (vbp, vbpc, vbiasp, vcasp) run over a vdd strip in the floorplan, and the top models their wiring to vdd.
+     - psr_1mhz at the crossings
+     - 3.16 to 3.08 %/V at fs, 125 C, 1.62 V with the resistor low, before D5
+   * - D5
+     - ``signoff sim benches/crossings.toml psr`` with every block drawn missed psr_1mhz at fs, 125 C, 1.62 V with the resistor low (3.08 %/V): the gate units' ripple on vcas (53 mV/V) reaches the output gates through the bottoms' drain overlap, behind the supply filter.
+     - medium
+     - vcas decoupling 2 to 4 pF and vbias decoupling 6 to 11.5 pF (the same units drawn taller), which keeps vcas below half of vbias at start-up.
+     - psr_1mhz and psr_peak at every corner; make crossings; every start-up row
+     - 2.60 %/V at that crossing (scratch run of the committed design); the trim block grows by 2272 um2 and the slowest start-up reaches 17.97 us (sources, ss, 125 C, 1.62 V)
+   * - D6
+     - Extraction renumbers every device, so the benches' probes of the injector, the clamps, M1's units and the model's device parameters stop working on drawn cells.
+     - high
+     - Working-state checks read the injector's gate net, the clamp-leakage row reads six clamp replicas held at their nodes' voltages, the loop-gain run reads M1's current from a replica of R at nr, and the model takes its device parameters from one schematic deck. The injector's own current is the start-up cell's row.
+     - injector_gate; startup_injector (start-up's configuration); clamp_leakage; reference_loop_gain; the bench tests
+     - injector gate 0.25 uV at most; injector 0.011 nA at fast_hot; clamps 0.00071% of the current; loop gain 0.58 at most
+   * - D7
+     - A planted circuit fault that patches only a netlist leaves the extracted cell as it was, so no row can fail; and the resistor fault's 2.58 um width can't be drawn, since the kit's res_high_po comes in five widths.
+     - high
+     - Every circuit fault now patches its cell's layout script as well and redraws that cell. The resistor fault draws R as three segments in place of two. Length slips of R opened nets routed at fixed heights or moved the current too little (design notes, "Resistor fault in the drawn reference").
+     - the four faults of ``signoff/gaibias.toml``
+     - faults 4 of 4 caught; the resistor fault gives 5.69 uA at typical
+   * - D8
+     - The release share read from the injector's gate net does not see a fault that rewires the injectors themselves (old_release).
+     - minor
+     - Recorded; old_release is caught by startup_vbn_low_supply, which the fault is aimed at.
+     - startup_release; startup_vbn_low_supply
+     - release 0.386 to 0.429 at the three corners; old_release gives 34.6 us at fast_hot with 1.62 V
+   * - D9
+     - The trim block's first draws broke LU.3 (cascodes over 15 um from a well tie), diff/tap.10, nwell.1 and nwell.2a, met3.2, and LU.2 once the decoupling grew; LVS found a short of sbp to trimb2 and an open on sbp.
+     - medium
+     - Tie strips between each cascode row and its units and above the decoupling, a wider well, aligned notches, moved tracks and links.
+     - Magic and KLayout DRC and LVS of the trim block's configuration
+     - no errors; 310 devices and 13 ports match
+   * - D10
+     - The reference's row compares dc currents, which the extracted wiring can't move, so it reads 0% and catches only a changed device or connection, which LVS also catches.
+     - minor
+     - Recorded. The wiring of the reference is judged by the whole circuit's rows (supply rejection, start-up, stability), which simulate it extracted.
+     - branch_error; the whole circuit's rows
+     - 0% at every corner

@@ -97,13 +97,49 @@ The project's own rows hold the code direction, the binary weights and the reach
 
 The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.56 nA rms from 1 kHz to 1 MHz at typical (4.43 to 7.15 nA over the corners). The model fits it with a white term of 2.42 pA/rtHz, a 1/f term with its corner at 87 kHz and a filtered term of 11.5 pA/rtHz behind its own pole at 112 kHz, within 0.24 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (3.83% worst case against 5%), the untrimmed spread and the drift before trim.
 
-The core alone, with the res_high_po filter between vbias and the output gates' vbias_filtered, is signed off by `signoff run signoff/gaibias_core.toml`, run by the same `make test`: Magic and KLayout DRC clean, LVS matched, 125.92 by 29.13 um (3668.0 um2) with the two feeds of the source array, and a copy error of 0.052% at most from 0.4 to 1.5 V (`doc/core_layout.rst`).
+## Layout
+
+Every block is drawn, each as its own cell by a Magic script in `layout/`, and each cell is signed off alone by its own configuration with one row on the cell, at the three corners, run by `make test`. Every cell is clean in Magic's and KLayout's DRC and matches its schematic in LVS.
+
+| cell | holds | size | area | row on the cell alone | worst |
+|---|---|---|---|---|---|
+| `gaibias_trim` | M3, M4 and the trim units in one common-centroid array, cascodes, cascode-bias sources and diode, switches, clamps, 11.5 pF on vbias and 4 pF on vcas | 227.2 by 90.79 um | 20627.5 um2 | code 0 and code 15 ratios against code 8, error from 24/32 and 39/32, at most 1% | 0.064% (fast_hot) |
+| `gaibias_source` | the eight PMOS cascode sources, their replica and gate branch, clamps | 84.0 by 59.99 um | 5039.2 um2 | copy error of each source, at most 1% | 0.165% (fast_hot) |
+| `gaibias_reference` | M1 and M2 in one common-centroid array, R, the NMOS cascodes and cascode-bias branches, clamps | 118.15 by 39.29 um | 4642.1 um2 | branch current against the schematic's, at most 0.5% | 0% (every corner) |
+| `gaibias_core` | cascode generator, supply filter, output array and the two feeds | 125.92 by 29.13 um | 3668.0 um2 | copy error of each output, at most 1% | 0.052% |
+| `gaibias_startup` | share discriminator, zero-current detector, injectors | 63.90 by 30.35 um | 1939.2 um2 | injector current in the working state, at most 10 nA | 0.011 nA (fast_hot) |
+| all five | | | 35916.0 um2 | | |
+
+Sizes and areas are signoff's, from the cells' own sign-off runs of `make test`. Each cell's layout document in `doc/` describes its placement, routing and ports (`core_layout.rst`, `source_layout.rst`, `reference_layout.rst`, `trim_layout.rst`, `startup_layout.rst`).
+
+The cells sit together as below. The top netlist carries only the wiring between them, estimated at 0.1 fF/um from this floorplan (5 to 20 fF a net, and 45 fF on en), with the PMOS gate lines (vbp, vbpc, vbiasp, vcasp) over a vdd strip and the other nets over vss. The floorplan's box is about 361 by 140 um.
+
+```
+ y (um)
+ 140 ┤                                   ┌───────────────┐
+     │ ┌─────────────────────────────┐   │ source array  │
+     │ │ trim block                  │   │ 84 x 60       │
+     │ │ 227 x 91                    │   └──────▲────────┘
+     │ │                             │          │ vbiasp, vcasp
+     │ │                             │   ┌──────┴───────────┐
+  45 ┤ └──┬───────────────────────┬──┘   │ core 126 x 29    │
+     │    │ vbp, vbpc    channel  │ vbn, vbnc, vbias, vcas  │
+  39 ┤ ┌──┴─────┐  ┌──────────────┴──┐   └──────────────────┘
+     │ │start-up│  │ reference       │
+     │ │ 64 x 30│  │ 118 x 39        │
+   0 ┤ └────────┘  └─────────────────┘
+       0       64  70             188   227 235           361  x (um)
+```
+
+![trim block layout](doc/trim_layout.png)
+
+![reference layout](doc/reference_layout.png)
 
 ![core layout](doc/core_layout.png)
 
-The source array alone, the eight PMOS cascode sources with their replica, the cascode gate branch and the enable clamps, is signed off by `signoff run signoff/gaibias_source.toml`, also run by `make test`: Magic and KLayout DRC clean, LVS matched, 84.0 by 59.99 um (5039.2 um2), and a copy error of 0.165% at most from 0 V to vdd - 0.4 V (`doc/source_layout.rst`). The two drawn cells take 8707.2 um2.
-
 ![source array layout](doc/source_layout.png)
+
+![start-up layout](doc/startup_layout.png)
 
 ## Ports
 
