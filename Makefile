@@ -56,7 +56,7 @@ test:
 
 benches-test:
 	mkdir -p build
-	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_core_feed.py test_source_copy.py test_model.py
+	cd tests && python3 -m pytest -v --junitxml=../build/tests.xml test_benches.py test_core_feed.py test_source_copy.py test_cells.py test_model.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -156,17 +156,17 @@ The compliance row of the specification is judged at slow_cold alone (0.053%), a
 Supply rejection
 ----------------
 
-The supply rejection is each output's current change per volt of ac ripple on vdd, over its current. The psr bench puts every standard load on its own quiet 1.8 V supply, so the figures are the generator's own. The ripple enters through two paths that end on vbias. The trim units' current follows vdd - vbp, and the trim cascodes' drains in the vdd n-well couple the supply into vbias above a few megahertz. The output bottoms therefore sit on vbias_filtered, joined to vbias by nine res_high_po segments of 0.35 by 21.5 um (about 200 kOhm) in the core. The output gates' own capacitance, about 7.3 pF with the feed's and the gate-branch sink's gates and the wiring, is the filter capacitor, which puts the pole near 110 kHz, and no dc current flows in the resistor. The trim block decouples vcas with 2 pF of nfet gate, because the gate units' drains couple the supply into vcas and vcas reaches each output through its cascode's source, and vbias with 6 pF, so that vcas still leads vbias at start-up.
+The supply rejection is each output's current change per volt of ac ripple on vdd, over its current. The psr bench puts every standard load on its own quiet 1.8 V supply, so the figures are the generator's own. The ripple enters through two paths that end on vbias. The trim units' current follows vdd - vbp, and the trim cascodes' drains in the vdd n-well couple the supply into vbias above a few megahertz. The output bottoms therefore sit on vbias_filtered, joined to vbias by nine res_high_po segments of 0.35 by 21.5 um (about 200 kOhm) in the core. The output gates' own capacitance, about 7.3 pF with the feed's and the gate-branch sink's gates and the wiring, is the filter capacitor, which puts the pole near 110 kHz, and no dc current flows in the resistor. The trim block decouples vcas with 4 pF of nfet gate, because the gate units' current ripple and their drains couple the supply into vcas, and vcas reaches the output gates through the cascodes' sources and the bottoms' drain overlap, behind the filter. It decouples vbias with 11.5 pF, so that vcas still leads vbias at start-up.
 
 ================================  =================================  ==================
 Part                              Devices                            Area
 ================================  =================================  ==================
 supply filter, core               9 res_high_po, 0.35 by 21.5 um     9.57 by 26.06 um (249 um2)
-vcas decoupling, trim block       4 nfet_01v8, 8 by 8 um             256 um2 of gate
-vbias decoupling, trim block      8 nfet_01v8, 10 by 11.5 um         920 um2 of gate
+vcas decoupling, trim block       4 nfet_01v8, 16 by 8 um            512 um2 of gate
+vbias decoupling, trim block      8 nfet_01v8, 19 by 11.5 um         1748 um2 of gate
 ================================  =================================  ==================
 
-The filter's area is the extent of its poly resistor implant in the drawn core. The trim block is still a schematic netlist, so its capacitors are given by their gate area alone.
+The filter's area is the extent of its poly resistor implant in the drawn core, and the capacitors are given by their gate area. In the drawn trim block they stand in one row along its top edge (``doc/trim_layout.rst``).
 
 The table gives the worst output at each frequency, in %/V, before the filter and now. The peak is the largest value from 10 Hz to 100 MHz. For out0 it lay above 40 MHz before the filter and now lies near 280 kHz. The filter passes dc, so the 10 Hz figure is unchanged at typical and slow_cold. With the source array the 10 MHz figure rose from 0.26 to 0.50 %/V at typical, against the sign-off run of the same day before the source array. The feed and gate-branch drains follow vdd, and their largest couplings are to vcas (``doc/core_layout.rst``), which is the likely path. No run has isolated it.
 

@@ -30,7 +30,8 @@ SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_f
             "mismatch_factor=1")
 CASES = ROOT / "tests" / "cases"
 NETLISTS = ("$ROOT/netlist/gaibias.spice", "$ROOT/netlist/gaibias_core.spice",
-            "$ROOT/netlist/gaibias_source.spice")
+            "$ROOT/netlist/gaibias_source.spice", "$ROOT/netlist/gaibias_trim.spice",
+            "$ROOT/netlist/gaibias_startup.spice")
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eE]+)\s*$")
 
 

@@ -30,24 +30,24 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `ed15098`. The core (cascode generator, supply filter, output array and the two feeds, `gaibias_core`) and the source array (`gaibias_source`) are drawn, and every row simulates their extracted netlists with wiring capacitance. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are schematic netlists, whose nets vbn, vbp and vbpc still carry estimated wire loads in `netlist/gaibias.spice`, until those blocks are drawn, and the top estimates 5 fF on each feed net between the two drawn cells. signoff's table calls every row "met on the schematic" (and the one open row "missed on the schematic"), and its values file names the netlist "schematic", because three of the five cells are still schematic; its run notes list just those three as simulated with no layout extracted. The run's verdict is SIGNOFF OPEN, with one project row of the sources open (Open items, below). Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `REVISION`. Every block is drawn (Layout, below), and every row simulates the five cells' extracted netlists with their wiring capacitance. The top netlist carries only the wiring between the cells, estimated from the floorplan. signoff's table calls every row "met" (no longer "met on the schematic"), and its values file names the netlist "configured". The run's verdict is SIGNOFF PASS, and `signoff/pending` is empty. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
-| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | core and sources extracted, rest schematic |
-| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | core and sources extracted, rest schematic |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | core and sources extracted, rest schematic |
-| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | core and sources extracted, rest schematic |
-| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | core and sources extracted, rest schematic |
-| output mismatch sigma, 40 seeds | 1.5% | 0.38% at code 15, 0.44% at code 0 | typical | signoff run | core and sources extracted, rest schematic |
-| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | core and sources extracted, rest schematic |
-| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.52 us worst (starved-cascode state), 15.66 us from a plain ramp | slow_cold | signoff run | core and sources extracted, rest schematic |
-| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | core and sources extracted, rest schematic |
-| reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | core and sources extracted, rest schematic |
-| quiescent current, code 15, sources' own currents excluded | 60 uA | 53.05 uA | typical | signoff run | core and sources extracted, rest schematic |
-| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | core and sources extracted, rest schematic |
-| model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.042% worst (sources; sinks 0.018%) | fast_hot | signoff run | core and sources extracted, rest schematic |
-| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | core and sources extracted, rest schematic |
+| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | extracted |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | extracted |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | extracted |
+| compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | extracted |
+| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | extracted |
+| output mismatch sigma, 40 seeds | 1.5% | 0.38% at code 15, 0.44% at code 0 | typical | signoff run | extracted |
+| supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | extracted |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.52 us worst (starved-cascode state), 15.66 us from a plain ramp | slow_cold | signoff run | extracted |
+| loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | extracted |
+| reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | extracted |
+| quiescent current, code 15, sources' own currents excluded | 60 uA | 53.05 uA | typical | signoff run | extracted |
+| trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | extracted |
+| model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.042% worst (sources; sinks 0.018%) | fast_hot | signoff run | extracted |
+| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | extracted |
 
 The project's own rows for the start-up, power-down, supply rejection and trim steps come from the same run. They go beyond the specification, and their limits are the project's.
 
