@@ -28,6 +28,55 @@ proc device {type name x y w l nf} {
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
 }
 
+# Place a via with the metal that its enclosure rules need. Scripts that
+# keep their metal2 shapes by net for their own spacing check define their
+# own via1, via2, vline and hline after sourcing this file.
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Draw a metal2 line along y, or along x
+proc vline {x y1 y2} {
+    set low [expr {min($y1, $y2) - 0.21}]
+    set high [expr {max($y1, $y2) + 0.21}]
+    rect m2 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
+}
+
+proc hline {y x1 x2} {
+    rect m2 [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.21}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.21}]
+}
+
+# Tie strip, n (vdd) or p (vss), with its contacts along its length
+proc tap {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect $contact [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+    }
+}
+
 # Label a port on metal
 proc pin {name layer x1 y1 x2 y2 index} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]

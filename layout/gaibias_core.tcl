@@ -46,42 +46,6 @@ set vbias_link_y [expr {$bottom_edge + 0.25}]
 
 source [file join $root layout draw.tcl]
 
-# Place a via with the metal that its enclosure rules need
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Draw a vertical metal2 line between two heights
-proc vline {x y1 y2} {
-    set low [expr {min($y1, $y2) - 0.21}]
-    set high [expr {max($y1, $y2) + 0.21}]
-    rect m2 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
-}
-
-# Draw a substrate tie strip with metal1 on top
-proc tap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect psc [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect psc [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
 # Find the x of contact column k, counted from the left
 proc column {x l k} {
     return [expr {$x + 0.145 + $k * ($l + 0.29)}]
@@ -106,14 +70,14 @@ snap internal
 # Draw the substrate ring, the strip between filter and array, and the
 # strips under each row
 puts "drawing substrate ring"
-tap $left_edge $bottom_edge $right_edge [expr {$row1_y - 0.5}]
-tap $left_edge [expr {$top_edge - 0.5}] $right_edge $top_edge
-tap $left_edge $bottom_edge [expr {$left_edge + 0.5}] $top_edge
-tap [expr {$right_edge - 0.5}] $bottom_edge $right_edge $top_edge
-tap $array_left $bottom_edge [expr {$array_left + 0.5}] $array_top
-tap $array_left [expr {$array_top - 0.5}] $right_edge $array_top
-tap $array_left [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
-tap $array_left [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
+tap p $left_edge $bottom_edge $right_edge [expr {$row1_y - 0.5}]
+tap p $left_edge [expr {$top_edge - 0.5}] $right_edge $top_edge
+tap p $left_edge $bottom_edge [expr {$left_edge + 0.5}] $top_edge
+tap p [expr {$right_edge - 0.5}] $bottom_edge $right_edge $top_edge
+tap p $array_left $bottom_edge [expr {$array_left + 0.5}] $array_top
+tap p $array_left [expr {$array_top - 0.5}] $right_edge $array_top
+tap p $array_left [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
+tap p $array_left [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
 
 # Draw a filter segment from the kit's generator, lower left corner at (x, y)
 proc resistor {name x y l} {

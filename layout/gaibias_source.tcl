@@ -115,30 +115,6 @@ proc hline {net y x1 x2} {
     m2 $net [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.21}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.21}]
 }
 
-# Draw a tie strip with metal1 on top, n-type (vdd, in the well) or p-type
-# (vss, on the substrate)
-proc tap {type x1 y1 x2 y2} {
-    if {$type eq "n"} {
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
 # A pfet's cell from device (layout/draw.tcl) includes 0.18 um of well
 # beside its diffusion and 0.31 um below it.
 

@@ -120,29 +120,6 @@ proc to_track {net x y} {
     lappend track_x($net) $x
 }
 
-# Tie strip, n (vdd) or p (vss)
-proc tap {type x1 y1 x2 y2} {
-    if {$type eq "n"} {
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
 # Device geometry. An nfet's cell starts at its diffusion and has 0.13 um
 # of poly below it. A pfet's cell includes 0.18 um of well beside its
 # diffusion and 0.31 um below it. Both have the gate contact along the top.

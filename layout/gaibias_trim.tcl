@@ -85,46 +85,6 @@ foreach net $gate_buses k {0 1 2 3 4} {
 
 source [file join $root layout draw.tcl]
 
-# Place a via with the metal that its enclosure rules need
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc vline {x y1 y2} {
-    set low [expr {min($y1, $y2) - 0.21}]
-    set high [expr {max($y1, $y2) + 0.21}]
-    rect m2 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
-}
-
-proc hline {y x1 x2} {
-    rect m2 [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.21}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.21}]
-}
-
-# Draw a tie strip with metal1 on top, n-type (vdd) or p-type (vss)
-proc tap {type x1 y1 x2 y2} {
-    if {$type eq "n"} {
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    set middle [expr {($y1 + $y2) / 2.0}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-}
-
 # Draw a long unit turned a quarter clockwise, lower left corner at (x, y).
 # The generator's gate contact then runs up its right side, between
 # x + 1.715 and x + 1.945, and its contacts lie across the ends.
