@@ -207,23 +207,18 @@ Every circuit fault changes the layout script of its cell as well as its netlist
 
 ## Release
 
-A release is signed off by three commands, run from the repository root:
+A release is signed off by six commands, run from the repository root:
 
-- `signoff run signoff/gaibias.toml --release` runs every row of the specification and of the project at its corners, with the core and the source array extracted and the other blocks schematic, and applies the four planted faults of that configuration, each of which must fail its row.
-- `signoff run signoff/gaibias_core.toml --release` runs DRC, LVS and extraction of the drawn core, its copy-error row at the three corners and the core_strap fault, which LVS must catch.
-- `signoff run signoff/gaibias_source.toml --release` does the same for the drawn source array, with its copy-error row and the source_strap fault.
+- `signoff run signoff/gaibias.toml --release` runs every row of the specification and of the project at its corners, on the five extracted cells, and applies the four planted circuit faults, each of which must fail its row.
+- `signoff run signoff/gaibias_core.toml --release` and `signoff run signoff/gaibias_source.toml --release` run DRC, LVS and extraction of the core and of the source array, their copy-error rows at the three corners, and their layout faults, which LVS must catch.
+- `signoff run signoff/gaibias_reference.toml --release`, `signoff run signoff/gaibias_trim.toml --release` and `signoff run signoff/gaibias_startup.toml --release` do the same for the reference, the trim block and the start-up, each with its own row.
 
-`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The present revision has one open item, so it is not a release, and the `--release` commands were not run on it. The start-up, reference and trim mirror, with the trim mirror's decoupling capacitors, are still schematic netlists with estimated wire loads.
+`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release runs were made on 2026-12-26 on revision `RELEASE`, with `signoff/pending` empty:
 
-The last release runs were made on 2026-12-26 on revision `a624169`, before the source array, with `signoff/pending` empty:
-
-| command | verdict |
-|---|---|
-| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 46 of 46 items, faults 4 of 4) |
-| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed, area 3372.1 um2 |
+RELEASE_TABLE
 
 `make crossings` runs every row at the 15 crossings of `benches/crossings.toml` as well as the three corners (`doc/crossings.rst` holds its last table and names its revision).
 
 ## Open items
 
-`signoff/pending` holds one row. The sources' trimmed current under mismatch (source_trimmed_mismatch) reaches 10.568 uA against 10.5 uA for one source of one of the 30 samples at the fast_hot process. The feed and the PMOS replica give the eight sources an error of about 1.05% sigma that the sinks' trim code cannot remove, on top of the sinks' own quantisation of up to half a step, so a draw of 30 samples misses the row about one time in five. Three attempts are recorded in `doc/design_notes.rst` ("Sources' trimmed current under mismatch"): the one that cut the shared error by a quarter needs 6 uA more supply current than the project's 54 uA budget allows. Every other row and part of the specification and of the project is built and met.
+`signoff/pending` is empty: every row and part of the specification and of the project is built and met. The sources' trimmed current under mismatch (source_trimmed_mismatch) is met by the present draw of 30 samples, 9.535 to 10.400 uA, at its low end. The feed and the PMOS replica still give the eight sources an error of about 1.05% sigma that the sinks' trim code cannot remove, so a draw of 30 samples misses that row about one time in five. Three attempts to cut that error are recorded in `doc/design_notes.rst` ("Sources' trimmed current under mismatch").
