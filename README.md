@@ -1,6 +1,6 @@
 # gaibias
 
-gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C, and eight cascoded 10 uA PMOS source outputs at the same trim code. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. The output gates take their bias through a res_high_po filter of about 200 kOhm, and vbias and vcas carry 6 pF and 2 pF of decoupling, so that supply ripple stays out of the outputs. A ninth cascoded sink of the core, the feed, carries half an output's current into a PMOS replica, and a second sink feeds the PMOS gate branch; together they bias a wide-swing PMOS cascode generator and its eight sources. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down, sources included.
+gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It delivers eight cascoded 10 uA NMOS sink outputs to the ADC, comparators and oscillators from a supply of 1.62 to 1.98 V and over -40 to 125 C, and eight cascoded 10 uA PMOS source outputs at the same trim code. A self-biased beta multiplier sets a current whose transconductance follows an on-chip res_high_po resistor, so each peripheral's gm tracks a resistor rather than a threshold. A 4-bit trim mirror scales that current, and a wide-swing cascode generator biases the eight outputs so that each holds its current down to about twice its overdrive. The output gates take their bias through a res_high_po filter of about 200 kOhm, and vbias and vcas carry 11.5 pF and 4 pF of decoupling, so that supply ripple stays out of the outputs. Every block is drawn in Magic from the kit's generators, and every row is judged on the extracted cells. A ninth cascoded sink of the core, the feed, carries half an output's current into a PMOS replica, and a second sink feeds the PMOS gate branch; together they bias a wide-swing PMOS cascode generator and its eight sources. A start-up injects current until the reference carries about 0.4 of its working current, from any low state, and the pin en powers the whole generator down, sources included.
 
 ```
  vdd ─┬──────────────┬──────────────────────────────┐
@@ -30,72 +30,75 @@ gaibias is a constant-gm bias-current generator for a SKY130 microcontroller. It
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `REVISION`. Every block is drawn (Layout, below), and every row simulates the five cells' extracted netlists with their wiring capacitance. The top netlist carries only the wiring between the cells, estimated from the floorplan. signoff's table calls every row "met" (no longer "met on the schematic"), and its values file names the netlist "configured". The run's verdict is SIGNOFF PASS, and `signoff/pending` is empty. Limits are the specification's.
+Every figure below comes from `signoff run signoff/gaibias.toml`, run by `make test` on 2026-12-26 on revision `180ad06`. Every block is drawn (Layout, below), and every row simulates the five cells' extracted netlists with their wiring capacitance. The top netlist carries only the wiring between the cells, estimated from the floorplan. signoff's table calls every row "met" (no longer "met on the schematic"), and its values file names the netlist "configured". The run's verdict is SIGNOFF PASS, and `signoff/pending` is empty. Limits are the specification's.
 
 | row | limit | result | where | run | netlist |
 |---|---|---|---|---|---|
-| output current at code 8, typical | 9.5 to 10.5 uA | 10.007 uA | typical | signoff run | extracted |
-| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.37 uA | slow_cold, fast_hot | signoff run | extracted |
-| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.997 to 10.144 uA (codes 14, 8 and 2) | fast_hot process at 1.98 V | signoff run | extracted |
+| output current at code 8, typical | 9.5 to 10.5 uA | 10.008 uA | typical | signoff run | extracted |
+| output current at code 8, every corner | 5 to 20 uA | 7.02 to 15.39 uA | slow_cold, fast_hot | signoff run | extracted |
+| trimmed current at 27 C, 1.62 and 1.98 V | 9.5 to 10.5 uA | 9.998 to 10.138 uA | fast_hot process at 1.98 V | signoff run | extracted |
 | compliance error, 0.4 to 1.5 V | 1% | 0.053% | slow_cold | signoff run | extracted |
-| output resistance at 0.6 V | above 20 MOhm | 93.4 MOhm worst | fast_hot | signoff run | extracted |
-| output mismatch sigma, 40 seeds | 1.5% | 0.38% at code 15, 0.44% at code 0 | typical | signoff run | extracted |
+| output resistance at 0.6 V | above 20 MOhm | 93.2 MOhm worst | fast_hot | signoff run | extracted |
+| output mismatch sigma, 40 seeds | 1.5% | 0.54% at code 15, 0.62% at code 0 | typical | signoff run | extracted |
 | supply change, 1.62 to 1.98 V | 2% | 0.25% worst | slow_cold | signoff run | extracted |
-| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.52 us worst (starved-cascode state), 15.66 us from a plain ramp | slow_cold | signoff run | extracted |
+| start-up, 10 us ramp: plain ramp, held zero state, starved-cascode state | 20 us | 16.71 us worst | slow_cold | signoff run | extracted |
 | loop stability, peaking at vbias and vcas | 1 dB | 0 dB | every corner | signoff run | extracted |
 | reference loop gain | 0.8 | 0.541 to 0.580 | fast_hot | signoff run | extracted |
-| quiescent current, code 15, sources' own currents excluded | 60 uA | 53.05 uA | typical | signoff run | extracted |
+| quiescent current, code 15, sources' own currents excluded | 60 uA | 53.06 uA | typical | signoff run | extracted |
 | trim step, code to code, 27 C | 1 to 5% | 2.63 to 4.17% | all process corners | signoff run | extracted |
 | model agreement, codes 0, 8 and 15, sinks and sources | 3% | 0.042% worst (sources; sinks 0.018%) | fast_hot | signoff run | extracted |
-| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.69% | every corner | signoff run | extracted |
+| replica gm drift, -40 to 125 C (stretch, model) | 15% | 5.59% | every corner | signoff run | extracted |
 
 The project's own rows for the start-up, power-down, supply rejection and trim steps come from the same run. They go beyond the specification, and their limits are the project's.
 
 | row | limit | result | where |
 |---|---|---|---|
-| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 15.76 us | fast_hot at 1.62 V |
-| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 16.13 us; 15.65 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 15.42 us; 14.36 us at ff, 125 C, 1.62 V | slow_cold |
-| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.36 us; 14.33 us at ff, 125 C, 1.62 V | slow_cold |
-| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0084% (vbias_filtered held at vdd), 0.0004% or less in every other case | fast_hot |
-| release point, share of the working current (startup_release) | 0.333 to 0.5 | 0.389 to 0.429 | fast_hot, slow_cold |
-| overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.0003% | typical |
-| injector current in the working state (injector_off) | 10 nA | 0.0016 nA | fast_hot |
-| supply current with en low, sources included (powerdown_supply) | 1 uA | 57 nA | fast_hot |
+| start-up at ff, 125 C and 1.62 V: plain ramp, held zero state, starved-cascode state (startup_low_supply) | 20 us | 16.07 us | fast_hot at 1.62 V |
+| start-up with vbp or vbpc held at either rail (startup_vbp_time, startup_vbp_low_supply) | 20 us | 16.45 us; 15.94 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbn or vbnc held at either rail (startup_vbn_time, startup_vbn_low_supply) | 20 us | 16.43 us; 14.58 us at ff, 125 C, 1.62 V | slow_cold |
+| start-up with vbias, vcas or vbias_filtered held at either rail (startup_vbias_time, startup_vbias_low_supply) | 20 us | 16.86 us; 14.43 us at ff, 125 C, 1.62 V | slow_cold |
+| settled current of every start case against the operating point (startup_settle, startup_vbp_settle, startup_vbn_settle, startup_vbias_settle) | 0.1% | 0.0083% (vbias_filtered held at vdd), 0.0003% or less in every other case | fast_hot |
+| release point, share of the working current at which the injector's gate rises through half the supply (startup_release) | 0.333 to 0.5 | 0.386 to 0.423 | fast_hot, slow_cold |
+| overshoot after the ramp, from its first 50% crossing, and after the held zero state (startup_overshoot) | 1% | 0.0002% | typical |
+| injector's gate voltage in the working state (injector_gate) | 50 mV | 0.00025 mV | fast_hot |
+| injector current in the working state, start-up cell alone (startup_injector, start-up configuration) | 10 nA | 0.011 nA | fast_hot |
+| supply current with en low, sources included (powerdown_supply) | 1 uA | 56.6 nA | fast_hot |
 | each output with en low (powerdown_outputs) | 10 nA | 0.38 nA | fast_hot |
-| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 7.07 us; 5.74 us at ff, 125 C, 1.62 V | slow_cold |
+| wake-up from en rising to 90% (wakeup_time, wakeup_low_supply) | 20 us | 7.42 us; 6.07 us at ff, 125 C, 1.62 V | slow_cold |
 | peak output after en rises (wakeup_overshoot) | 101% | 100.0% | every corner |
 | current after an en cycle (enable_cycle) | 0.1% | 0.0004% | typical |
-| current after a code change with en low (powerdown_code_change) | 0.1% | 0.0003% | fast_hot |
+| current after a code change with en low (powerdown_code_change) | 0.1% | 0.0001% | fast_hot |
 | peak output with en falling and rising over 200 us each (slow_edge_peak) | 101% | 100.0% | every corner |
-| current after the slow en edges (slow_edge_return) | 0.1% | 0.0003% | typical |
-| leakage of all six clamps with en high, share of the current (clamp_leakage) | 0.1% | 0.00071% | fast_hot |
+| current after the slow en edges (slow_edge_return) | 0.1% | 0.0004% | typical |
+| leakage of replicas of the six clamps at their nodes' voltages with en high, share of the current (clamp_leakage) | 0.1% | 0.00071% | fast_hot |
 | supply rejection at 10 Hz, loads on their own quiet supply (psr_dc) | 1 %/V | 0.81 %/V | slow_cold |
-| supply rejection at 1 MHz, loads on their own quiet supply (psr_1mhz) | 3 %/V | 2.03 %/V | slow_cold |
-| largest supply rejection from 10 Hz to 100 MHz, loads on their own quiet supply (psr_peak) | 5 %/V | 2.71 %/V | slow_cold |
+| supply rejection at 1 MHz, loads on their own quiet supply (psr_1mhz) | 3 %/V | 2.17 %/V | slow_cold |
+| largest supply rejection from 10 Hz to 100 MHz, loads on their own quiet supply (psr_peak) | 5 %/V | 3.27 %/V | slow_cold |
 | trim step, code to code, at each corner's own temperature and supply (trim_step_corners) | 1 to 5% | 2.63 to 4.17% | every corner |
 
 The PMOS sources have their own project rows, from the same run. The sources run at the sinks' trim code, each into the standard source load, a diode-connected nfet_01v8 of 2 by 2 um to its own 0 V, which holds it at 0.84 to 0.90 V.
 
 | row | limit | result | where |
 |---|---|---|---|
-| source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.005 uA | typical |
-| quiescent current at code 15 with the source generator working, sources' own currents excluded (source_quiescent_current) | 54 uA | 53.05 uA | typical |
-| trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.993 to 10.145 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
+| source current at code 8 (source_function_typical) | 9.5 to 10.5 uA | 10.006 uA | typical |
+| quiescent current at code 15 with the source generator working, sources' own currents excluded (source_quiescent_current) | 54 uA | 53.06 uA | typical |
+| trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.993 to 10.139 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
 | source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.089% | slow_cold |
-| source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 42.6 MOhm worst | fast_hot |
-| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.49% at code 15, 0.55% at code 0 | typical |
+| source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 42.5 MOhm worst | fast_hot |
+| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.39% at code 15, 0.44% at code 0 | typical |
 | source supply change, 1.62 to 1.98 V (source_supply_change) | 2% | 0.33% | slow_cold |
-| trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.612 to 10.568 uA, open: one source of sample 12 above 10.5 uA | slow_cold process, fast_hot process (sample 12) |
-| source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.18 us | slow_cold |
-| source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 16.80, 16.09 and 17.03 us | slow_cold |
+| trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.535 to 10.400 uA | fast_hot process (sample 19) |
+| source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.38 us | slow_cold |
+| source start-up t90 with vbp or vbpc, vbn or vbnc, or vbias, vcas or vbias_filtered held (source_startup_vbp_time, source_startup_vbn_time, source_startup_vbias_time) | 20 us | 17.11, 17.09 and 17.53 us | slow_cold |
 | each source with en low (source_powerdown) | 10 nA | 0.13 nA | fast_hot |
 
-Untrimmed, the sources carry 7.01 uA at slow_cold and 15.37 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.37 uA, and they wake up within 7.77 us of en rising (slow_cold), with 0.001% of overshoot at most. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.40 to 1.10 %/V at 10 Hz and by 1.4 to 4.4 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 63 to 149 %/V up to 100 MHz). The datasheet gives the figures.
+Untrimmed, the sources carry 7.01 uA at slow_cold and 15.39 uA at fast_hot at code 8, beside the sinks' 7.02 and 15.39 uA, and they wake up within 8.12 us of en rising (slow_cold), all from the same run. The source array's rows judge the sources with their loads on a quiet supply, as the psr rows judge the sinks, but no row judges the sources' supply rejection: they move by 0.40 to 1.10 %/V at 10 Hz and by 0.87 to 3.44 %/V at 1 MHz over the three corners, and above a few megahertz their own drain junctions in the vdd n-well pass the ripple into the outputs (peaks of 59 to 148 %/V up to 100 MHz). The datasheet gives the figures.
 
-The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.28%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 0.88% of its mean over 30 samples, 9.82 to 10.26 uA for the 240 outputs (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, run by `make mismatch`, core and source array extracted, rest schematic), where the model gives 1.18%. The sources' untrimmed sigma is 1.47% over the same samples, 9.73 to 10.45 uA, where the model gives 1.59% (`doc/mismatch.rst`).
+The project's own rows hold the code direction, the binary weights and the reach of the trim range (code 0 gives 0.750 and code 15 gives 1.219 of the code 8 current at every process corner), and the trim under mismatch: every step of 40 samples at typical stays at or below 4.27%, and 30 samples trim to 9.72 to 10.27 uA over the slow_cold and fast_hot processes, at 27 C and 1.8 V. A further project row holds the reference loop gain at ff, 125 C and 1.62 V, the crossing where its first measurement failed (0.581). The untrimmed current at code 8 has a mismatch sigma of 1.01% of its mean over 30 samples on the extracted cells and 1.08% on the schematic (`signoff sim signoff/gaibias.toml op --corner typical --samples 30`, with and without `--schematic`, run by `make mismatch`), where the model gives 1.18%. The sources' untrimmed sigma is 1.24% extracted and 1.13% on the schematic over the same seeds, where the model gives 1.59% (`doc/mismatch.rst`). Extraction renumbers the devices, so the two netlists draw different values from the same seeds.
 
-The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.56 nA rms from 1 kHz to 1 MHz at typical (4.43 to 7.15 nA over the corners). The model fits it with a white term of 2.42 pA/rtHz, a 1/f term with its corner at 87 kHz and a filtered term of 11.5 pA/rtHz behind its own pole at 112 kHz, within 0.24 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current (3.83% worst case against 5%), the untrimmed spread and the drift before trim.
+The model bench also reports the output noise of out0 into its load, from `.noise` of the whole circuit: 5.55 nA rms from 1 kHz to 1 MHz at typical (4.41 to 7.14 nA over the corners). The model fits it with a white term of 2.38 pA/rtHz, a 1/f term with its corner at 90 kHz and a filtered term of 11.5 pA/rtHz behind its own pole at 112 kHz, within 0.25 dB of the spectrum. No row limits the noise. The datasheet (`doc/datasheet.rst`) gives the characteristics, the supply rejection, the trim table, the error budget of the trimmed current, the untrimmed spread and the drift before trim.
+
+At the 15 crossings of `doc/crossings.rst` every row is met (`make crossings` on revision `f75ead7`, whose circuits and benches are the present design's). The tightest are the sources' start-up, 17.97 us at ss, 125 C, 1.62 V against 20 us, psr_1mhz at 2.60 %/V and psr_peak at 4.20 %/V at fs, 125 C, 1.62 V with the resistor low, and the sources' output resistance at 37.9 MOhm at fs, 125 C, 1.62 V against 20 MOhm.
 
 ## Layout
 
