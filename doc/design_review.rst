@@ -426,7 +426,7 @@ Drawing the reference, the PMOS and trim mirror and the start-up (plan, section 
      - medium
      - vcas decoupling 2 to 4 pF and vbias decoupling 6 to 11.5 pF (the same units drawn taller), which keeps vcas below half of vbias at start-up.
      - psr_1mhz and psr_peak at every corner; make crossings; every start-up row
-     - 2.60 %/V at that crossing (scratch run of the committed design); the trim block grows by 2272 um2 and the slowest start-up reaches 17.97 us (sources, ss, 125 C, 1.62 V)
+     - psr_1mhz 2.17 %/V worst at the three corners (slow_cold) and 2.60 %/V at that crossing, psr_peak 3.27 and 4.20 %/V (make crossings, ``doc/crossings.rst``); the trim block grows by 2272 um2 and the slowest start-up reaches 17.97 us (sources, ss, 125 C, 1.62 V)
    * - D6
      - Extraction renumbers every device, so the benches' probes of the injector, the clamps, M1's units and the model's device parameters stop working on drawn cells.
      - high
