@@ -216,9 +216,18 @@ A release is signed off by six commands, run from the repository root:
 - `signoff run signoff/gaibias_core.toml --release` and `signoff run signoff/gaibias_source.toml --release` run DRC, LVS and extraction of the core and of the source array, their copy-error rows at the three corners, and their layout faults, which LVS must catch.
 - `signoff run signoff/gaibias_reference.toml --release`, `signoff run signoff/gaibias_trim.toml --release` and `signoff run signoff/gaibias_startup.toml --release` do the same for the reference, the trim block and the start-up, each with its own row.
 
-`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release runs were made on 2026-12-26 on revision `RELEASE`, with `signoff/pending` empty:
+`--release` applies signoff's release bars, under which any open item in `signoff/pending` fails the run. The release runs were made on 2026-12-26 on revision `180ad06`, with `signoff/pending` empty (later revisions change documents only):
 
-RELEASE_TABLE
+| command | verdict |
+|---|---|
+| `signoff run signoff/gaibias.toml --release` | SIGNOFF PASS gaibias: 3 passed (spec 59 of 59 items, faults 4 of 4) |
+| `signoff run signoff/gaibias_core.toml --release` | SIGNOFF PASS gaibias_core: 6 passed |
+| `signoff run signoff/gaibias_source.toml --release` | SIGNOFF PASS gaibias_source: 6 passed |
+| `signoff run signoff/gaibias_reference.toml --release` | SIGNOFF PASS gaibias_reference: 5 passed (no fault listed) |
+| `signoff run signoff/gaibias_trim.toml --release` | SIGNOFF PASS gaibias_trim: 5 passed (no fault listed) |
+| `signoff run signoff/gaibias_startup.toml --release` | SIGNOFF PASS gaibias_startup: 5 passed (no fault listed) |
+
+The cells' own configurations of the reference, the trim block and the start-up list no fault of their own; each of their circuits carries a fault of the whole circuit's configuration, which redraws that cell.
 
 `make crossings` runs every row at the 15 crossings of `benches/crossings.toml` as well as the three corners (`doc/crossings.rst` holds its last table and names its revision).
 
