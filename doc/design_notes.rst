@@ -267,7 +267,7 @@ Power-down
 With en low, clamps in the reference pull vbp and vbpc to vdd and vbn and vbnc to vss, and clamps in the trim mirror pull vbias and vcas to vss. Each block drives its clamps from its own en inverter, the reference's pfet clamps through a second inverter after it, and every clamped node comes within 50 mV of its rail within 1 us of en falling at slow_cold and fast_hot. The supply current with en low is 55 nA at fast_hot and below 1 nA at typical and slow_cold (``signoff sim signoff/gaibias.toml powerdown``). At fast_hot most of it is the off leakage of the pfet_01v8_lvt units: the trim units and M3 leak through their lvt cascodes, and the gate units and the cascode-bias sources have one off device between vdd and a clamped node.
 
 Clamp leakage
-   With en high the six clamps leak 109 pA together at fast_hot, which is 0.00072% of the mean output current. Each pfet clamp (vbp and vbpc) puts 8 pA into its node, nearly all from its drain junction, and each nfet clamp (vbn, vbnc, vbias and vcas) takes 23 pA from its node, a third of it from the drain junction. A current on vbp or vbn moves the reference by about twice its share, so the output current moves by less than 0.002%. At typical and slow_cold the sum is 5.1 to 5.2 pA, most of it the simulator's minimum conductance across the junctions. The powerdown bench first summed the vbp, vbn and vbias clamps only (53 pA at fast_hot) and now sums all six. ``signoff sim signoff/gaibias.toml powerdown`` prints the sum (clamp_leak_na) and its share (clamp_share_pct) at every corner, and the project row clamp_leakage holds the share to 0.1%.
+   With en high the six clamps leak 109 pA together at fast_hot, which is 0.00072% of the mean output current. Each pfet clamp (vbp and vbpc) puts 8 pA into its node, nearly all from its drain junction, and each nfet clamp (vbn, vbnc, vbias and vcas) takes 23 pA from its node, a third of it from the drain junction. A current on vbp or vbn moves the reference by about twice its share, so the output current moves by less than 0.002%. At typical and slow_cold the sum is 5.1 to 5.2 pA, most of it the simulator's minimum conductance across the junctions. The powerdown bench first summed the vbp, vbn and vbias clamps only (53 pA at fast_hot) and now sums all six. ``signoff sim signoff/gaibias.toml powerdown`` prints the sum (clamp_leak_na) and its share (clamp_share_pct) at every corner, and the project row clamp_leakage holds the share to 0.1%. Since the blocks were drawn the bench reads six replicas of the clamps at their nodes' voltages instead (Drawn blocks, "Device probes of the drawn blocks"), 0.00071% at fast_hot as before.
 
 Wake-up peak
    Raising en is a start from the clamped zero-current state, but the wake-up peak was allowed 110% while the start-up's overshoot is held to 1%. The project row wakeup_overshoot now holds it to 101%. The peak is 100.0% at the three corners and at fast_hot with 1.62 V.

@@ -157,7 +157,7 @@ The cells sit together as below. The top netlist carries only the wiring between
 
 The output current at code c is about (24 + c) / 32 of the code 8 current, so each code step is 2.6 to 4.2% and the range is 0.75 to 1.22 of nominal. Choose the code at 27 C and 1.8 V.
 
-With en low, clamps pull vbp, vbpc, vbiasp and vcasp to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off, so every sink and every source is off. Raising en is a start-up from zero current through the supply filter, and every sink is back within 7.1 us and every source within 7.8 us. A code written while en is low takes effect at wake-up.
+With en low, clamps pull vbp, vbpc, vbiasp and vcasp to vdd and vbn, vbnc, vbias and vcas to vss, and the start-up's injectors are held off, so every sink and every source is off. Raising en is a start-up from zero current through the supply filter, and every sink is back within 7.4 us and every source within 8.1 us. A code written while en is low takes effect at wake-up.
 
 ## Using the project
 
