@@ -24,8 +24,11 @@ def simulate(folder, header, netlist, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"simulating {name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over 600 s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
