@@ -77,6 +77,16 @@ proc tap {type x1 y1 x2 y2} {
     }
 }
 
+# Draw one res_high_po segment of the kit's width class (0p35, 0p69, 2p85),
+# lower left corner at (x, y), without guard ring
+proc resistor {size name x y l} {
+    set p [sky130::sky130_fd_pr__res_high_po_${size}_defaults]
+    dict set p l $l
+    dict set p guard 0
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$size $name {*}$p
+}
+
 # Label a port on metal
 proc pin {name layer x1 y1 x2 y2 index} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]

@@ -79,15 +79,6 @@ tap p $array_left [expr {$array_top - 0.5}] $right_edge $array_top
 tap p $array_left [expr {$row2_y - 1.0}] $right_edge [expr {$row2_y - 0.5}]
 tap p $array_left [expr {$row3_y - 1.5}] $right_edge [expr {$row3_y - 1.0}]
 
-# Draw a filter segment from the kit's generator, lower left corner at (x, y)
-proc resistor {name x y l} {
-    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    dict set p l $l
-    dict set p guard 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
-}
-
 # List the units along each row. The feed has one finger in each bottom
 # row, mirrored about the centre, and the gate branch's finger faces a dummy
 # (d) at the mirrored place of row 2. The triode copy (c) ends both rows.
@@ -338,11 +329,11 @@ for {set i 0} {$i <= $outer} {incr i} {
     set x [expr {$filter_left + $i * $filter_pitch}]
     set filter_x($i) [expr {$x + 0.175}]
     if {$i == 0 || $i == $outer} {
-        resistor xdf$i $x $filter_y $filter_length
+        resistor 0p35 xdf$i $x $filter_y $filter_length
         rect m1 [expr {$filter_x($i) - 0.125}] $bottom_edge [expr {$filter_x($i) + 0.125}] [expr {$filter_y + 1.0}]
         rect m1 [expr {$filter_x($i) - 0.125}] [expr {$filter_top - 1.0}] [expr {$filter_x($i) + 0.125}] $top_edge
     } else {
-        resistor xfilter[expr {$filter_segments - $i}] $x $filter_y $filter_length
+        resistor 0p35 xfilter[expr {$filter_segments - $i}] $x $filter_y $filter_length
     }
 }
 for {set i 1} {$i < $filter_segments} {incr i} {

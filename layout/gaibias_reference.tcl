@@ -75,16 +75,6 @@ proc dummy {name x y w l tap_y} {
     to_tap $x $y $l 1 $tap_y
 }
 
-# Draw a res_high_po segment of the given width (0p69, 2p85), lower left
-# corner at (x, y). Heads are 2.16 um long at each end.
-proc resistor {size name x y l} {
-    set p [sky130::sky130_fd_pr__res_high_po_${size}_defaults]
-    dict set p l $l
-    dict set p guard 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_$size $name {*}$p
-}
-
 cellname create gaibias_reference
 load gaibias_reference
 cellname delete "(UNNAMED)"

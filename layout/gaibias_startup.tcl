@@ -173,15 +173,6 @@ proc extent {type l} {
     return [expr {$l + ($type eq "n" ? 0.58 : 0.94)}]
 }
 
-# Draw one resistor segment
-proc resistor {name x y l} {
-    set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
-    dict set p l $l
-    dict set p guard 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name {*}$p
-}
-
 cellname create gaibias_startup
 load gaibias_startup
 cellname delete "(UNNAMED)"
@@ -222,11 +213,11 @@ for {set i 0} {$i <= $outer} {incr i} {
     set x [expr {$i * $resistor_pitch}]
     set resistor_x($i) [expr {$x + 0.345}]
     if {$i == 0 || $i == $outer} {
-        resistor xdr$i $x 0.0 $rdegen_length
+        resistor 0p69 xdr$i $x 0.0 $rdegen_length
         rect m1 [expr {$resistor_x($i) - 0.2}] $bottom_edge [expr {$resistor_x($i) + 0.2}] 1.0
         rect m1 [expr {$resistor_x($i) - 0.2}] [expr {$resistor_top - 1.0}] [expr {$resistor_x($i) + 0.2}] $top_edge
     } else {
-        resistor xrdegen_[expr {$rdegen_segments - $i}] $x 0.0 $rdegen_length
+        resistor 0p69 xrdegen_[expr {$rdegen_segments - $i}] $x 0.0 $rdegen_length
     }
 }
 rect m1 [expr {$resistor_x(1) - 0.2}] $bottom_edge [expr {$resistor_x(1) + 0.2}] 1.0

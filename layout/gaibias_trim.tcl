@@ -414,18 +414,11 @@ foreach net [array names stubs] {
 # The chain starts at the bottom of the segment beside the array (vdd)
 # and ends at the top of the outermost one (sbp).
 puts "drawing rbp, $rbp_segments segments of $rbp_length um"
-proc resistor {name x y l} {
-    set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
-    dict set p l $l
-    dict set p guard 0
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name {*}$p
-}
 set rbp_y $cascode1_y
 set rbp_top [expr {$rbp_y + $rbp_length + 4.165}]
 for {set i 0} {$i < $rbp_segments} {incr i} {
     set rbp_x($i) [expr {1.0 + ($rbp_segments - 1 - $i) * 1.2}]
-    resistor xrbp_$i $rbp_x($i) $rbp_y $rbp_length
+    resistor 0p69 xrbp_$i $rbp_x($i) $rbp_y $rbp_length
 }
 for {set i 0} {$i < $rbp_segments - 1} {incr i} {
     set x1 [expr {$rbp_x([expr {$i + 1}]) + 0.05}]
