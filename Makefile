@@ -18,7 +18,7 @@ op: netlist layout
 
 netlist:
 	python3 scripts/mirror_netlists.py
-	git diff --quiet netlist/gaibias_reference.spice netlist/gaibias_trim.spice benches/reference_resistor.spice && echo "netlists unchanged"
+	git diff --quiet netlist/gaibias_reference.spice netlist/gaibias_trim.spice benches/reference_resistor.spice benches/clamp_replicas.spice && echo "netlists unchanged"
 
 # Magic exits 0 after a script error, so a missing GDS is the failure. The
 # scripts share the generated device cells in build/layout, so they run one

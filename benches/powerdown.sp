@@ -44,23 +44,12 @@ xsl5 sload5 vsink source_load
 xsl6 sload6 vsink source_load
 xsl7 sload7 vsink source_load
 
-
 * Replicas of the six clamps, for their leakage with en high. The clamps sit
 * in drawn cells whose extracted devices cannot be probed, so each replica
-* has its clamp's size and junctions, its drain held at the node's voltage by
-* a voltage-controlled source, and its gate and source on the rail that en
-* high puts there. They run from their own supply and load no node.
+* has its clamp's size and junctions, its drain held at the node's voltage,
+* and its own supply, so that it loads no node.
+.include $ROOT/benches/clamp_replicas.spice
 vreplica_supply replica_vdd 0 {vdd}
-.subckt clamp_replica_p node replica_vdd
-edrive drive 0 node 0 1
-vread drive drain 0
-xclamp drain replica_vdd replica_vdd replica_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-.subckt clamp_replica_n node
-edrive drive 0 node 0 1
-vread drive drain 0
-xclamp drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
 xreplicavbp xdut.vbp replica_vdd clamp_replica_p
 xreplicavbpc xdut.vbpc replica_vdd clamp_replica_p
 xreplicavbn xdut.vbn clamp_replica_n

@@ -188,7 +188,7 @@ Procedure names in Magic
    A Tcl procedure named ``drop`` replaced Magic's own command of that name, and ``width`` is one too. The start-up's script names them ``to_track`` and ``extent``.
 
 Device probes of the drawn blocks
-   The extracted netlists renumber every device, so a bench that a row reads can no longer probe one. The working-state checks read the injector's gate net (below 50 mV) in place of the injector's current, and the injector's current in the working state is the start-up cell's own row. The clamp-leakage row reads six replicas of the clamps, each with its drain held at its node's voltage by a voltage-controlled source on its own supply, because the clamps themselves are inside drawn cells. The loop-gain run takes M1's current as that of a replica of R held at nr's voltage (``benches/reference_resistor.spice``, typed out by ``scripts/mirror_netlists.py``), which matched the sum of M1's four units within 0.06% on the schematic. The model's device parameters (the gm of M1 and M2, the trim unit's gm over its current and the reference resistor's noise) come from one deck on the schematic, whose operating point is that of the extracted cells, and its reference and trim runs read M2's branch through a 0 V source between the two cells. The margins of every block now come from the margins bench on the schematic.
+   The extracted netlists renumber every device, so a bench that a row reads can no longer probe one. The working-state checks read the injector's gate net (below 50 mV) in place of the injector's current, and the injector's current in the working state is the start-up cell's own row. The clamp-leakage row reads six replicas of the clamps, each with its drain held at its node's voltage by a voltage-controlled source on its own supply, because the clamps themselves are inside drawn cells (``benches/clamp_replicas.spice``, typed out by ``scripts/mirror_netlists.py`` from the clamps' own devices). The loop-gain run takes M1's current as that of a replica of R held at nr's voltage (``benches/reference_resistor.spice``, typed out by ``scripts/mirror_netlists.py``), which matched the sum of M1's four units within 0.06% on the schematic. The model's device parameters (the gm of M1 and M2, the trim unit's gm over its current and the reference resistor's noise) come from one deck on the schematic, whose operating point is that of the extracted cells, and its reference and trim runs read M2's branch through a 0 V source between the two cells. The margins of every block now come from the margins bench on the schematic.
 
 Untrimmed sigma on the extracted netlists
    ``make mismatch`` runs 30 fixed seeds of the op bench at typical twice, on the extracted cells and on the schematic (``--schematic``). One output's untrimmed sigma at code 8 is 1.010% extracted against 1.081% on the schematic, and one source's 1.238% against 1.129%; the model gives 1.184% and 1.590% (``doc/mismatch.rst``, revision ``2624aab``). Before the reference, the trim block and the start-up were drawn the same run gave 0.880% and 1.474%. Extraction renumbers the devices, so each netlist draws different values from the same seeds, and over 30 samples a sigma is known to about 13% of itself, which covers every difference here.

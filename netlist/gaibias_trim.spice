@@ -188,8 +188,7 @@ xmbpc_4 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 
 xmbpc_5 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbpc_6 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbpc_7 vbpc vbpc sbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1.2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-* nine equal segments in series, each 35.675 um long, so that the
-* chain's eight extra heads leave the 330 um resistor's 156 kOhm
+* drawn as 9 segments in series, with the total of one 330 um resistor
 xrbp_0 vdd nrbp1 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
 xrbp_1 nrbp1 nrbp2 vss sky130_fd_pr__res_high_po w=0.69 l=35.675
 xrbp_2 nrbp2 nrbp3 vss sky130_fd_pr__res_high_po w=0.69 l=35.675

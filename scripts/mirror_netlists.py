@@ -17,6 +17,12 @@ FIXED_UNITS = 24
 BITS = 4
 MIRROR_UNITS = FIXED_UNITS + 8
 BIAS_UNITS = 8
+
+# Resistor segments in series
+RESISTOR_SEGMENTS = 2
+RESISTOR_LENGTH = 29.17
+BIAS_SEGMENTS = 6
+BIAS_LENGTH = 29.07
 RBP_SEGMENTS = 9
 RBP_LENGTH = 35.675
 
@@ -75,17 +81,14 @@ def clamps(nodes):
     return lines
 
 
-# Segments of the reference resistor and of the cascode-bias resistors
-RESISTOR_SEGMENTS = 2
-RESISTOR_LENGTH = 29.17
-BIAS_SEGMENTS = 6
-BIAS_LENGTH = 29.07
-
-
-def resistor_chain(name, top, segments, width, length):
-    nodes = [top] + [f"{top}_{index}" for index in range(1, segments)] + ["vss"]
+def resistor_chain(name, top, bottom, inner, segments, width, length):
+    nodes = [top] + [f"{inner}{index}" for index in range(1, segments)] + [bottom]
     return [f"{name}_{index} {nodes[index]} {nodes[index + 1]} vss {RES} w={width:g} l={length:g}"
             for index in range(segments)]
+
+
+def reference_resistor(top):
+    return resistor_chain("xr", top, "vss", f"{top}_", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
 
 
 def resistor_replica():
@@ -94,8 +97,30 @@ def resistor_replica():
              "* the script, not this file.",
              "",
              ".subckt reference_resistor top vss"]
-    lines += resistor_chain("xr", "top", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
+    lines += reference_resistor("top")
     lines.append(".ends")
+    return lines
+
+
+def clamp_replicas():
+    lines = ["* gaibias clamp replicas",
+             "* Typed out by scripts/mirror_netlists.py from the clamps' devices; edit",
+             "* the script, not this file.",
+             "",
+             "* Each replica's drain follows its node through a voltage-controlled",
+             "* source and is read through vread; its gate and source sit on the rail",
+             "* that en high puts there.",
+             ".subckt clamp_replica_p node replica_vdd",
+             "edrive drive 0 node 0 1",
+             "vread drive drain 0",
+             f"xclamp drain replica_vdd replica_vdd replica_vdd {CLAMP_PMOS}",
+             ".ends",
+             "",
+             ".subckt clamp_replica_n node",
+             "edrive drive 0 node 0 1",
+             "vread drive drain 0",
+             f"xclamp drain 0 0 0 {CLAMP_NMOS}",
+             ".ends"]
     return lines
 
 
@@ -118,7 +143,7 @@ def reference():
               "* sets 10 uA a branch at typical, 10.2 uA at the outputs at code 8",
               f"* drawn as {RESISTOR_SEGMENTS} segments in series, each shortened for the head that",
               "* it adds, so that the total stays that of one 59.6 um resistor"]
-    lines += resistor_chain("xr", "nr", RESISTOR_SEGMENTS, 2.85, RESISTOR_LENGTH)
+    lines += reference_resistor("nr")
     lines += ["",
               "* m1 and m2 cascodes, one 4 um finger per 2.5 uA like the bias diode"]
     lines += [f"xm1c_{i} vbn vbnc n1 vss {NMOS_CASCODE}" for i in range(4)]
@@ -131,12 +156,12 @@ def reference():
               "* nmos cascode bias, m1 drain at about 0.22 V at typical",
               f"xmbn1 vbnc vbnc sbn1 vss {NMOS_CASCODE}",
               f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
-    lines += resistor_chain("xrbn1", "sbn1", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += resistor_chain("xrbn1", "sbn1", "vss", "sbn1_", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
     lines += ["",
               "* copy of the nmos bias current for the pmos bias",
               f"xmbn2 vbpc vbnc sbn2 vss {NMOS_CASCODE}",
               f"* drawn as {BIAS_SEGMENTS} segments in series, with the total of one 180 um resistor"]
-    lines += resistor_chain("xrbn2", "sbn2", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
+    lines += resistor_chain("xrbn2", "sbn2", "vss", "sbn2_", BIAS_SEGMENTS, 0.69, BIAS_LENGTH)
     lines += [""]
     lines += clamps([("vbn", "vss"), ("vbnc", "vss")])
     lines.append(".ends")
@@ -183,7 +208,8 @@ def trim():
               "* pmos cascode bias, a diode at the cascodes' density over a resistor,",
               "* unit drains at about 0.33 V below vdd at typical"]
     lines += [f"xmbpc_{i} vbpc vbpc sbp vdd {UNIT_CASCODE}" for i in range(BIAS_UNITS)]
-    lines += rbp_chain()
+    lines += [f"* drawn as {RBP_SEGMENTS} segments in series, with the total of one 330 um resistor"]
+    lines += resistor_chain("xrbp", "vdd", "sbp", "nrbp", RBP_SEGMENTS, 0.69, RBP_LENGTH)
     lines += ["",
               "* fixed units, code 0 at 24 of 32"]
     lines += group("n", FIXED_UNITS, "vbp")
@@ -197,15 +223,6 @@ def trim():
     lines.append("")
     lines += clamps([("vbp", "vdd"), ("vbpc", "vdd"), ("vbias", "vss"), ("vcas", "vss")])
     lines.append(".ends")
-    return lines
-
-
-def rbp_chain():
-    nodes = ["vdd"] + [f"nrbp{i}" for i in range(1, RBP_SEGMENTS)] + ["sbp"]
-    lines = ["* nine equal segments in series, each 35.675 um long, so that the",
-             "* chain's eight extra heads leave the 330 um resistor's 156 kOhm"]
-    for i in range(RBP_SEGMENTS):
-        lines.append(f"xrbp_{i} {nodes[i]} {nodes[i + 1]} vss {RES} w=0.69 l={RBP_LENGTH:g}")
     return lines
 
 
@@ -247,7 +264,8 @@ def pass_gate(bit):
 def main():
     for target, lines in ((NETLIST / "gaibias_reference.spice", reference()),
                           (NETLIST / "gaibias_trim.spice", trim()),
-                          (BENCHES / "reference_resistor.spice", resistor_replica())):
+                          (BENCHES / "reference_resistor.spice", resistor_replica()),
+                          (BENCHES / "clamp_replicas.spice", clamp_replicas())):
         target.write_text("\n".join(lines) + "\n")
         print(f"wrote {target}")
 

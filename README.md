@@ -183,7 +183,7 @@ The check's logic, Liberty and timing items do not apply. gaibias has no synthes
 | path | contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit for each drawn cell, and the top that wires them with the wiring between cells estimated from the floorplan |
-| `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat, and the reference resistor's replica `benches/reference_resistor.spice` |
+| `scripts/mirror_netlists.py` | types out `netlist/gaibias_reference.spice` and `netlist/gaibias_trim.spice`, whose unit cells repeat, and the replicas of the reference resistor and of the clamps that two benches read (`benches/reference_resistor.spice`, `benches/clamp_replicas.spice`) |
 | `model/gaibias_model.py` | the Python model: output current as reference current times trim ratio times copy gain, the replica gm from the constant-gm law, mismatch from the kit's coefficients, and the white, 1/f and filtered noise terms |
 | `benches/model.py`, `benches/model/` | the model bench: its block and whole-circuit decks, run through signoff's header and netlist |
 | `scripts/datasheet_plots.py`, `scripts/mismatch_check.py` | draw the datasheet's plots, and tabulate the model's mismatch against the fixed-seed runs |
