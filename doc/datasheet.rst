@@ -217,28 +217,28 @@ Source array
 
 The eight PMOS sources src0 to src7 copy the sinks' current at the sinks' trim code. The core's feed, two fingers of an output's bottom (7.5 by 4 um each) under two fingers of its cascode, sinks half an output's current out of vbiasp, the drain of a PMOS replica. The replica's bottom is two 18 by 3 um fingers of pfet_01v8 and its cascode two 9 by 1 um fingers of pfet_01v8_lvt, and its cascode drain closes its bottom's gate. The core's gate-branch sink, one such finger at a quarter of an output's current, draws from vcasp through a pfet_01v8_lvt gate device of 0.65 by 1 um on a 24 by 3 um triode copy of the bottoms, which sets the cascode gate so that each bottom keeps 0.1 V or more beyond saturation. Each source is four bottom fingers under four cascode fingers, twice the replica, so it carries 10 uA at the nominal code. The sources have no trim of their own. The error of the feed and the replica is shared by the eight sources, and the sinks' code does not trim it out.
 
-=====================================================  ======  ======  ======  =======  ==============  ===============
-Parameter                                              Min     Typ     Max     Unit     Run             Netlist
-=====================================================  ======  ======  ======  =======  ==============  ===============
-Source current, code 8, 27 C, 1.8 V                            10.006          uA       signoff run     extracted
-Source current, code 8, at each corner                 7.01    10.006  15.39   uA       make datasheet  extracted
-Source over sink current, code 8                       0.9992  0.9998  1.0000           make datasheet  extracted
-Trimmed source current, 27 C, 1.62 and 1.98 V          9.993           10.139  uA       signoff run     extracted
-Trimmed source current with mismatch, 30 seeds         9.535           10.400  uA       signoff run     extracted
-Source voltage on the standard source load             0.843   0.852   0.904   V        signoff run     extracted
-Compliance error, 0 V to vdd - 0.4 V against 0.6 V     0.089   0.104   0.235   %        make datasheet  extracted
-Output resistance at vdd - 0.6 V                       42.5    88.1    88.1    MOhm     signoff run     extracted
-Source mismatch sigma, codes 0 and 15, 40 seeds        0.39            0.44    %        signoff run     extracted
-Supply change, 1.62 to 1.98 V                          0.17    0.24    0.33    %        signoff run     extracted
-Start-up time to 90%, 10 us ramp, 17 start cases       6.19            17.53   us       signoff run     extracted
-Wake-up, en rising to 90%                              5.57    6.49    8.12    us       signoff run     extracted
-Current with en low                                    0.06    0.08    0.13    nA       signoff run     extracted
-Supply rejection at 10 Hz                              0.40    0.66    1.10    %/V      signoff run     extracted
-Supply rejection at 1 MHz                              0.87    1.71    3.44    %/V      signoff run     extracted
-Supply rejection at 10 MHz                             7.6     12.1    18.5    %/V      signoff run     extracted
-Supply rejection, peak from 10 Hz to 100 MHz           59      99      148     %/V      signoff run     extracted
-Copy error of the array alone, 0 V to vdd - 0.4 V      0.099   0.099   0.165   %        source run      extracted
-=====================================================  ======  ======  ======  =======  ==============  ===============
+============================================================================  ======  ======  ======  =======  ==============  ===============
+Parameter                                                                     Min     Typ     Max     Unit     Run             Netlist
+============================================================================  ======  ======  ======  =======  ==============  ===============
+Source current, code 8, 27 C, 1.8 V                                                   10.006          uA       signoff run     extracted
+Source current, code 8, at each corner                                        7.01    10.006  15.39   uA       make datasheet  extracted
+Source over sink current, code 8                                              0.9992  0.9998  1.0000           make datasheet  extracted
+Trimmed source current, 27 C, 1.62 and 1.98 V                                 9.993           10.139  uA       signoff run     extracted
+Trimmed source current with mismatch, 30 seeds                                9.535           10.400  uA       signoff run     extracted
+Source voltage on the standard source load                                    0.843   0.852   0.904   V        signoff run     extracted
+Compliance error, 0 V to vdd - 0.4 V against 0.6 V                            0.089   0.104   0.235   %        make datasheet  extracted
+Output resistance at vdd - 0.6 V                                              42.5    88.1    88.1    MOhm     signoff run     extracted
+Mismatch sigma of src0 about the mean of the eight, codes 0 and 15, 40 seeds  0.39            0.44    %        signoff run     extracted
+Supply change, 1.62 to 1.98 V                                                 0.17    0.24    0.33    %        signoff run     extracted
+Start-up time to 90%, 10 us ramp, 17 start cases                              6.19            17.53   us       signoff run     extracted
+Wake-up, en rising to 90%                                                     5.57    6.49    8.12    us       signoff run     extracted
+Current with en low                                                           0.06    0.08    0.13    nA       signoff run     extracted
+Supply rejection at 10 Hz                                                     0.40    0.66    1.10    %/V      signoff run     extracted
+Supply rejection at 1 MHz                                                     0.87    1.71    3.44    %/V      signoff run     extracted
+Supply rejection at 10 MHz                                                    7.6     12.1    18.5    %/V      signoff run     extracted
+Supply rejection, peak from 10 Hz to 100 MHz                                  59      99      148     %/V      signoff run     extracted
+Copy error of the array alone, 0 V to vdd - 0.4 V                             0.099   0.099   0.165   %        source run      extracted
+============================================================================  ======  ======  ======  =======  ==============  ===============
 
 The sources' project rows (``signoff/gaibias.toml``, under "Source array") hold the current at code 8, the trimmed current with and without mismatch, the compliance, the output resistance, the mismatch, the supply change, every start case, the current with en low and the quiescent current with the source generator working (54 uA at most, 53.06 uA). Every one is met. The compliance row is judged at slow_cold alone (0.089%), and the make datasheet runs add typical (0.104%) and fast_hot (0.235%). The output resistance's minimum is at fast_hot. The source run drives the drawn array alone from bench currents. The least margin of a source bottom at slow_cold is 136 mV at code 15 and 111 mV at code 0 (make margins, ``doc/margins.rst``).
 
@@ -366,7 +366,7 @@ Source bottom                           0.54     each source's own, 216 um2
 One source, in sum                      1.59     the sinks' shared terms, the feed, the replica and its own bottom
 ======================================  =======  ====================================================
 
-``doc/mismatch.rst`` holds these against the fixed-seed runs (make mismatch, 30 seeds of op and the 40 seeds of the match rows at typical). For one untrimmed output the model gives 1.18% and the runs 1.01%. For one untrimmed source the model gives 1.59% and the runs 1.24%, and for the sources' mean over the sinks' mean 1.04% and 0.97%. For one output against the mean of eight the model gives 0.460%, and the match row gives 0.540% (code 15) and 0.616% (code 0) over 40 seeds (signoff run). For one source the model gives 0.508% against 0.388% and 0.435%. The seeds fall on other devices whenever the device list changes, so each change of the netlists draws the match rows anew. In the ed15098 run the same rows gave 0.383% and 0.437% for the sinks.
+``doc/mismatch.rst`` holds these against the fixed-seed runs (make mismatch, 30 seeds of op and the 40 seeds of the match rows at typical). For one untrimmed output the model gives 1.18% and the runs 1.01%. For one untrimmed source the model gives 1.59% and the runs 1.24%, and for the sources' mean over the sinks' mean 1.04% and 0.97%. For one output against the mean of eight the model gives 0.460%, and the match row gives 0.540% (code 15) and 0.616% (code 0) over 40 seeds (signoff run). For src0 against the mean of the eight sources the model gives 0.508%, and the source match row, which reads src0 alone, gives 0.388% (code 15) and 0.435% (code 0) over 40 seeds (signoff run). The seeds fall on other devices whenever the device list changes, so each change of the netlists draws the match rows anew. In the ed15098 run the same rows gave 0.383% and 0.437% for the sinks.
 
 Layout
 ------

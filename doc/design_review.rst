@@ -68,7 +68,7 @@ The sections up to "Source array" give their last column from the runs that they
      - low
      - Bottom devices are 30 um by 4 um, each its own instance.
      - match at codes 0 and 15, 40 seeds
-     - sigma 0.38 to 0.44% at codes 15 and 0
+     - sigma 0.54 to 0.62% at codes 15 and 0 (``make test`` on revision ``180ad06``, every block drawn)
    * - T1
      - No bench checks the trim code's direction, weights or step, so bits that act active low pass every row and a slow part trimmed to code 14 gives 6.6 uA.
      - medium

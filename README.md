@@ -85,7 +85,7 @@ The PMOS sources have their own project rows, from the same run. The sources run
 | trimmed source current at 27 C, 1.62 and 1.98 V, at the sinks' code (source_trimmed_current) | 9.5 to 10.5 uA | 9.993 to 10.139 uA | typical process at 1.62 V, fast_hot process at 1.98 V |
 | source compliance, 0 V to vdd - 0.4 V against the 0.6 V value (source_compliance) | 1% | 0.089% | slow_cold |
 | source output resistance at vdd - 0.6 V (source_output_resistance) | above 20 MOhm | 42.5 MOhm worst | fast_hot |
-| source mismatch sigma, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.39% at code 15, 0.44% at code 0 | typical |
+| mismatch sigma of src0 about the mean of the eight sources, 40 seeds, codes 0 and 15 (source_mismatch) | 1.5% | 0.39% at code 15, 0.44% at code 0 | typical |
 | source supply change, 1.62 to 1.98 V (source_supply_change) | 2% | 0.33% | slow_cold |
 | trimmed source current under mismatch, 30 seeds, 27 C, 1.8 V (source_trimmed_mismatch) | 9.5 to 10.5 uA | 9.535 to 10.400 uA | fast_hot process (sample 19) |
 | source start-up t90, plain ramp, held zero state and starved-cascode state (source_startup_time) | 20 us | 17.38 us | slow_cold |
